@@ -1,23 +1,19 @@
-* saccade-ring bracket bench: start from a supply ramp, then F = 0 and F = 127
+* saccade-ring bracket bench: start from a supply ramp, then F = 0 and F = 127, each read against its operating point
 .include ../spice/saccade_ring.spice
 .include fixture.spice
 
-.param t_ramp=200n t_high=400n
+* Each read starts 0.3 us after the ramp or 0.1 us after the code step and takes 10 periods.
+* ramp=0 with code=N runs the same sample from its operating point at F = N.
+.param t_ramp=200n t_high=610n t_stop=765n
+.param ramp=1 code=0
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vdd vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})
 xref iref 0 reference
 
-* FREQUENCY CODE
-* F = 0 through the ramp, then every bit rises with a 100 ps edge
-vf df 0 pwl(0 0 {t_high} 0 {t_high+100p} {vdd})
-rf6 df f6 1k
-rf5 df f5 1k
-rf4 df f4 1k
-rf3 df f3 1k
-rf2 df f2 1k
-rf1 df f1 1k
-rf0 df f0 1k
+* CODES
+xcode f6 f5 f4 f3 f2 f1 f0 0 code_steps first={ramp ? 0 : code} second={ramp ? 127 : code}
++ third={ramp ? 127 : code} t_ramp={t_ramp} t1={t_high} t2={t_stop} ramp={ramp}
 xtemp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 0 temperature_code tn=0 tp=0
 
 * DEVICE UNDER TEST AND LOADS
@@ -34,16 +30,29 @@ xload7 p7 vdd 0 output_load
 
 * RING START
 * ngspice's devices make no noise, so a balanced ring could stay at rest:
-* a 1 ns pulse of 2 uA into one ring node during the ramp stands in for noise.
+* a 1 ns pulse of 2 uA into one ring node stands in for noise.
 * It is far too small to start a ring whose bias is off.
-ikick 0 xdut.xcore.a1 pulse(0 2u 150n 100p 100p 1n 1)
+ikick 0 xdut.xcore.a1 pulse(0 2u {ramp ? 150n : 1n} 100p 100p 1n 1)
 
-.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(f6) v(f0)
+.save v(vdd) v(p0) v(f6) v(f0)
 .options method=gear klu
 .control
-tran 10p 500n 0 50p
+tran 10p 765n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata bracket.data v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(f6) v(f0)
+wrdata bracket.data v(vdd) v(p0) v(f6) v(f0)
+destroy all
+
+* REFERENCES FROM THE OPERATING POINT
+alterparam ramp=0
+alterparam code=0
+reset
+tran 10p 130n 0 50p
+wrdata bracket_ref0.data v(p0)
+destroy all
+alterparam code=127
+reset
+tran 10p 80n 0 50p
+wrdata bracket_ref127.data v(p0)
 .endc
 .end

@@ -65,3 +65,25 @@ rtp1 dtp1 tp1 1k
 vtp0 dtp0 vss dc {vdd*(floor(tp/1)-2*floor(tp/2))}
 rtp0 dtp0 tp0 1k
 .ends temperature_code
+
+* CODE STEPS
+* F holds first through the supply ramp, then steps to second at t1 and to third at t2,
+* each bit through 1 kOhm with a 100 ps edge. ramp=0 starts the pins at their levels,
+* for a run from the operating point.
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+.subckt code_steps f6 f5 f4 f3 f2 f1 f0 vss first=64 second=0 third=127 t_ramp=200n t1=1 t2=1 ramp=1
+vf6 df6 vss pwl(0 {(1-ramp)*vdd*bit(first,6)} {t_ramp} {vdd*bit(first,6)} {t1} {vdd*bit(first,6)} {t1+100p} {vdd*bit(second,6)} {t2} {vdd*bit(second,6)} {t2+100p} {vdd*bit(third,6)})
+vf5 df5 vss pwl(0 {(1-ramp)*vdd*bit(first,5)} {t_ramp} {vdd*bit(first,5)} {t1} {vdd*bit(first,5)} {t1+100p} {vdd*bit(second,5)} {t2} {vdd*bit(second,5)} {t2+100p} {vdd*bit(third,5)})
+vf4 df4 vss pwl(0 {(1-ramp)*vdd*bit(first,4)} {t_ramp} {vdd*bit(first,4)} {t1} {vdd*bit(first,4)} {t1+100p} {vdd*bit(second,4)} {t2} {vdd*bit(second,4)} {t2+100p} {vdd*bit(third,4)})
+vf3 df3 vss pwl(0 {(1-ramp)*vdd*bit(first,3)} {t_ramp} {vdd*bit(first,3)} {t1} {vdd*bit(first,3)} {t1+100p} {vdd*bit(second,3)} {t2} {vdd*bit(second,3)} {t2+100p} {vdd*bit(third,3)})
+vf2 df2 vss pwl(0 {(1-ramp)*vdd*bit(first,2)} {t_ramp} {vdd*bit(first,2)} {t1} {vdd*bit(first,2)} {t1+100p} {vdd*bit(second,2)} {t2} {vdd*bit(second,2)} {t2+100p} {vdd*bit(third,2)})
+vf1 df1 vss pwl(0 {(1-ramp)*vdd*bit(first,1)} {t_ramp} {vdd*bit(first,1)} {t1} {vdd*bit(first,1)} {t1+100p} {vdd*bit(second,1)} {t2} {vdd*bit(second,1)} {t2+100p} {vdd*bit(third,1)})
+vf0 df0 vss pwl(0 {(1-ramp)*vdd*bit(first,0)} {t_ramp} {vdd*bit(first,0)} {t1} {vdd*bit(first,0)} {t1+100p} {vdd*bit(second,0)} {t2} {vdd*bit(second,0)} {t2+100p} {vdd*bit(third,0)})
+rf6 df6 f6 1k
+rf5 df5 f5 1k
+rf4 df4 f4 1k
+rf3 df3 f3 1k
+rf2 df2 f2 1k
+rf1 df1 f1 1k
+rf0 df0 f0 1k
+.ends code_steps

@@ -6,12 +6,17 @@ Run after a deck as `python3 -m saccade_ring.figures BENCH FOLDER VDD`.
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .measure import MeasureError
 
 OUTPUTS = [f"v(p{k})" for k in range(8)]
 PERIODS = 10
 
+# Waits before a read: after the end of the supply ramp, and after a code step
+AFTER_RAMP = 0.3e-6
+AFTER_STEP = 0.1e-6
 
 # F[6] and F[0] tell the bench codes apart: F = 64, 0 and 127 read as 64, 0 and 65
 READS_AS = {64: 64, 0: 0, 127: 65}
@@ -29,39 +34,74 @@ def _window(windows, code):
     return found[-1]
 
 
-def _cut(time, waves, start, stop):
+def _ramp_end(time, supply):
+    """First time the supply is within 0.1% of its final value."""
+    index = np.nonzero(supply >= 0.999 * supply[-1])[0]
+    if supply[-1] <= 0 or index.size == 0:
+        raise MeasureError("the record holds no supply ramp")
+    return time[index[0]]
+
+
+def _earliest(time, waves, start):
+    """The first moment at which a read in the span starting at start counts."""
+    ramp_end = _ramp_end(time, waves["v(vdd)"])
+    return max(ramp_end + AFTER_RAMP, start + AFTER_STEP)
+
+
+def _cut(time, waves, start, stop, names=OUTPUTS):
     inside = (time >= start) & (time <= stop)
-    return time[inside], [waves[name][inside] for name in OUTPUTS]
+    return time[inside], [waves[name][inside] for name in names]
+
+
+def _reference(folder, bench, code, vdd):
+    time, waves = measure.read_wrdata(folder / f"{bench}_ref{code}.data", ["v(p0)"])
+    return measure.frequency_mhz(time, waves["v(p0)"], vdd, PERIODS)
+
+
+def _settled_read(folder, bench, time, waves, windows, code, vdd, least=PERIODS):
+    """Frequency at a code after the ramp or a step, refused unless it agrees with the operating point's.
+
+    A ring too slow for PERIODS periods in its window is read over what the window holds, down to least.
+    """
+    start, stop = _window(windows, code)
+    t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
+    earliest = _earliest(time, waves, start)
+    held = int(np.sum(measure.crossings(t, wave, vdd / 2) >= earliest)) - 1
+    read = measure.frequency_after_mhz(t, wave, vdd, max(min(PERIODS, held), least), earliest)
+    error = measure.settling_error(read, _reference(folder, bench, code, vdd))
+    return read, error
 
 
 def clock(folder, vdd):
-    time, waves = measure.read_wrdata(folder / "clock.data", [*OUTPUTS, "v(f6)", "v(f0)", "i(vdd)"])
+    time, waves = measure.read_wrdata(folder / "clock.data", ["v(vdd)", *OUTPUTS, "v(f6)", "v(f0)", "i(vdd)"])
     windows = _windows(time, waves, vdd)
+    figures = {}
+    for name, code in (("freq_mhz", 64), ("f_low_mhz", 0), ("f_high_mhz", 127)):
+        figures[name], error = _settled_read(folder, "clock", time, waves, windows, code, vdd)
+        figures[f"settle_error_f{code}_pct"] = 100 * error
 
-    start, stop = _window(windows, 64)
-    t, outputs = _cut(time, waves, start, stop)
-    figures = {"freq_mhz": measure.frequency_mhz(t, outputs[0], vdd, PERIODS),
-               "outputs_ok": measure.outputs_ok(t, outputs, vdd, PERIODS)}
+    t, outputs = _cut(time, waves, *_window(windows, 64))
+    figures["outputs_ok"] = measure.outputs_ok(t, outputs, vdd, PERIODS)
     edges = measure.crossings(t, outputs[0], vdd / 2)[-(PERIODS + 1):]
     figures["power_mw"] = measure.mean_power_mw(time, -waves["i(vdd)"], vdd, edges[0], edges[-1])
-
-    for name, code in (("f_low_mhz", 0), ("f_high_mhz", 127)):
-        t, outputs = _cut(time, waves, *_window(windows, code))
-        figures[name] = measure.frequency_mhz(t, outputs[0], vdd, PERIODS)
     return figures
 
 
 def bracket(folder, vdd, target=192.0):
-    time, waves = measure.read_wrdata(folder / "bracket.data", [*OUTPUTS, "v(f6)", "v(f0)"])
+    time, waves = measure.read_wrdata(folder / "bracket.data", ["v(vdd)", "v(p0)", "v(f6)", "v(f0)"])
     windows = _windows(time, waves, vdd)
     figures = {}
     for name, code in (("f_low_mhz", 0), ("f_high_mhz", 127)):
-        t, outputs = _cut(time, waves, *_window(windows, code))
-        try:
-            figures[name] = measure.frequency_mhz(t, outputs[0], vdd, PERIODS)
-        except MeasureError:
-            figures[name] = 0.0    # no start is a sample that does not bracket
-    figures["bracketed"] = float(figures["f_low_mhz"] > 0 and figures["f_low_mhz"] < target < figures["f_high_mhz"])
+        start, stop = _window(windows, code)
+        t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
+        if measure.crossings(t, wave, vdd / 2).size < 3:
+            # a sample that never started does not bracket; there is no read to settle
+            figures[name] = 0.0
+            continue
+        # a slow sample reads over fewer periods: its window was sized for 192 MHz
+        figures[name], error = _settled_read(folder, "bracket", time, waves, windows, code, vdd, least=3)
+        figures[f"settle_error_f{code}_pct"] = 100 * error
+    figures["bracketed"] = float(0 < figures["f_low_mhz"] < target < figures["f_high_mhz"])
     return figures
 
 

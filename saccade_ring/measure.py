@@ -78,6 +78,37 @@ def frequency_mhz(time, wave, vdd, periods=None):
     return 1e-6 / period(time, wave, vdd / 2, periods)
 
 
+def frequency_after_mhz(time, wave, vdd, periods, earliest):
+    """Frequency over the last periods of a record, none of them before earliest."""
+    edges = crossings(time, wave, vdd / 2)[-(periods + 1):]
+    if edges.size < periods + 1:
+        raise MeasureError(f"only {edges.size} rising edges, not {periods + 1}: not oscillating")
+    if edges[0] < earliest:
+        raise MeasureError(f"{periods} periods start at {edges[0] * 1e9:.1f} ns, "
+                           f"before the read may start at {earliest * 1e9:.1f} ns")
+    return 1e-6 * periods / (edges[-1] - edges[0])
+
+
+# SETTLING
+
+SETTLE_TOLERANCE = 0.002
+
+
+def settling_error(read_mhz, reference_mhz, tolerance=SETTLE_TOLERANCE):
+    """Relative error of a read after a ramp or a code step against the same code from its operating point.
+
+    Raises MeasureError where the two differ by more than tolerance.
+    """
+    for name, value in (("read", read_mhz), ("reference", reference_mhz)):
+        if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} is not a frequency: {value!r}")
+    error = read_mhz / reference_mhz - 1
+    if abs(error) > tolerance:
+        raise MeasureError(f"not settled: {read_mhz:.4f} MHz against {reference_mhz:.4f} MHz "
+                           f"from the operating point ({100 * error:+.3f}%)")
+    return error
+
+
 # PHASES AND DUTY
 
 def _lag(edges_from, edges_to, cycle):

@@ -20,8 +20,10 @@ PERIODS = 10
 STOP = "100n"
 PINS = [f"f{k}" for k in range(7)] + [f"tn{k}" for k in range(5)] + [f"tp{k}" for k in range(5)]
 RING_START = ".ic v(xdut.xcore.a1)=1.5 v(xdut.xcore.b1)=1.0"
-# res_xhigh_po has false operating points at kilovolts; start the bias near its true one
+# res_xhigh_po has false operating points at kilovolts, which gmin stepping lands on and
+# nodesets do not always move. Source stepping alone rises from zero and cannot pass through them.
 BIAS_HINTS = ".nodeset v(xdut.xptat.e2)=0.7 v(xdut.xptat.q2e)=0.65 v(xdut.vbe)=0.7 v(xdut.xctat.r)=0.7"
+OPERATING_POINT = ".options gminsteps=0"
 
 
 def deck(header, netlist):
@@ -36,7 +38,7 @@ def deck(header, netlist):
                     + [f"tp{k}" for k in range(4, -1, -1)])
     lines.append(f"xdut vdd 0 iref {pins} " + " ".join(f"p{k}" for k in range(8)) + " saccade_ring")
     lines += [f"xload{k} p{k} vdd 0 output_load" for k in range(8)]
-    lines += [RING_START, BIAS_HINTS, ".save v(p0) v(xdut.vbe) v(xdut.xctat.r)", ".options method=gear klu"]
+    lines += [RING_START, BIAS_HINTS, OPERATING_POINT, ".save v(p0) v(xdut.vbe) v(xdut.xctat.r)", ".options method=gear klu"]
     return lines
 
 

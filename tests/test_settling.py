@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from saccade_ring import figures, measure
+from saccade_ring.measure import MeasureError
+
+VDD = 1.8
+STEP = 25e-12
+RAMP = 200e-9
+T_LOW, T_HIGH, T_STOP = 570e-9, 780e-9, 935e-9
+CODE_MHZ = {64: 192.0, 0: 130.0, 127: 250.0}
+
+
+def sine(time, mhz):
+    """Eight outputs and P0's phase for a frequency that may move with time (MHz, array)."""
+    phase = np.concatenate(([0.0], np.cumsum(1e6 * mhz[1:] * np.diff(time))))
+    return [VDD * (0.5 + 0.5 * np.sin(2 * np.pi * (phase - k / 8))) for k in range(8)]
+
+
+def write(path, time, columns):
+    names = ["time", *columns]
+    data = np.column_stack([time, *columns.values()])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+def clock_record(folder, f64_error=0.0, tau=0.4e-6):
+    """Clock bench files: a ramp record and three records from the operating point."""
+    time = np.arange(0, T_STOP, STEP)
+    code = np.where(time < T_LOW, 64, np.where(time < T_HIGH, 0, 127))
+    mhz = np.array([CODE_MHZ[c] for c in code])
+    # a read still settling after the ramp: the error decays with tau
+    mhz = mhz * np.where(code == 64, 1 - f64_error * np.exp(-np.clip(time - RAMP, 0, None) / tau), 1)
+    outputs = sine(time, mhz)
+    columns = {"v(vdd)": VDD * np.clip(time / RAMP, 0, 1)}
+    columns |= {f"v(p{k})": outputs[k] for k in range(8)}
+    columns["v(f6)"] = np.where(code == 0, 0, VDD) * np.clip(time / RAMP, 0, 1)
+    columns["v(f0)"] = np.where(code == 127, VDD, 0)
+    columns["i(vdd)"] = np.full(time.shape, -1e-3)
+    write(folder / "clock.data", time, columns)
+    for value, mhz_ref in CODE_MHZ.items():
+        ref_time = np.arange(0, 130e-9, STEP)
+        write(folder / f"clock_ref{value}.data", ref_time,
+              {"v(p0)": sine(ref_time, np.full(ref_time.shape, mhz_ref))[0]})
+
+
+def test_settling_error_passes_within_tolerance_with_its_sign():
+    assert measure.settling_error(192.0, 192.0) == 0
+    assert measure.settling_error(192.19, 192.0) == pytest.approx(0.00099, rel=1e-2)
+    assert measure.settling_error(191.81, 192.0) == pytest.approx(-0.00099, rel=1e-2)
+
+
+@pytest.mark.parametrize("read, reference", [(192.6, 192.0), (191.4, 192.0), (192.0, 192.6), (192.0, 191.4)])
+def test_settling_error_beyond_tolerance_fails(read, reference):
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settling_error(read, reference)
+
+
+@pytest.mark.parametrize("read, reference", [(float("nan"), 192.0), (192.0, 0.0), (-192.0, 192.0), ("192", 192.0), (None, 192.0)])
+def test_settling_error_of_garbage_fails(read, reference):
+    with pytest.raises(MeasureError):
+        measure.settling_error(read, reference)
+
+
+def test_frequency_after_known_answer_and_refusal():
+    time = np.arange(0, 200e-9, STEP)
+    wave = sine(time, np.full(time.shape, 100.0))[0]
+    assert measure.frequency_after_mhz(time, wave, VDD, 10, 50e-9) == pytest.approx(100.0, rel=1e-4)
+    with pytest.raises(MeasureError, match="before the read"):
+        measure.frequency_after_mhz(time, wave, VDD, 10, 120e-9)
+    with pytest.raises(MeasureError, match="not oscillating"):
+        measure.frequency_after_mhz(time, np.zeros_like(time), VDD, 10, 0)
+
+
+def test_settled_clock_record_passes(tmp_path):
+    clock_record(tmp_path)
+    result = figures.clock(tmp_path, VDD)
+    assert result["freq_mhz"] == pytest.approx(192.0, rel=2e-4)
+    assert result["f_low_mhz"] == pytest.approx(130.0, rel=2e-4)
+    assert result["f_high_mhz"] == pytest.approx(250.0, rel=2e-4)
+    assert result["outputs_ok"] == 8
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_slowly_settling_clock_record_fails(tmp_path):
+    # 2% short at the end of the ramp with a 0.4 us time constant: about 0.9% low at the read,
+    # while two adjacent windows there differ by only about 0.1%
+    clock_record(tmp_path, f64_error=0.02)
+    with pytest.raises(MeasureError, match="not settled"):
+        figures.clock(tmp_path, VDD)
+
+
+def test_clock_record_settling_from_above_fails(tmp_path):
+    clock_record(tmp_path, f64_error=-0.02)
+    with pytest.raises(MeasureError, match="not settled"):
+        figures.clock(tmp_path, VDD)
+
+
+def test_missing_reference_fails(tmp_path):
+    clock_record(tmp_path)
+    (tmp_path / "clock_ref0.data").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        figures.clock(tmp_path, VDD)
+
+
+def test_garbled_reference_fails(tmp_path):
+    clock_record(tmp_path)
+    (tmp_path / "clock_ref127.data").write_text("time v(p0)\n0 0.1\n1e-9 x\n2e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        figures.clock(tmp_path, VDD)
+
+
+def test_bracket_that_never_starts_does_not_bracket(tmp_path):
+    time = np.arange(0, 765e-9, STEP)
+    code = np.where(time < 610e-9, 0, 127)
+    columns = {"v(vdd)": VDD * np.clip(time / RAMP, 0, 1), "v(p0)": np.full(time.shape, 1.2),
+               "v(f6)": np.where(code == 127, VDD, 0.0), "v(f0)": np.where(code == 127, VDD, 0.0)}
+    write(tmp_path / "bracket.data", time, columns)
+    result = figures.bracket(tmp_path, VDD)
+    assert result == {"f_low_mhz": 0.0, "f_high_mhz": 0.0, "bracketed": 0.0}
+
+
+def test_bracket_reads_against_its_references(tmp_path):
+    time = np.arange(0, 765e-9, STEP)
+    code = np.where(time < 610e-9, 0, 127)
+    mhz = np.where(code == 0, 150.0, 230.0)
+    columns = {"v(vdd)": VDD * np.clip(time / RAMP, 0, 1), "v(p0)": sine(time, mhz)[0],
+               "v(f6)": np.where(code == 127, VDD, 0.0), "v(f0)": np.where(code == 127, VDD, 0.0)}
+    write(tmp_path / "bracket.data", time, columns)
+    ref_time = np.arange(0, 130e-9, STEP)
+    for value, ref_mhz in ((0, 150.0), (127, 230.0)):
+        write(tmp_path / f"bracket_ref{value}.data", ref_time, {"v(p0)": sine(ref_time, np.full(ref_time.shape, ref_mhz))[0]})
+    result = figures.bracket(tmp_path, VDD)
+    assert result["bracketed"] == 1.0
+    assert result["f_low_mhz"] == pytest.approx(150.0, rel=2e-4)
+    assert result["f_high_mhz"] == pytest.approx(230.0, rel=2e-4)
+
+    # the same record against a reference 1% higher is not settled
+    write(tmp_path / "bracket_ref127.data", ref_time, {"v(p0)": sine(ref_time, np.full(ref_time.shape, 232.3))[0]})
+    with pytest.raises(MeasureError, match="not settled"):
+        figures.bracket(tmp_path, VDD)
