@@ -3,16 +3,17 @@ CONFIG := signoff/saccade_ring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock phases unit signoff test trim-mismatch
+MAIN := build/main
 
-# Whole circuit at tt: frequency, then phases
-all: clock phases
+.PHONY: all clock unit signoff test trim-mismatch
+
+# Whole circuit at tt without mismatch: frequency, phases and duty cycles
+all:
+	$(SIM) phases --corner tt --samples 0 --out $(MAIN)
+	@$(PYTHON) -m saccade_ring.figures table $(MAIN)/spec/phases/tt 1.8
 
 clock:
 	$(SIM) clock --corner tt
-
-phases:
-	$(SIM) phases --corner tt
 
 test: unit signoff
 

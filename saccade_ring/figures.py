@@ -112,13 +112,29 @@ def phases(folder, vdd):
         "freq_mhz": 1e-6 / figures["period_s"]}
 
 
+def table(folder, vdd):
+    """Frequency, then each output's phase from P0, spacing to the next output and duty cycle."""
+    time, waves = measure.read_wrdata(folder / "phases.data", OUTPUTS)
+    figures = measure.phase_figures(time, [waves[name] for name in OUTPUTS], vdd, PERIODS)
+    lines = [f"frequency {1e-6 / figures['period_s']:.2f} MHz", "",
+             "output  phase (deg)  spacing (deg)  duty (%)"]
+    phase = 0.0
+    for k, (spacing, duty) in enumerate(zip(figures["spacing_deg"], figures["duty_pct"])):
+        lines.append(f"P{k}      {phase:9.2f}  {spacing:13.2f}  {duty:8.2f}")
+        phase += spacing
+    return "\n".join(lines)
+
+
 BENCHES = {"clock": clock, "bracket": bracket, "phases": phases}
 
 
 def main(argv):
-    if len(argv) != 3 or argv[0] not in BENCHES:
-        sys.exit(f"usage: python3 -m saccade_ring.figures {{{','.join(BENCHES)}}} FOLDER VDD")
+    if len(argv) != 3 or argv[0] not in [*BENCHES, "table"]:
+        sys.exit(f"usage: python3 -m saccade_ring.figures {{{','.join(BENCHES)},table}} FOLDER VDD")
     try:
+        if argv[0] == "table":
+            print(table(Path(argv[1]), float(argv[2])))
+            return
         figures = BENCHES[argv[0]](Path(argv[1]), float(argv[2]))
     except (MeasureError, ValueError) as error:
         sys.exit(f"{argv[0]}: {error}")

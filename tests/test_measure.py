@@ -136,3 +136,25 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "none.data", ["v(p0)"])
+
+
+def test_phase_table_known_answer(tmp_path):
+    from saccade_ring import figures
+    shifts = [0.0, 0.0, 3.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    duties = [0.5, 0.5, 0.5, 0.5, 0.5, 0.53, 0.5, 0.5]
+    waves = eight(TIME, shifts, duties)
+    data = np.column_stack([TIME, *waves])
+    header = "time " + " ".join(f"v(p{k})" for k in range(8))
+    np.savetxt(tmp_path / "phases.data", data, header=header, comments="")
+    rows = figures.table(tmp_path, VDD).splitlines()
+    assert rows[0] == "frequency 192.00 MHz"
+    p2 = rows[5].split()
+    assert p2[0] == "P2" and float(p2[1]) == pytest.approx(93.0, abs=0.05)
+    assert float(p2[2]) == pytest.approx(42.0, abs=0.05)
+    assert float(rows[8].split()[3]) == pytest.approx(53.0, abs=0.05)
+
+
+def test_phase_table_without_data_fails(tmp_path):
+    from saccade_ring import figures
+    with pytest.raises(MeasureError):
+        figures.table(tmp_path, VDD)
