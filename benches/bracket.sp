@@ -37,7 +37,9 @@ ikick 0 xdut.xcore.a1 pulse(0 2u {ramp ? 150n : 1n} 100p 100p 1n 1)
 .save v(vdd) v(p0) v(f6) v(f0)
 .options method=gear klu
 .control
-tran 10p 765n 0 50p
+* uic: the ramp starts unpowered. The operating point at VDD = 0 can land on a false
+* root of res_xhigh_po, with R1's top at kilovolts, which no powered-down part holds.
+tran 10p 765n 0 50p uic
 set wr_singlescale
 set wr_vecnames
 wrdata bracket.data v(vdd) v(p0) v(f6) v(f0)

@@ -89,7 +89,9 @@ cwe vbe vss 5f
 
 .control
 set num_threads=1
-tran 10n 40u
+* uic: the circuit starts unpowered. The operating point at VDD = 0 can land on a false
+* root of res_xhigh_po, with R1's top at kilovolts, which no powered-down part holds.
+tran 10n 40u uic
 
 meas tran vdd_end find v(vdd) at=40u
 let vdd_90 = 0.9*vdd_end
