@@ -819,10 +819,22 @@ Design failures
   frequency at 20 C. The operating point, reached through gmin stepping, had put
   ctat_gen's R2 node on a false root of res_xhigh_po's behavioural body near -11 kV, so
   vbc sat at 1.38 V and both the CTAT branch and its DAC were off. Nodesets on R2's
-  nodes and on vbc did not move it. The bench now starts every point from a fresh
-  operating point and refuses a point with TP on whose R2 node is more than 50 mV from
-  VEB, so the slow corner has no trim figure and stays open. The same false root
-  appeared at the fast corner with TP = 0, where nothing draws on ctat_gen.
+  nodes and on vbc did not move it. The trim deck now sets ``gminsteps=0``, so a point
+  that direct iteration cannot solve goes to source stepping, which rises from zero
+  and cannot pass through kilovolts. The bench keeps its refusal of a point with TP on
+  whose R2 node is more than 50 mV from VEB. With this route the same point (F = 68,
+  TP = 16, 20 C) solves at 209.2 MHz, and the trim at slow reads 0.19% at 1.8 V and
+  1.70% over the full range (``signoff sim signoff/saccade_ring.toml trim --corner slow``,
+  schematic, before the converter and reference-line changes).
+* Bracket sample 35 stopped with "timestep too small" at a Q2 base. The cause was the
+  ramp benches' operating point at t = 0, where VDD is still zero. Direct iteration
+  there converged to a false root with R1's top (e2) at -17 kV and Q2's emitters at
+  0.88 V, a state that res_xhigh_po's negative body resistance at kilovolts holds up
+  with no supply. The transient then started from it, and in sample 35 the step
+  collapsed as the state unwound. Every ramp run (clock, bracket, startup) now starts
+  unpowered with ``uic``, which is the physical state at t = 0. Sample 35 then runs to
+  the end in 72 CPU-s and returns its figures. The startup figures did not move
+  (3.3, 4.3 and 2.7 us at tt, slow and fast).
 * Trim bench ran without the kit's compatibility mode. libngspice reads no start-up
   file, so the first runs used two threads and no ``ngbehavior=hsa``. The session now
   issues signoff's start-up lines before it loads the circuit.
