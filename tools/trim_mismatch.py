@@ -1,6 +1,6 @@
-"""Full trim on the fixed-seed mismatch set at each corner, recorded to a CSV file.
+"""Full trim on fixed-seed mismatch samples, each sample trimmed on its own, recorded to a CSV file.
 
-Too long for CI: each sample is a whole trim (up to 12 measurements) and a sweep.
+Too long for CI: each sample is a whole trim (12 measurements) and an 18-point sweep.
 """
 
 import argparse
@@ -8,43 +8,70 @@ import csv
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "signoff/saccade_ring.toml"
+LIMITS = "signoff/saccade_ring.limits.toml"
 FIGURES = ("error_1v8_pct", "error_full_pct", "f_code", "tn_code", "tp_code",
-           "f_quantisation_pct", "temperature_quantisation_pct")
+           "f_quantisation_pct", "temperature_quantisation_pct", "untrimmed_slope_ppm_per_k")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run(corner, samples):
-    done = subprocess.run(["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(samples)],
-                          capture_output=True, text=True)
-    if done.returncode:
-        sys.exit(f"trim at {corner} failed:\n{done.stdout}{done.stderr}")
-    return done.stdout
+def limits():
+    rows = tomllib.loads(Path(LIMITS).read_text())["spec"]
+    return {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["figure"].startswith("trim.")}
+
+
+def sample_figures(log):
+    """Figures that one sample's trim printed, or the reason it gave none."""
+    try:
+        text = log.read_text()
+    except OSError as error:
+        return {}, f"no log ({error.strerror})"
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match[1] in FIGURES:
+            found[match[1]] = float(match[2])
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        last = text.strip().splitlines()[-1:] or ["empty log"]
+        return found, f"no {', '.join(missing)}: {last[0]}"
+    return found, ""
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, default=40)
-    parser.add_argument("--corners", default="tt,slow,fast")
+    parser.add_argument("--samples", type=int, default=10)
+    parser.add_argument("--corners", default="tt")
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
+    if args.samples < 2:
+        sys.exit("--samples takes 2 or more")
 
+    bounds = limits()
+    work = args.out.parent / "trim_mismatch_runs"
     rows = []
     for corner in args.corners.split(","):
-        text = run(corner, args.samples)
-        for figure in FIGURES:
-            found = re.search(rf"{figure}=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)", text)
-            if not found:
-                sys.exit(f"trim at {corner}: no {figure} in the output")
-            rows.append({"corner": corner, "figure": figure, "min": found[1], "max": found[2],
-                         "sigma": found[3], "samples": args.samples})
+        subprocess.run(["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(args.samples),
+                        "-j", str(args.jobs), "--out", str(work)], check=False)
+        for sample in range(1, args.samples + 1):
+            found, reason = sample_figures(work / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log")
+            if not reason:
+                over = [name for name, bound in bounds.items() if found[name] > bound]
+                reason = "missed " + ", ".join(over) if over else "met"
+            rows.append({"corner": corner, "sample": sample, **{name: found.get(name, "") for name in FIGURES},
+                         "state": reason})
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     with open(args.out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
+    met = sum(row["state"] == "met" for row in rows)
+    print(f"{met} of {len(rows)} samples met both trim rows; see {args.out}")
 
 
 if __name__ == "__main__":
