@@ -16,8 +16,12 @@ xb vdd vss ictl vbn vctl replica_bias
 
 * RING STAGES
 * xdrv gives the cell under test the ring's own edge; xnext loads it as the next stage does
-vip ip 0 pulse({vdd} {vdd-sw} 1n 400p 400p 2.2n 5.2n)
-vin in 0 pulse({vdd-sw} {vdd} 1n 400p 400p 2.2n 5.2n)
+* The drive starts balanced, as the ring's nodes do in its operating point, and opens
+* to the full swing over 1 ns, so the converter's self-bias begins where the ring's does.
+vsq sq 0 pulse(1 -1 1n 400p 400p 2.2n 5.2n)
+vopen open 0 pwl(0 0 1n 1)
+bip ip 0 v = {vdd-sw/2} + {sw/2}*v(sq)*v(open)
+bin in 0 v = {vdd-sw/2} - {sw/2}*v(sq)*v(open)
 xdrv vdd vss ip in ap an vbn vctl delay_cell
 xcell vdd vss ap an bp bn vbn vctl delay_cell
 xnext vdd vss bp bn cp cn vbn vctl delay_cell
@@ -37,18 +41,19 @@ cwan an vss 3f
 .control
 set num_threads=1
 save vdd bp bn out i(vconv)
-tran 5p 17n 0 10p
+tran 5p 68n 0 10p
 
 * DELAY
-* from the ring nodes' crossing to the output at half the supply, two edges of each kind
+* from the ring nodes' crossing to the output at half the supply, two edges of each
+* kind after 55 ns, once the self-bias has settled (it takes longest at the slow corner)
 let vh = 0.5*v(vdd)[0]
-meas tran tr1 when v(bp)=v(bn) rise=2
+meas tran tr1 when v(bp)=v(bn) rise=11
 meas tran to1 when v(out)=$&vh rise=1 td=$&tr1
-meas tran tr2 when v(bp)=v(bn) rise=3
+meas tran tr2 when v(bp)=v(bn) rise=12
 meas tran to2 when v(out)=$&vh rise=1 td=$&tr2
-meas tran tf1 when v(bp)=v(bn) fall=2
+meas tran tf1 when v(bp)=v(bn) fall=11
 meas tran tq1 when v(out)=$&vh fall=1 td=$&tf1
-meas tran tf2 when v(bp)=v(bn) fall=3
+meas tran tf2 when v(bp)=v(bn) fall=12
 meas tran tq2 when v(out)=$&vh fall=1 td=$&tf2
 let delay_rise_ps = 0.5e12*((to1-tr1)+(to2-tr2))
 let delay_fall_ps = 0.5e12*((tq1-tf1)+(tq2-tf2))

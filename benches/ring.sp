@@ -33,18 +33,19 @@ xload7 p7 vdd vss output_load
 set num_threads=1
 save v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) i(vdd)
 save v(xring.vctl) v(xring.vbn) v(xring.a1) v(xring.b1)
-tran 10p 80n 0 20p
+tran 10p 120n 0 20p
 
-* The post script takes spacing, duty and frequency over the last 10 periods
+* The post script takes spacing, duty and frequency over the last 10 periods, from about
+* 68 ns on, after the converters' self-bias has settled (about 55 ns at the slow corner)
 set wr_singlescale
 set wr_vecnames
 wrdata phases.data v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 
 * POWER AND RING SWING
 * over the last 40 ns, about 8 periods
-meas tran iavg avg i(vdd) from=40n to=80n
-meas tran a1max max v(xring.a1) from=40n to=80n
-meas tran a1min min v(xring.a1) from=40n to=80n
+meas tran iavg avg i(vdd) from=80n to=120n
+meas tran a1max max v(xring.a1) from=80n to=120n
+meas tran a1min min v(xring.a1) from=80n to=120n
 let power_mw = -iavg*v(vdd)[0]*1e3
 let ring_swing_v = a1max-a1min
 echo "power_mw = $&power_mw"

@@ -24,7 +24,8 @@ XMLCN outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2.5 as=2.9 ad=2.9 ps=
 
 * NODE CAPACITORS
 * lvt PMOS to VDD, partly depleted over the swing: its capacitance rises with temperature,
-* which gives the ring its negative coefficient; W sets 651 ps per stage
-XMCP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=2 as=0.2465 ad=0.2465 ps=2.28 pd=2.28
-XMCN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.85 l=2 as=0.2465 ad=0.2465 ps=2.28 pd=2.28
+* which gives the ring its negative coefficient; W sets 651 ps per stage with the
+* AC-coupled converters on the node
+XMCP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.15 l=2 as=0.6235 ad=0.6235 ps=4.88 pd=4.88
+XMCN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.15 l=2 as=0.6235 ad=0.6235 ps=4.88 pd=4.88
 .ends delay_cell
