@@ -3,7 +3,9 @@ CONFIG := signoff/saccade_ring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all clock phases unit signoff test trim-mismatch
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all clock phases unit signoff test trim-mismatch layout
 
 # Whole circuit at tt: frequency, then phases
 all: clock phases
@@ -27,3 +29,11 @@ signoff:
 # Recorded outside CI: the full trim on the fixed-seed mismatch set, at each corner
 trim-mismatch:
 	$(PYTHON) tools/trim_mismatch.py --samples 40 --out runs/trim_mismatch.csv
+
+# ring_core drawn from its script; the GDS and Magic's cells stay in build/layout
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl layout/route.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/ring_core.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)

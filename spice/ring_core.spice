@@ -22,13 +22,4 @@ xc4 vdd vss b1 a1 p4 diff2cmos
 xc5 vdd vss b2 a2 p5 diff2cmos
 xc6 vdd vss b3 a3 p6 diff2cmos
 xc7 vdd vss b4 a4 p7 diff2cmos
-* estimated wire load per ring node (link of two cell pitches plus converter taps), equal on all eight
-cwa1 a1 vss 3f
-cwb1 b1 vss 3f
-cwa2 a2 vss 3f
-cwb2 b2 vss 3f
-cwa3 a3 vss 3f
-cwb3 b3 vss 3f
-cwa4 a4 vss 3f
-cwb4 b4 vss 3f
 .ends ring_core
