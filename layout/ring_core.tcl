@@ -16,25 +16,26 @@ proc delay_cell {} {
     global pfet_lvt nfet
     set devices [list \
         p [list \
-            [list mcp  $pfet_lvt 3.4 2 1 outp {vdd vdd}] \
-            [list mldp $pfet_lvt 4.5 1 1 outp {vdd outp}] \
-            [list mlcp $pfet_lvt 4.5 1 1 vctl {outp vdd}] \
-            [list mlcn $pfet_lvt 4.5 1 1 vctl {vdd outn}] \
-            [list mldn $pfet_lvt 4.5 1 1 outn {outn vdd}] \
-            [list mcn  $pfet_lvt 3.4 2 1 outn {vdd vdd}]] \
+            [list mcp  $pfet_lvt 0.85 2 1 outp {vdd vdd}] \
+            [list mldp $pfet_lvt 4 1 1 outp {vdd outp}] \
+            [list mlcp $pfet_lvt 10 2.5 1 vctl {outp vdd}] \
+            [list mlcn $pfet_lvt 10 2.5 1 vctl {vdd outn}] \
+            [list mldn $pfet_lvt 4 1 1 outn {outn vdd}] \
+            [list mcn  $pfet_lvt 0.85 2 1 outn {vdd vdd}]] \
         n [list \
-            [list m2  $nfet 3 0.3 1 inn {outp tail}] \
+            [list m2  $nfet 5 0.5 1 inn {outp tail}] \
             [list mt1 $nfet 4 1 1 vbn {vss tail}] \
             [list mt2 $nfet 4 1 1 vbn {tail vss}] \
             [list mt3 $nfet 4 1 1 vbn {tail vss}] \
-            [list m1  $nfet 3 0.3 1 inp {tail outn}]]]
+            [list m1  $nfet 5 0.5 1 inp {tail outn}]]]
 
     set spec [dict merge $devices [dict create \
         pgate {{outp outn} vctl} \
         psd {vdd {outp outn}} \
         nsd {vss tail {outp outn}} \
         ngate {{inn inp} vbn} \
-        ports {inn 0.125 outp 0.375 outn 0.625 inp 0.875}]]
+        ports {inn 0.125 bottom outp 0.375 both outn 0.625 both inp 0.875 bottom} \
+        rails {vdd vss vbn vctl}]]
     return $spec
 }
 
@@ -58,7 +59,8 @@ proc diff2cmos {} {
         psd {vdd ca cm cb out} \
         nsd {vss cm ca cb out} \
         ngate {cm ca cb} \
-        ports {inp 0.2 inn 0.45 out 0.9}]]
+        ports {inp 0.2 top inn 0.45 top out 0.9 bottom} \
+        rails {vdd vss}]]
     return $spec
 }
 
@@ -68,8 +70,8 @@ proc replica_bias {} {
     global pfet_lvt nfet layout
     set devices [list \
         p [list \
-            [list mrld $pfet_lvt 1.125 1 1 vrep {vdd vrep}] \
-            [list mrlc $pfet_lvt 1.125 1 1 vctl {vrep vdd}] \
+            [list mrld $pfet_lvt 1 1 1 vrep {vdd vrep}] \
+            [list mrlc $pfet_lvt 2.5 2.5 1 vctl {vrep vdd}] \
             [list mobp $pfet_lvt 4 2 1 vbp {vdd vbp}] \
             [list mot1 $pfet_lvt 4 2 1 vbp {otail vdd}] \
             [list mot2 $pfet_lvt 4 2 1 vbp {vdd otail}] \
@@ -79,7 +81,7 @@ proc replica_bias {} {
         n [list \
             [list md   $nfet 4 1 1 vbn {ictl vss}] \
             [list mrt  $nfet 3 1 1 vbn {vss rtail}] \
-            [list mrp  $nfet 0.75 0.3 1 vdd {rtail vrep}] \
+            [list mrp  $nfet 1.25 0.5 1 vdd {rtail vrep}] \
             [list mobn $nfet 0.42 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \
             [list mom2 $nfet 2 2 1 omir {vss vctl}] \
@@ -91,7 +93,8 @@ proc replica_bias {} {
         psd {vdd vrep vbp otail omir vctl} \
         nsd {vss ictl rtail vrep vbp omir vctl} \
         ngate {vbn vdd omir ictl} \
-        ports {vbn 0.05 vctl 0.12 ictl 0.19}]]
+        ports {vbn 0.05 both vctl 0.12 both ictl 0.19 both} \
+        rails {vdd vss vbn vctl ictl}]]
     return $spec
 }
 
@@ -146,7 +149,7 @@ proc ring_core {} {
 
     load ring_core
     set order {dummy 1 2 4 3 dummy}
-    set line_pitch 1000
+    set line_pitch 1600
     set rail_vss -1000
     set rail_vdd -2000
     set right_vss [expr {6 * $pitch + 1000}]
@@ -158,16 +161,18 @@ proc ring_core {} {
     set tap_bottom [expr {$converter_y + $converter_height}]
     set tap_lines 5
     set row_y [expr {$tap_bottom + ($tap_lines + 1) * $line_pitch}]
-    set link_bottom [expr {$row_y + $cell_height}]
+    set row_top [expr {$row_y + $cell_height}]
+    set link_bottom $row_top
     set link_lines 17
     set top [expr {$link_bottom + ($link_lines + 1) * $line_pitch}]
 
     # DELAY CELL ROW
+    # Every cell is flipped upside down, so the inputs' gate channel faces the links.
     set position 0
     foreach stage $order {
         set x [expr {$position * $pitch}]
         box 0 0 0 0
-        getcell delay_cell child 0 0 parent [um $x] [um $row_y]
+        getcell delay_cell v child 0 0 parent [um $x] [um $row_top]
         set stage_x($stage) $x
         incr position
     }
@@ -175,12 +180,12 @@ proc ring_core {} {
 
     # rails, joined across every boundary, and bias lines across the four stages only
     foreach {channel net} {psd vdd nsd vss} {
-        set y [expr {$row_y + [track_y delay_cell $channel $net]}]
+        set y [expr {$row_top - [track_y delay_cell $channel $net]}]
         hwire metal2 [expr {$rail_vdd - 200}] [expr {$right_vdd + 200}] $y
         set row_rail($net) $y
     }
     foreach {channel net} {ngate vbn pgate vctl} {
-        set y [expr {$row_y + [track_y delay_cell $channel $net]}]
+        set y [expr {$row_top - [track_y delay_cell $channel $net]}]
         hwire metal2 [expr {$pitch + 200}] [expr {5 * $pitch - 200}] $y
         set row_bias($net) $y
     }
@@ -189,8 +194,8 @@ proc ring_core {} {
     foreach x $dummy_x {
         foreach {net channel rail rail_channel column} {vbn ngate vss nsd 0.25 vctl pgate vdd psd 0.75} {
             set sx [expr {$x + int($column * $pitch)}]
-            set y1 [expr {$row_y + [track_y delay_cell $channel $net]}]
-            set y2 [expr {$row_y + [track_y delay_cell $rail_channel $rail]}]
+            set y1 [expr {$row_top - [track_y delay_cell $channel $net]}]
+            set y2 [expr {$row_top - [track_y delay_cell $rail_channel $rail]}]
             via2 $sx $y1
             via2 $sx $y2
             vwire metal3 $sx $y1 $y2

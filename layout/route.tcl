@@ -3,7 +3,7 @@
 
 # METAL RULES USED
 set track_width 320      ;# met2 track, holds a via1 or via2 pad
-set track_pitch 600
+set track_pitch 800
 set stripe_width 400     ;# met3 stripe and met4 track
 set stub_width 260       ;# met1 stub from a device terminal
 set device_gap 400       ;# between the outer edges of two guard rings
@@ -287,7 +287,7 @@ proc build_cell {cell spec} {
             foreach net $entry {
                 lassign [track_span $cell $entry $part $width] x1 x2
                 lappend layout($cell,tracks,$channel) [list $net $ty $x1 $x2]
-                hwire metal2 $x1 $x2 $ty
+                set layout($cell,used,$channel,$ty,$x1) {}
                 incr part
             }
             incr index
@@ -316,8 +316,7 @@ proc build_cell {cell spec} {
             foreach stripe [dict get $geometry sd] net $stripes {
                 lassign $stripe xc y1 y2
                 set sx [expr {$ox + $xc}]
-                set ty [track_y $cell $sd_channel $net $sx]
-                if {$ty eq ""} {error "$cell $name: no $net track in $sd_channel at $sx"}
+                set ty [use_track $cell $sd_channel $net $sx]
                 vwire metal1 $sx [expr {$oy + ($y1 + $y2) / 2}] [expr {$ty + ($row eq "p" ? -160 : 160)}]
                 via1 $sx $ty
             }
@@ -327,16 +326,14 @@ proc build_cell {cell spec} {
             lassign [bbox_of $pads] gx1 gy1 gx2 gy2
             rect metal1 [expr {$ox + $gx1 - 60}] [expr {$oy + $gy1 - 30}] [expr {$ox + $gx2 + 60}] [expr {$oy + $gy2 + 30}]
             set gx [expr {$ox + ($gx1 + $gx2) / 2}]
-            set ty [track_y $cell $gate_channel $gate $gx]
-            if {$ty eq ""} {error "$cell $name: no $gate track in $gate_channel at $gx"}
+            set ty [use_track $cell $gate_channel $gate $gx]
             vwire metal1 $gx [expr {$oy + ($gy1 + $gy2) / 2}] [expr {$ty + ($row eq "p" ? 160 : -160)}]
             via1 $gx $ty
 
             # guard ring sides to the bulk track
             foreach sx [dict get $geometry sides] {
                 set sx [expr {$ox + $sx}]
-                set ty [track_y $cell $sd_channel $bulk $sx]
-                if {$ty eq ""} {error "$cell $name: no $bulk track in $sd_channel at $sx"}
+                set ty [use_track $cell $sd_channel $bulk $sx]
                 vwire metal1 $sx [expr {$oy + ($ry1 + $ry2) / 2}] [expr {$ty + ($row eq "p" ? -160 : 160)}]
                 via1 $sx $ty
             }
@@ -354,23 +351,27 @@ proc build_cell {cell spec} {
     }
 
     # PORT STRIPES AND SPINES
+    # A port stripe runs from its last track to the cell edges named by its exit
+    # (top, bottom or both), so a ring node carries no more met3 than it needs.
     set layout($cell,width) $width
     set layout($cell,height) $height
     set taken {}
     set ports {}
     if {[dict exists $spec ports]} {set ports [dict get $spec ports]}
-    foreach {net fraction} $ports {
+    foreach {net fraction exit} $ports {
         set sx [grid [expr {$width * $fraction}]]
         set layout($cell,port,$net) $sx
         lappend taken $sx
     }
+    set port_nets {}
+    foreach {net fraction exit} $ports {lappend port_nets $net}
     set spines {}
     foreach net [cell_nets $cell $channels] {
         set count 0
         foreach channel $channels {
             if {[track_y $cell $channel $net] ne ""} {incr count}
         }
-        if {$count > 1 && ![dict exists $ports $net]} {lappend spines $net}
+        if {$count > 1 && [lsearch $port_nets $net] < 0} {lappend spines $net}
     }
     set column [expr {$edge_margin + 500}]
     foreach net $spines {
@@ -387,27 +388,63 @@ proc build_cell {cell spec} {
         lappend taken $column
         incr column 900
     }
-    foreach {net fraction} $ports {
+    foreach {net fraction exit} $ports {
         set sx $layout($cell,port,$net)
-        vwire metal3 $sx 0 $height
-        set found 0
+        set ys {}
         foreach channel $channels {
             set ty [track_y $cell $channel $net $sx]
-            if {$ty ne ""} {via2 $sx $ty; set found 1}
+            if {$ty ne ""} {use_track $cell $channel $net $sx; via2 $sx $ty; lappend ys $ty}
         }
-        if {!$found} {error "$cell: port $net has no track under its stripe"}
-        netlabel $net metal3 $sx [expr {$height / 2}]
+        if {$ys eq ""} {error "$cell: port $net has no track under its stripe"}
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 200}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 200}]
+        if {$exit in {bottom both}} {set y1 0}
+        if {$exit in {top both}} {set y2 $height}
+        vwire metal3 $sx $y1 $y2
+        set layout($cell,port,$net,span) [list $y1 $y2]
+        netlabel $net metal3 $sx [expr {($y1 + $y2) / 2}]
     }
     foreach net $spines {
         set sx $layout($cell,spine,$net)
         set ys {}
         foreach channel $channels {
             set ty [track_y $cell $channel $net $sx]
-            if {$ty ne ""} {lappend ys $ty; via2 $sx $ty}
+            if {$ty ne ""} {use_track $cell $channel $net $sx; lappend ys $ty; via2 $sx $ty}
         }
         vwire metal3 $sx [expr {[tcl::mathfunc::min {*}$ys] - 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}]
     }
+
+    # TRACKS
+    # Rails cross the whole cell for the level above to join; other tracks end at their last via.
+    set rails {}
+    if {[dict exists $spec rails]} {set rails [dict get $spec rails]}
+    foreach channel $channels {
+        foreach item $layout($cell,tracks,$channel) {
+            lassign $item net ty x1 x2
+            set xs $layout($cell,used,$channel,$ty,$x1)
+            if {[lsearch $rails $net] >= 0} {
+                hwire metal2 $x1 $x2 $ty
+            } elseif {$xs ne ""} {
+                set a [expr {max($x1, [tcl::mathfunc::min {*}$xs] - 200)}]
+                set b [expr {min($x2, [tcl::mathfunc::max {*}$xs] + 200)}]
+                hwire metal2 $a $b $ty
+            }
+        }
+    }
     return [list $width $height]
+}
+
+# Track centre y of net in channel at x, noting that x is used
+proc use_track {cell channel net x} {
+    global layout
+    foreach item $layout($cell,tracks,$channel) {
+        lassign $item name y x1 x2
+        if {$name eq $net && $x >= $x1 && $x <= $x2} {
+            lappend layout($cell,used,$channel,$y,$x1) $x
+            return $y
+        }
+    }
+    error "$cell: no $net track in $channel at $x"
 }
 
 proc cell_nets {cell channels} {
