@@ -60,6 +60,7 @@ proc diff2cmos {} {
         nsd {vss cm ca cb out} \
         ngate {cm ca cb} \
         ports {inp 0.2 top inn 0.45 top out 0.9 bottom} \
+        spines_from 0.55 \
         rails {vdd vss}]]
     return $spec
 }
@@ -253,6 +254,13 @@ proc ring_core {} {
         set x [expr {$index * $quarter + $quarter / 2}]
         vwire metal3 $x [expr {$link_bottom - 200}] [expr {$link_top + 200}]
     }
+    # vss stripes halfway between the ring ports keep the ports of different stages
+    # from coupling to each other, each with its own phase
+    for {set index 0} {$index <= 24} {incr index} {
+        set x [expr {$index * $quarter}]
+        vwire metal3 $x [expr {$link_bottom + 300}] [expr {$link_top + 200}]
+        via3 $x $link_top
+    }
     foreach x $dummy_x {
         foreach port {inn inp} {
             via3 [expr {$x + [dict get $stripe_index $port] * $quarter + $quarter / 2}] $link_top
@@ -300,6 +308,21 @@ proc ring_core {} {
             netlabel p$index metal3 $x 300 [expr {$index + 3}]
         }
     }
+    # End converters, held static with inp at vdd and inn at vss, give P0 and P6 the
+    # neighbours that every other converter has.
+    box 0 0 0 0
+    getcell diff2cmos h child 0 0 parent [um $pitch] [um $converter_y]
+    getcell diff2cmos child 0 0 parent [um [expr {5 * $pitch}]] [um $converter_y]
+    foreach x [list [expr {$pitch - $layout(diff2cmos,port,inp)}] [expr {5 * $pitch + $layout(diff2cmos,port,inp)}]] {
+        set y [expr {$converter_y + [track_y diff2cmos psd vdd]}]
+        vwire metal3 $x $y [expr {$converter_y + $converter_height}]
+        via2 $x $y
+    }
+    foreach x [list [expr {$pitch - $layout(diff2cmos,port,inn)}] [expr {5 * $pitch + $layout(diff2cmos,port,inn)}]] {
+        vwire metal3 $x [expr {$tap_bottom - 200}] [expr {$tap_bottom + $line_pitch + 200}]
+        via3 $x [expr {$tap_bottom + $line_pitch}]
+    }
+
     foreach side {a b} {
         set x $left_x
         foreach stage {1 2 4 3} {
@@ -311,6 +334,11 @@ proc ring_core {} {
     }
     foreach line {1 3 5} {
         hwire metal4 $left_x $right_x [expr {$tap_bottom + $line * $line_pitch}]
+    }
+    for {set position 1} {$position <= 5} {incr position} {
+        set x [expr {$position * $pitch}]
+        vwire metal3 $x [expr {$tap_bottom + 300}] [expr {$row_y - 300}]
+        via3 $x [expr {$tap_bottom + 5 * $line_pitch}]
     }
     foreach x [list $left_x $right_x] {
         vwire metal4 $x [expr {$tap_bottom + $line_pitch - 200}] [expr {$tap_bottom + 5 * $line_pitch + 200}]

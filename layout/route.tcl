@@ -374,6 +374,9 @@ proc build_cell {cell spec} {
         if {$count > 1 && [lsearch $port_nets $net] < 0} {lappend spines $net}
     }
     set column [expr {$edge_margin + 500}]
+    if {[dict exists $spec spines_from]} {
+        set column [grid [expr {$width * [dict get $spec spines_from]}]]
+    }
     foreach net $spines {
         while {1} {
             set clear 1
