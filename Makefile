@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all clock phases unit signoff test trim-mismatch layout
+.PHONY: all clock phases unit signoff test trim-mismatch layout layout-png
 
 # Whole circuit at tt: frequency, then phases
 all: clock phases
@@ -37,3 +37,7 @@ build/layout/ring_core.gds: layout/ring_core.tcl layout/route.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/ring_core.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+
+# Picture for the design notes, redrawn by hand after a layout change
+layout-png: build/layout/ring_core.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/ring_core_layout.png 1400
