@@ -3,7 +3,7 @@ Design notes
 
 These notes keep the sizing runs, the measured figures and every design failure
 met while building the blocks, with its cause and fix. Figures come from the
-schematic (no layout is drawn yet) and name the command that made them.
+schematic unless they say extracted, and name the command that made them.
 
 Bias core
 ---------
@@ -762,6 +762,163 @@ Open items (first cut)
 * The dummies are electrically off; if the layout needs them biased, their tails can take
   vbn at the cost of 120 uA.
 * ``.noise`` of the delay cell (DR8) not yet run.
+
+
+Layout
+------
+
+``ring_core`` is drawn by ``layout/ring_core.tcl``, which places the kit's device
+generators and routes them, with the drawing helpers and the cell builder in
+``layout/route.tcl``. ``make layout`` runs it in Magic and writes
+``build/layout/ring_core.gds``. No GDS is committed. Each cell's procedure starts with
+its device table (name, model, W, L, fingers, gate net and the nets of the source and
+drain stripes from left to right), and placement and routing follow from the table, so
+a change of size is a change of one line.
+
+Cells
+~~~~~
+
+Every cell is built the same way. PMOS devices sit in one row and NMOS devices in a row
+below it, each device inside its own guard ring. Horizontal met2 tracks run in four
+channels: PMOS gates above the PMOS row, PMOS sources and drains below it, NMOS sources
+and drains above the NMOS row and NMOS gates below it. Each terminal reaches its track
+on a met1 stub. A net found in two channels is joined by vertical met3, a port stripe
+or a spine. Supply and bias rails (vdd, vss, vbn, vctl) cross the whole cell so the level
+above can join them, and every other track ends at its last via.
+
+* ``delay_cell`` is mirrored about its centre line: the outp half on the left and the
+  outn half on the right, with split tracks, so both outputs and both inputs carry the
+  same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
+  the order inn, outp, outn, inp. It is drawn once and placed six times.
+* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. Its
+  spines sit in the middle of the cell, away from both edges.
+* ``replica_bias`` holds the met1 short from ictl to vbn as the kit's
+  ``res_generic_m1``, drawn across its NMOS gate channel.
+
+Floor plan
+~~~~~~~~~~
+
+From the top down: the link channel, the delay-cell row, the tap channel and the
+converter row, with the replica beside the row on the right. The core measures
+177.7 um x 85.8 um (``ring_core.area_um2`` = 15254 from
+``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 23.44 um.
+
+* The row holds dummy, stage 1, 2, 4, 3, dummy, every cell in the same orientation and
+  flipped upside down, so the inputs' gate channel faces the links. The dummies' vbn and
+  inputs are tied to vss and their vctl to vdd, as in the schematic.
+* Every link, the crossed return from stage 4 to stage 1 included, is a met4 segment of
+  the same length, ten quarter pitches plus 0.2 um at each end (59.0 um, 2.52 pitches).
+  The longest link, stage 2 to stage 3, sets that length, and a shorter link runs on past
+  its far end. The ports below a segment repeat every quarter pitch, so a segment covers
+  the same met3 wherever it starts. Each segment has its own track between vss shields,
+  vss fill takes the rest of each track, and every ring port rises through the whole
+  channel, so all eight ring nodes carry the same wire.
+* vss stripes halfway between the ring ports, in the link channel, keep the ports of
+  different stages from coupling to each other. Each of those neighbours switches at its
+  own phase, which the total capacitance does not show.
+* Under each stage, P[k-1] sits on the left and P[k+3], mirrored, on the right. Each
+  ring node drops into the tap channel and runs on a met4 bus between vss shields to one
+  inp and one inn, so both nodes of a stage have buses of the same length.
+* One static converter at each end of the converter row (inp at vdd, inn at vss) gives
+  P0 and P6 the same neighbours as the other converters.
+* vbn and vctl leave stage 3 on met4 over the right dummy to the replica. Two pairs of
+  met3 supply spines, left of the row and between the row and the replica, join the
+  rails of the row, the converters and the replica, and hold the vss shields.
+
+Ports and labels are on metal in the top cell:
+
+========================= ======= ====================================================
+Label                     Metal   Where
+========================= ======= ====================================================
+vdd, vss (ports)          met3    left supply spines, at the lower edge
+ictl (port)               met3    replica stripe
+p0 to p7 (ports)          met3    converter output stripes, at the lower edge
+a1, b1 to a4, b4          met4    link segments
+vbn, vctl                 met4    straps from stage 3 to the replica
+========================= ======= ====================================================
+
+The estimated wire capacitors (``cw*``, 3 fF on each ring node) left
+``spice/ring_core.spice`` when the layout was drawn, and the schematic gained the two
+end converters ``xcd0`` and ``xcd5``.
+
+Verification
+~~~~~~~~~~~~
+
+``signoff run signoff/ring_core.toml --only drc,lvs`` passes: no DRC error in the kit's
+KLayout deck or Magic's full rules, and the layout matches the schematic.
+``signoff extract signoff/ring_core.toml ring_core`` writes the extracted netlist
+(capacitance only) that every bench of ``signoff/ring_core.toml`` simulates.
+
+The command bench ``node_caps`` (``saccade_ring/node_caps.py``) reads the extracted
+netlist, sums every capacitor on each ring node (a coupling capacitor counts on both of
+its nets) and prints ``node_cap_spread_pct``, (max - min) / mean of the eight ring nodes.
+The project row ``node_cap_spread`` holds it to at most 0.9%. That denominator is the
+extracted wiring alone, so the row is stricter than 0.9% of a node's whole 65 fF.
+
+Extracted, ``python3 -m saccade_ring.node_caps`` after ``signoff extract``:
+
+======== ======== ======== ======== ======== ======== ======== ======== ========
+a1       b1       a2       b2       a3       b3       a4       b4       spread
+======== ======== ======== ======== ======== ======== ======== ======== ========
+38.37 fF 38.32 fF 38.34 fF 38.30 fF 38.28 fF 38.31 fF 38.31 fF 38.30 fF 0.24%
+======== ======== ======== ======== ======== ======== ======== ======== ========
+
+The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a1's link one pitch
+too long. ``signoff run signoff/ring_core.toml --only faults`` catches it at 9.05%.
+
+Spacing of the extracted core, from the ring bench's own deck as ``signoff sim
+signoff/ring_core.toml ring --corner CORNER`` writes it, run again by hand for 160 ns
+(measured from 100 ns) because the bench's 80 ns record holds too few periods at these
+frequencies:
+
+======= ======= =========== =================== ===========
+corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
+======= ======= =========== =================== ===========
+tt      20 uA   112.8       0.055               51.3
+slow    22 uA   108.3       0.061               52.4
+fast    19.4 uA 122.6       0.043               49.4
+======= ======= =========== =================== ===========
+
+The schematic at tt gives 204.3 MHz and 0.019 deg
+(``signoff sim signoff/ring_core.toml ring --corner tt --schematic``). The extracted
+wiring, about 38 fF on each ring node against the 3 fF estimate, slows the ring by 45%
+at the same current. In the extraction a node carries about 16 fF in the link channel,
+13.5 fF on the output's own wiring in its cell, 7.5 fF in the tap channel and at the two
+converter inputs, and 1.4 fF on the input wiring of the next cell. The ring must be
+sized again for 192 MHz with that load.
+
+Design failures, causes and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Stage 4's tap bus shorted to vss. The fill between the buses was drawn in stage order,
+  while the row holds the stages in the order 1, 2, 4, 3. The fill now follows the row.
+* The replica's vss reached the core's vss only through the substrate, which LVS
+  refused. Its rail began to the right of the vss spine. The rail now starts at it.
+* 48 fF of extracted wiring on each ring node in the first layout. Every track ran the
+  whole cell and every port stripe the whole cell height. Tracks now end at their last
+  via, stripes end at their last track unless they leave the cell, and the cells are
+  flipped so the inputs leave at the link side (33 fF with the first sizes).
+* Spacing error of 2.3 deg on the extraction with the eight node capacitances within
+  0.45%. P0 and P6 came from the converters at the ends of the row, whose internal node
+  ca had 0.35 fF less wiring for want of a neighbour, and P1 and P7 ran 1.5 deg late
+  because converters on either side of a stage boundary coupled through spines placed
+  next to the cell edge. End converters and spines in the middle of the cell brought the
+  error to 0.05 deg. A total capacitance does not see such coupling, because each
+  neighbour switches at its own phase, so the spacing is also checked by simulation.
+* Ring ports of different stages coupled across the link channel by up to 1.2 fF. With
+  the converters mended this left 0.18 deg, and the vss stripes between the ports bring
+  it to 0.05 deg for 1 fF more on each node.
+
+Open items
+~~~~~~~~~~
+
+* The ring runs at 112.8 MHz at tt on the extraction; the delay cell needs new sizes for
+  the extracted load.
+* The ring bench records 80 ns and needs 11 periods in it, so it fails on the extracted
+  core below about 140 MHz and ``core_phase_spacing`` is not measured in CI until the
+  ring is sized again or the record is longer.
+* ``diff2cmos`` is still the first cut. When it gains a vbn port, its table and the end
+  converters' ties in ``layout/ring_core.tcl`` change with it.
 
 
 Whole circuit
