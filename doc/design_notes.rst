@@ -969,8 +969,8 @@ on a met1 stub. A net found in two channels is joined by vertical met3, a port s
 or a spine. Supply and bias rails (vdd, vss, vbn, vctl) cross the whole cell so the level
 above can join them, and every other track ends at its last via.
 
-* ``delay_cell`` is mirrored about its centre line: the outp half on the left and the
-  outn half on the right, with split tracks, so both outputs and both inputs carry the
+* ``delay_cell`` is mirrored about its centre line, with the outp half on the left and
+  the outn half on the right and split tracks, so both outputs and both inputs carry the
   same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
   the order inn, outp, outn, inp. It is drawn once and placed six times.
 * ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. Its
@@ -1027,8 +1027,8 @@ end converters ``xcd0`` and ``xcd5``.
 Verification
 ~~~~~~~~~~~~
 
-``signoff run signoff/ring_core.toml --only drc,lvs`` passes: no DRC error in the kit's
-KLayout deck or Magic's full rules, and the layout matches the schematic.
+``signoff run signoff/ring_core.toml --only drc,lvs`` passes. The kit's KLayout deck and
+Magic's full rules find no error, and the layout matches the schematic.
 ``signoff extract signoff/ring_core.toml ring_core`` writes the extracted netlist
 (capacitance only) that every bench of ``signoff/ring_core.toml`` simulates.
 
@@ -1095,8 +1095,8 @@ Design failures, causes and fixes
 Open items
 ~~~~~~~~~~
 
-* The ring runs at 112.8 MHz at tt on the extraction; the delay cell needs new sizes for
-  the extracted load.
+* The ring runs at 112.8 MHz at tt on the extraction, and the delay cell needs new sizes
+  for the extracted load.
 * The ring bench records 80 ns and needs 11 periods in it, so it fails on the extracted
   core below about 140 MHz and ``core_phase_spacing`` is not measured in CI until the
   ring is sized again or the record is longer.
