@@ -164,8 +164,6 @@ proc ring_core {} {
     set row_y [expr {$tap_bottom + ($tap_lines + 1) * $line_pitch}]
     set row_top [expr {$row_y + $cell_height}]
     set link_bottom $row_top
-    set link_lines 17
-    set top [expr {$link_bottom + ($link_lines + 1) * $line_pitch}]
 
     # DELAY CELL ROW
     # Every cell is flipped upside down, so the inputs' gate channel faces the links.
@@ -208,7 +206,8 @@ proc ring_core {} {
     # met4 with the same length, ten quarter pitches plus its end margins, whatever its
     # span, so each ring node carries the same wire. A segment over a lattice that repeats
     # every quarter pitch covers the same met3 below it wherever it starts. Shields at vss
-    # lie between the tracks, and vss fill takes the rest of each track.
+    # lie between the tracks, and vss fill takes the rest of each track. Two segments
+    # share a track where they fit with a quarter pitch of fill between them.
     set stripe_index {inn 0 outp 1 outn 2 inp 3}
     set links {
         a1 1 outp 2 inp   b1 1 outn 2 inn
@@ -220,26 +219,53 @@ proc ring_core {} {
     set margin 200
     set link_left [expr {$rail_vss}]
     set link_right [expr {$right_vss}]
-    set track 0
+    set windows {}
     foreach {node from from_port to to_port} $links {
         set from_index [expr {4 * $stage_x($from) / $pitch + [dict get $stripe_index $from_port]}]
         set to_index [expr {4 * $stage_x($to) / $pitch + [dict get $stripe_index $to_port]}]
         set low [expr {min($from_index, $to_index)}]
         set high [expr {max($from_index, $to_index)}]
         if {$high - $low > $span} {error "link $node spans [expr {$high - $low}] quarter pitches"}
-        set start [expr {min($low, 23 - $span)}]
+        lappend windows [list $node [expr {max(0, $high - $span)}] [expr {min($low, 23 - $span)}] $from_index $to_index]
+    }
+    set ends {}
+    set placed {}
+    foreach window [lsort -integer -index 1 $windows] {
+        lassign $window node earliest latest from_index to_index
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 1 > $latest} {incr track}
+        if {$track == [llength $ends]} {
+            set start $earliest
+            lappend ends [expr {$start + $span}]
+        } else {
+            set start [expr {max($earliest, [lindex $ends $track] + 1)}]
+            lset ends $track [expr {$start + $span}]
+        }
+        lappend placed [list $node $track $start $from_index $to_index]
+    }
+    set link_lines [expr {2 * [llength $ends] + 1}]
+
+    foreach item $placed {
+        lassign $item node track start from_index to_index
+        set y [expr {$link_bottom + (2 * $track + 2) * $line_pitch}]
         set x1 [expr {$start * $quarter + $quarter / 2 - $margin}]
         set x2 [expr {($start + $span) * $quarter + $quarter / 2 + $margin}]
-        set y [expr {$link_bottom + (2 * $track + 2) * $line_pitch}]
         hwire metal4 $x1 $x2 $y
-        hwire metal4 $link_left [expr {$x1 - 600}] $y
-        hwire metal4 [expr {$x2 + 600}] $link_right $y
+        lappend segments($track) [list $x1 $x2]
         foreach index [list $from_index $to_index] {
             via3 [expr {$index * $quarter + $quarter / 2}] $y
         }
         netlabel $node metal4 [expr {($x1 + $x2) / 2}] $y
-        set link_y($node) $y
-        incr track
+    }
+    foreach track [array names segments] {
+        set y [expr {$link_bottom + (2 * $track + 2) * $line_pitch}]
+        set x $link_left
+        foreach segment [lsort -integer -index 0 $segments($track)] {
+            lassign $segment x1 x2
+            hwire metal4 $x [expr {$x1 - 600}] $y
+            set x [expr {$x2 + 600}]
+        }
+        hwire metal4 $x $link_right $y
     }
     for {set line 0} {$line < $link_lines} {incr line 2} {
         hwire metal4 $link_left $link_right [expr {$link_bottom + ($line + 1) * $line_pitch}]
