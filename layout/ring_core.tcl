@@ -16,12 +16,12 @@ proc delay_cell {} {
     global pfet_lvt nfet
     set devices [list \
         p [list \
-            [list mcp  $pfet_lvt 0.85 2 1 outp {vdd vdd}] \
+            [list mlcp $pfet_lvt 10 2.5 1 vctl {vdd outp}] \
             [list mldp $pfet_lvt 4 1 1 outp {vdd outp}] \
-            [list mlcp $pfet_lvt 10 2.5 1 vctl {outp vdd}] \
-            [list mlcn $pfet_lvt 10 2.5 1 vctl {vdd outn}] \
+            [list mcp  $pfet_lvt 0.85 2 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 0.85 2 1 outn {vdd vdd}] \
             [list mldn $pfet_lvt 4 1 1 outn {outn vdd}] \
-            [list mcn  $pfet_lvt 0.85 2 1 outn {vdd vdd}]] \
+            [list mlcn $pfet_lvt 10 2.5 1 vctl {outn vdd}]] \
         n [list \
             [list m2  $nfet 5 0.5 1 inn {outp tail}] \
             [list mt1 $nfet 4 1 1 vbn {vss tail}] \
