@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 MAIN := build/main
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all clock unit signoff test trim-mismatch crossings
+.PHONY: all clock unit signoff test trim-mismatch crossings layout layout-png
 
 # Whole circuit at tt without mismatch: frequency, phases and duty cycles
 all:
@@ -20,7 +21,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -34,3 +35,15 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passi
 crossings:
 	signoff sim tools/crossings.toml startup ptat_loop ctat_loop replica_loop dac ring \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# ring_core drawn from its script; the GDS and Magic's cells stay in build/layout
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl layout/route.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/ring_core.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
+
+# Picture for the design notes, redrawn by hand after a layout change
+layout-png: build/layout/ring_core.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/ring_core_layout.png 1400
