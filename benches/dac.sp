@@ -4,7 +4,6 @@
 * TN = TP = 0, 1, 2, 4, 8, 16 and 31 (31 from then on). A swapped or misrouted
 * temperature bit reads an error of 50% or more.
 
-.param vdd=1.8
 vsup vdd 0 {vdd}
 
 * stand-in for ptat_core's vbp and ctat_gen's vbc: 2 uA into 10 unit devices
@@ -99,13 +98,16 @@ xlf1 ldf ldf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * starting values for each operating point. signoff runs ngspice with ngbehavior=hsa, under
 * which every point of a dc sweep starts afresh; from nothing, about a third of the points needed
 * gmin stepping (25 to 37 s a run). With these hints none does (about 12 s). Nodes inside the
-* blocks: the bits' switch sources sK, the diode and base switch sources, the dumps.
-.nodeset v(vbp)={vdd-1.2} v(vbc)={vdd-1.2} v(iref)={vdd-1.27} v(outp)=0.6 v(ldp)=0.6 v(outc)=0.6 v(ldc)=0.6
+* blocks: the bits' switch sources sK, the diode and base switch sources, the dumps, and
+* the nodes of idac_freq's line driver.
+.nodeset v(vbp)={vdd-1.2} v(vbc)={vdd-1.2} v(iref)=0.8 v(outp)=0.6 v(ldp)=0.6 v(outc)=0.6 v(ldc)=0.6
 + v(outf)=0.7 v(ldf)=0.7
 + v(xptat.s0)=1.1 v(xptat.s1)=1.1 v(xptat.s2)=1.1 v(xptat.s3)=1.1 v(xptat.s4)=1.1 v(xptat.dump)=0.7
 + v(xctat.s0)=1.1 v(xctat.s1)=1.1 v(xctat.s2)=1.1 v(xctat.s3)=1.1 v(xctat.s4)=1.1 v(xctat.dump)=0.7
 + v(xfreq.sd)=1.1 v(xfreq.sb)=1.1 v(xfreq.s0)=1.1 v(xfreq.s1)=1.1 v(xfreq.s2)=1.1 v(xfreq.s3)=1.1
 + v(xfreq.s4)=1.1 v(xfreq.s5)=1.1 v(xfreq.s6)=1.1 v(xfreq.dump)=0.7
++ v(xfreq.line)={vdd-1.27} v(xfreq.a)={vdd-1.27} v(xfreq.u)={vdd-0.5} v(xfreq.y)=1.35 v(xfreq.ym)=0.7
++ v(xfreq.z)={vdd-1.15} v(xfreq.nb)=0.7 v(xfreq.pb)={vdd-1.25} v(xfreq.qd)=0 v(xfreq.det)=0
 
 .control
 save i(vmp) i(vmc) i(vmf) v(code) v(tc)

@@ -25,11 +25,12 @@ class Loop:
     parent: str = ""  # cell holding the one instance of cell, which then brings net and the port out
 
 
-# OTA output devices, moved off the driven net onto the port that the bench probes
+# OTA output devices (for iref, the reference's switch), moved off the driven net onto the port that the bench probes
 LOOPS = {
     "ptat": Loop("ptat_core", "vbp", ("xpb", "xnb"), "benches/ptat_loop.sp"),
     "ctat": Loop("ctat_gen", "vbc", ("xpb", "xnb"), "benches/ctat_loop.sp"),
     "replica": Loop("replica_bias", "vctl", ("xmo2", "xmom2"), "benches/replica_loop.sp", parent="ring_core"),
+    "iref": Loop("idac_freq", "iref", ("xmsr",), "benches/iref_loop.sp"),
 }
 
 _NGSPICE_ERROR = re.compile(
