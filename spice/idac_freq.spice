@@ -98,8 +98,8 @@ xmz2 u z vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcp iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * PIN HELPERS
-* Drain the pin while xms carries more than about three times its operating current
-* (10 uA against 3 to 4 uA), which happens only after the line has been held low. The pin
+* Drain the pin while xms carries more than about twice its operating current
+* (7.5 uA against 3 to 4 uA), which happens only after the line has been held low. The pin
 * would otherwise come down at the outside 10 uA alone. xmdis is off at the operating point.
 xmq qd z vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmqs qd nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
