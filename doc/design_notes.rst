@@ -495,9 +495,9 @@ fast    187.53 MHz  130.51 MHz   240.58 MHz    8           1.505 mW
 ======  ==========  ===========  ============  ==========  ==========
 
 A scratch copy of the clock netlist at tt, started from its operating point and run for 130 ns,
-gives 193.27 MHz at F = 64 (193.30 MHz over the ten periods before) and 246.18 MHz at F = 127.
-The clock bench's read 0.3 us after the ramp is therefore 5.9% low, and its F = 127 read 0.1 us
-after the step is within 0.1%. span_low, span_high and power are met at tt;
+gives 193.27 MHz at F = 64 (193.30 MHz over the ten periods before), 123.25 MHz at F = 0 and
+246.18 MHz at F = 127. The clock bench's read 0.3 us after the ramp is therefore 5.9% low, its
+F = 0 read 0.1 us after the step 0.74% low, and its F = 127 read within 0.1%. span_low, span_high and power are met at tt;
 function_typical is not, because of that read. A scratch deck of the DAC alone with the bench
 reference and the clock bench's code sequence gives the output current against its
 operating-point value:
