@@ -380,8 +380,10 @@ a ramp, so the line is driven. The pin no longer touches the gates.
   0.91 V (fast), 0.4 V above VSS with margin, and the reference's switch keeps 0.19 V or more
   of VSD (saturated). The loop's dominant pole is the pin, 1 pF of bench plus a 3.2 pF MIM cap.
 - Pin helpers. ``xmdis`` drains the pin while ``xms`` carries more than about twice its
-  operating current, and ``xmcl`` stops ``sd`` from floating far below VSS. Both are off at
-  the operating point (the DAC's output current is the same to six digits without them).
+  operating current, and ``xmchg`` (pfet w=4 l=1) charges it while ``xms`` carries less than
+  about half of it (2 uA, set by ``xmqs2`` against a copy of the ``z`` current). ``xmcl`` stops
+  ``sd`` from floating far below VSS. All three are off at the operating point (the DAC's
+  output current is the same to five digits without them, at every corner).
 - Ramp hold. A 2 pF MIM cap from VDD into 50 kOhm drives ``xmpo`` (w=60 l=0.5), which holds the
   line low while VDD rises near 9 V/us. It releases with a time constant of 100 ns.
 - Bias. 108 kOhm of res_high_po into an NMOS diode, about 10 uA at tt.
@@ -483,38 +485,54 @@ One corner takes about 3 s, and 40 samples about a minute at ``-j 2``.
 Settling
 ~~~~~~~~
 
-The settling target is not met. ``signoff sim signoff/saccade_ring.toml clock --corner
-tt,slow,fast -j 2`` (schematic) reads:
+The settling target is not met after the ramp. It is met after the code steps.
 
-======  ==========  ===========  ============  ==========  ==========
-corner  F = 64      F = 0        F = 127       outputs     power
-======  ==========  ===========  ============  ==========  ==========
-tt      181.90 MHz  122.34 MHz   246.00 MHz    8           1.090 mW
-slow    158.63 MHz  94.25 MHz    241.19 MHz    7           0.616 mW
-fast    187.53 MHz  130.51 MHz   240.58 MHz    8           1.505 mW
-======  ==========  ===========  ============  ==========  ==========
+A scratch deck of the DAC alone (the bench reference, an ictl load of 2 x ``nfet`` w=4 l=1, the
+clock bench's ramp and code sequence, schematic) gives the output current averaged over each
+read window of the clock bench, against the operating point of the same deck:
 
-A scratch copy of the clock netlist at tt, started from its operating point and run for 130 ns,
-gives 193.27 MHz at F = 64 (193.30 MHz over the ten periods before), 123.25 MHz at F = 0 and
-246.18 MHz at F = 127. The clock bench's read 0.3 us after the ramp is therefore 5.9% low, its
-F = 0 read 0.1 us after the step 0.74% low, and its F = 127 read within 0.1%. span_low, span_high and power are met at tt;
-function_typical is not, because of that read. A scratch deck of the DAC alone with the bench
-reference and the clock bench's code sequence gives the output current against its
-operating-point value:
+======  ==========================  ==========================  ==========================
+corner  F = 64, 0.3 us after ramp   F = 0, 0.1 us after step    F = 127, 0.1 us after step
+======  ==========================  ==========================  ==========================
+tt      20.051 uA (-0.55%)          10.078 uA (-0.04%)          30.087 uA (0.00%)
+slow    20.448 uA (+1.52%)          10.080 uA (+0.09%)          30.057 uA (0.00%)
+fast    19.955 uA (-1.13%)          10.086 uA (-0.06%)          30.118 uA (0.00%)
+======  ==========================  ==========================  ==========================
 
-======  ========================  =========================  ===========================
-corner  F = 64 at 0.3 us after    F = 0 at 0.1 us after      F = 127 at 0.1 us after
-======  ========================  =========================  ===========================
-tt      19.35 uA (-4.0%)          9.99 uA (-0.9%)            30.06 uA (-0.1%)
-slow    6.40 uA (-68%)            8.85 uA (-12%)             29.96 uA (-0.3%)
-fast    19.76 uA (-2.1%)          10.05 uA (-0.4%)           30.11 uA (0.0%)
-======  ========================  =========================  ===========================
+Before ``xmchg`` the same deck read -3.1% (tt) and -52% (slow) at F = 64, and -0.25% (tt) and
+-1.5% (slow) at F = 0.
 
-The code steps are nearly settled, because the line driver restores the line within tens of
-nanoseconds and ``u`` does not move. The ramp is not. The line is held low while VDD rises, so
-the reference delivers far more than 10 uA and charges the pin to near ``sd``, and the loop
-then brings the pin back at its 1.4 MHz crossover, slew-limited by the outside 10 uA below the
-helper's threshold. At slow the hold releases late and the pin comes down last of all.
+``signoff sim signoff/saccade_ring.toml clock --corner tt,slow,fast -j 2`` (schematic) fails at
+the F = 64 read at tt and slow. Its figures stop at the first unsettled read, so the table
+gives every read of the same run from its data, against the operating point of the same deck:
+
+======  =========================  ========================  ==========================  =======  ========
+corner  F = 64 (from op)           F = 0 (from op)           F = 127 (from op)           outputs  power
+======  =========================  ========================  ==========================  =======  ========
+tt      192.60 (193.28), -0.35%    123.21 (123.24), -0.02%   246.17 (246.21), -0.02%     8        1.151 mW
+slow    189.95 (188.64), +0.70%    114.35 (114.33), +0.02%   242.01 (242.02), -0.01%     8        0.841 mW
+FASTROW
+======  =========================  ========================  ==========================  =======  ========
+
+The earlier run of this bench at slow, with one output short (``outputs_ok`` = 7), read F = 64 at
+158.6 MHz, with the DAC at about a third of its current at that read. It is not seen with
+``xmchg``, and it was not traced further.
+
+The code steps settle because the line driver restores the line within tens of nanoseconds
+and ``u`` does not move. After the ramp the sequence is as follows. The line rides up with VDD
+until the hold takes it, and the hold's fall drags ``sd`` to VSS, so the reference is off and
+the pin is near VSS when the ramp ends. With the pin low, ``xms`` is off and ``u`` sits at its
+floor, so the line driver itself keeps the line near VSS. ``xmchg`` now charges the pin in
+about 30 ns instead of 150 ns (tt) or 200 ns (slow). The line is still held low for about 80 ns
+after the ramp (``det`` decays with 100 ns), so the reference charges the pin to about 1.1 V,
+and ``xmdis`` and the loop bring it back. The last tens of millivolts settle at the loop's own
+rate (about 60 ns) and start too late, about 100 ns after the ramp.
+
+The settling is bounded by the loop. Near the operating point 1 mV at the pin moves the output
+current by about 0.5%, so for 0.2% at the read the pin must be within about 20 mV of its
+operating voltage 50 ns after the ramp. That needs the pin held near its operating voltage
+through the ramp, or a hold that releases at the end of the ramp, and not a faster loop,
+because the right-half-plane zero keeps the crossover near 1.4 MHz.
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -554,6 +572,21 @@ Design failures, causes and fixes
 8. **sd dragged to -18 V.** With the pin near VSS the reference's switch is off, and a falling
    line pulled the floating ``sd`` tens of volts negative through the units' channel charge.
    The pin then stayed low for 100 ns. Fixed with ``xmcl``.
+
+9. **Pin charged late after the ramp.** The pin ends the ramp near VSS, because ``sd`` is
+   dragged to VSS while the hold pulls the line down. The reference alone then charged it
+   over 150 ns (tt) to 200 ns (slow), and the F = 64 read was 52% low at slow in the DAC's
+   scratch deck. Fixed with ``xmchg``, which charges the pin while ``xms`` carries less than
+   2 uA.
+
+10. **A closer discharge threshold leaked at fast.** ``xmqs`` at w=2 (5 uA, 1.4 times the
+    operating current) let ``xmdis`` conduct at the fast operating point, and the output at
+    F = 64 read 24.8 uA instead of 20.2 uA. Kept at w=3 (7.5 uA).
+
+11. **A current-mode ramp detector did not help.** An NMOS diode beside ``xrd``, mirrored 30
+    times onto the line, still held ``det`` near 0.5 V for 60 ns after the ramp and read -2.8%
+    at tt. The hold's release is set by the time constant of ``xcd`` and ``xrd``, and its
+    height by the same product, so neither change of R or C alone moves it.
 
 9. **Pin stuck high after the ramp.** Held low, the line let the reference charge the pin to
    1.4 V, and the outside 10 uA brought it down over 0.4 us. ``xmdis`` now drains it above

@@ -104,6 +104,12 @@ xcp iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xmq qd z vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmqs qd nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmdis iref qd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Charge the pin while xms carries less than about half its operating current (2 uA),
+* which happens only while the pin is far below its operating voltage after the ramp.
+* The reference alone charges it late, because sd sits near VSS until the line comes down.
+xmq2 qc z vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqs2 qc nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xmchg iref qc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Hold sd near VSS at worst. With the pin low the switch is off, and a falling line
 * otherwise drags the floating sd tens of volts negative through the units' charge partition.
 xmcl vdd nb sd vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
