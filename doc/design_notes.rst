@@ -407,9 +407,9 @@ outside 15 to 25 uA at F = 64, or on a loop gain below 10 at 10 Hz.
 ======  ============  =========  ======  ======  ===========
 corner  phase margin  crossover  iref    line    switch VSD
 ======  ============  =========  ======  ======  ===========
-tt      66.7 deg      1.42 MHz   0.816   0.529   0.368 V
-slow    63.7 deg      1.33 MHz   0.714   0.299   0.485 V
-fast    64.5 deg      1.49 MHz   0.913   0.815   0.195 V
+tt      66.4 deg      1.42 MHz   0.816   0.529   0.368 V
+slow    63.2 deg      1.33 MHz   0.714   0.299   0.485 V
+fast    64.3 deg      1.49 MHz   0.913   0.815   0.195 V
 ======  ============  =========  ======  ======  ===========
 
 The crossover cannot go much higher. The reference units' channel charge is shared with their
@@ -480,6 +480,8 @@ ptat_bit_error_pct      0.57 to 3.98         0.89
 ctat_bit_error_pct      0.72 to 4.71         0.92
 ======================  ===================  =======  ============
 
+The run was repeated with ``xmchg`` in place and gave the same row (3 sigma 0.2315 LSB).
+
 One corner takes about 3 s, and 40 samples about a minute at ``-j 2``.
 
 Settling
@@ -503,7 +505,7 @@ Before ``xmchg`` the same deck read -3.1% (tt) and -52% (slow) at F = 64, and -0
 -1.5% (slow) at F = 0.
 
 ``signoff sim signoff/saccade_ring.toml clock --corner tt,slow,fast -j 2`` (schematic) fails at
-the F = 64 read at tt and slow. Its figures stop at the first unsettled read, so the table
+the F = 64 read at every corner. Its figures stop at the first unsettled read, so the table
 gives every read of the same run from its data, against the operating point of the same deck:
 
 ======  =========================  ========================  ==========================  =======  ========
@@ -511,7 +513,7 @@ corner  F = 64 (from op)           F = 0 (from op)           F = 127 (from op)  
 ======  =========================  ========================  ==========================  =======  ========
 tt      192.60 (193.28), -0.35%    123.21 (123.24), -0.02%   246.17 (246.21), -0.02%     8        1.151 mW
 slow    189.95 (188.64), +0.70%    114.35 (114.33), +0.02%   242.01 (242.02), -0.01%     8        0.841 mW
-FASTROW
+fast    192.36 (193.57), -0.62%    130.85 (130.90), -0.03%   240.64 (240.64), -0.00%     8        1.541 mW
 ======  =========================  ========================  ==========================  =======  ========
 
 The earlier run of this bench at slow, with one output short (``outputs_ok`` = 7), read F = 64 at
@@ -561,7 +563,7 @@ Design failures, causes and fixes
 6. **Reference loop unstable.** The first driver, with the pin straight into ``xms``, crossed
    over at 23 MHz with a margin of -129 deg at tt, against an expected 6 MHz. The reference
    units' charge partition feeds the line into the pin (the right-half-plane zero above).
-   Fixed with 37 kOhm of degeneration on ``xms`` and the MIM cap at the pin (63.7 to 66.7 deg).
+   Fixed with 37 kOhm of degeneration on ``xms`` and the MIM cap at the pin (63.2 to 66.4 deg with ``xmchg``).
    More degeneration (74 kOhm) raised the pin to 1.1 V at fast, above the reference switch's
    saturation.
 
