@@ -530,6 +530,37 @@ after the ramp (``det`` decays with 100 ns), so the reference charges the pin to
 and ``xmdis`` and the loop bring it back. The last tens of millivolts settle at the loop's own
 rate (about 60 ns) and start too late, about 100 ns after the ramp.
 
+Start-up variants were tried in the same scratch deck (schematic, the F = 64 read against
+the operating point). None is adopted, because none meets 0.2% at all three corners:
+
+=====================================================  ========  ========  ========
+variant                                                tt        slow      fast
+=====================================================  ========  ========  ========
+present design                                         -0.56%    +1.52%    -1.13%
+hold cut to zero 5 ns after the ramp (behavioural)     -0.49%    -0.19%    -0.42%
+no hold                                                +0.02%    -3.93%    +0.05%
+``xmpo`` w=30 / 15 / 8                                 -1.34% /  -15.3% /  -0.93% /
+                                                       -2.93% /  +3.50% /  -1.10% /
+                                                       -2.45%    +2.30%    -0.72%
+no hold, ``xm2`` m=80                                  -2.66%    +0.26%    -1.07%
+no hold, stack bias doubled (``xmib`` w=16)            +0.47%    -13.6%    +0.14%
+hold through a pfet w=200 l=1, gate two pfet diodes    +0.03%    -1.97%    +0.06%
+(w=2 l=1, 5 uA) below VDD
+=====================================================  ========  ========  ========
+
+What they show:
+
+- A hold that releases exactly at the end of the ramp is not enough. At tt the pin still
+  overshoots by 0.4 V at 240 ns, and the loop then decays with about 66 ns, every node of the
+  driver and the loop together (pin error about 1.5 times the line's).
+- Without the hold, tt and fast settle within 0.05%, because the line comes down from above
+  while ``xmchg`` charges the pin, and the pin overshoots by only 80 mV. At slow the line ends
+  the ramp 1.2 V above its target and ``xm2`` pulls it down at its limit of 40 times the
+  stack bias (about 7 mV/ns, 43 pF), so it is still falling at the read.
+- So the hold is needed at slow only, and it must stop at the line's target, not at VSS. A
+  pfet follower does that at tt and fast, but at slow the target is 0.30 V, below any pfet
+  follower's reach, and its two-diode reference has no headroom at 1.62 V.
+
 The settling is bounded by the loop. Near the operating point 1 mV at the pin moves the output
 current by about 0.5%, so for 0.2% at the read the pin must be within about 20 mV of its
 operating voltage 50 ns after the ramp. That needs the pin held near its operating voltage
@@ -590,18 +621,30 @@ Design failures, causes and fixes
     at tt. The hold's release is set by the time constant of ``xcd`` and ``xrd``, and its
     height by the same product, so neither change of R or C alone moves it.
 
-9. **Pin stuck high after the ramp.** Held low, the line let the reference charge the pin to
-   1.4 V, and the outside 10 uA brought it down over 0.4 us. ``xmdis`` now drains it above
-   about twice the operating current of ``xms``. A threshold below the operating current
-   (``xmqs`` w=1) stayed on at the operating point and moved the output by 50%.
+12. **Pin stuck high after the ramp.** Held low, the line let the reference charge the pin to
+    1.4 V, and the outside 10 uA brought it down over 0.4 us. ``xmdis`` now drains it above
+    about twice the operating current of ``xms``. A threshold below the operating current
+    (``xmqs`` w=1) stayed on at the operating point and moved the output by 50%.
+
+13. **A narrower hold made the ramp worse.** ``xmpo`` at w=30, 15 or 8 left the F = 64
+    read between -15% and +3.5% at slow and between -0.7% and -2.9% at tt and fast. Kept at w=60.
+
+14. **A stronger line driver alone did not replace the hold.** Without ``xmpo``, doubling
+    ``xm2`` or the stack bias changed the read at slow from -3.9% to +0.3% and -13.6%, and
+    moved tt and fast by up to 2.7%, because the start-up then depends on the race between the
+    falling line and the charging pin.
+
+15. **A pfet hold follower has no headroom at slow.** Pulling the line down through a pfet
+    whose gate is two pfet diodes below VDD holds it at its target within tens of millivolts
+    at tt and fast, but at 1.62 V the two diodes need more than VDD, and the read was -2.0%.
 
 Open points
 ~~~~~~~~~~~
 
-- Settling after the ramp (see Settling). The next step is to keep the line near its target
-  through the ramp instead of at VSS, so the reference never charges the pin far above its
-  operating point: a hold that clamps the line to ``u`` - VGS rather than to VSS, or a pin
-  precharge from the tracking replica.
+- Settling after the ramp (see Settling). The hold should pull the line down only while it is
+  above its target, which ``a`` already gives within 15 mV. The next step is an nfet
+  comparator of the line against ``a`` that gates ``xmpo``, so the hold stops at the target at
+  every corner and is off at the operating point.
 - One output did not toggle in the slow clock run (``outputs_ok = 7``); not yet traced.
 - ``ptat_bit_error_pct`` and ``ctat_bit_error_pct`` under mismatch reach 4 to 5% (worst of 40
   samples), from the given w=1 l=8 unit at 1.7% per unit.
