@@ -641,6 +641,8 @@ Design failures, causes and fixes
 15. **A pfet hold follower has no headroom at slow.** Pulling the line down through a pfet
     whose gate is two pfet diodes below VDD holds it at its target within tens of millivolts
     at tt and fast, but at 1.62 V the two diodes need more than VDD, and the read was -2.0%.
+    A small direct hold beside it (``xmpd`` w=8 or 20 to VSS) brought slow no closer than
+    -0.54% and put tt back at -1.1% or worse.
 
 Open points
 ~~~~~~~~~~~
