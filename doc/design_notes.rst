@@ -560,7 +560,9 @@ What they show:
 - The pfet follower hold was also run in the clock bench on a copy of the cells
   (``signoff sim signoff/saccade_ring.toml clock --corner tt,fast -j 2``, schematic). Every
   read settled: F = 64 at +0.021% (tt) and +0.027% (fast), F = 0 and F = 127 within 0.01%,
-  with 8 outputs and 1.154 mW (tt). It stays out of the cell until slow is met.
+  with 8 outputs and 1.154 mW (tt). At slow (``--corner slow``) the run failed with too few
+  periods in the F = 64 window, so the ring was still far from its frequency. It stays out of
+  the cell until slow is met.
 - So the hold is needed at slow only, and it must stop at the line's target, not at VSS. A
   pfet follower does that at tt and fast, but at slow the target is 0.30 V, below any pfet
   follower's reach, and its two-diode reference has no headroom at 1.62 V.
