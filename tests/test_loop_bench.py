@@ -259,7 +259,9 @@ def test_the_iref_loop_opens_at_the_reference_switch():
     assert any(line.startswith("xmsr ota vss sd vdd ") for line in lines)
     assert any(line.startswith("xms z iref ms vss ") for line in lines)
     assert any(line.startswith("xcp iref vss ") for line in lines)
-    assert sum("iref" in line.split() for line in lines if line.startswith("xm")) == 2
+    # the sense device and the pin's discharge and charge helpers stay on the pin
+    on_pin = sorted(line.split()[0] for line in lines if line.startswith("xm") and "iref" in line.split())
+    assert on_pin == ["xmchg", "xmdis", "xms"]
 
 
 @pytest.mark.parametrize("old, new, message", [
