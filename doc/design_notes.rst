@@ -983,7 +983,7 @@ Floor plan
 
 From the top down: the link channel, the delay-cell row, the tap channel and the
 converter row, with the replica beside the row on the right. The core measures
-177.7 um x 85.8 um (``ring_core.area_um2`` = 15254 from
+177.7 um x 79.4 um (``ring_core.area_um2`` = 14116 from
 ``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 23.44 um.
 
 * The row holds dummy, stage 1, 2, 4, 3, dummy, every cell in the same orientation and
@@ -993,9 +993,10 @@ converter row, with the replica beside the row on the right. The core measures
   the same length, ten quarter pitches plus 0.2 um at each end (59.0 um, 2.52 pitches).
   The longest link, stage 2 to stage 3, sets that length, and a shorter link runs on past
   its far end. The ports below a segment repeat every quarter pitch, so a segment covers
-  the same met3 wherever it starts. Each segment has its own track between vss shields,
-  vss fill takes the rest of each track, and every ring port rises through the whole
-  channel, so all eight ring nodes carry the same wire.
+  the same met3 wherever it starts. The segments lie on six tracks between vss shields
+  (two tracks hold two segments each, a quarter pitch apart), vss fill takes the rest of
+  each track, and every ring port rises through the whole channel, so all eight ring
+  nodes carry the same wire.
 * vss stripes halfway between the ring ports, in the link channel, keep the ports of
   different stages from coupling to each other. Each of those neighbours switches at its
   own phase, which the total capacitance does not show.
@@ -1043,11 +1044,12 @@ Extracted, ``python3 -m saccade_ring.node_caps`` after ``signoff extract``:
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 a1       b1       a2       b2       a3       b3       a4       b4       spread
 ======== ======== ======== ======== ======== ======== ======== ======== ========
-38.37 fF 38.32 fF 38.34 fF 38.30 fF 38.28 fF 38.31 fF 38.31 fF 38.30 fF 0.24%
+36.32 fF 36.33 fF 36.34 fF 36.30 fF 36.34 fF 36.32 fF 36.30 fF 36.31 fF 0.11%
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 
-The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a1's link one pitch
-too long. ``signoff run signoff/ring_core.toml --only faults`` catches it at 9.05%.
+The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
+return, one pitch too long. ``signoff run signoff/ring_core.toml --only faults`` catches
+it at 9.22%.
 
 Spacing of the extracted core, from the ring bench's own deck as ``signoff sim
 signoff/ring_core.toml ring --corner CORNER`` writes it, run again by hand for 160 ns
@@ -1057,16 +1059,16 @@ frequencies:
 ======= ======= =========== =================== ===========
 corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
 ======= ======= =========== =================== ===========
-tt      20 uA   112.8       0.055               51.3
-slow    22 uA   108.3       0.061               52.4
-fast    19.4 uA 122.6       0.043               49.4
+tt      20 uA   115.5       0.073               51.3
+slow    22 uA   111.0       0.095               52.4
+fast    19.4 uA 125.1       0.056               49.4
 ======= ======= =========== =================== ===========
 
 The schematic at tt gives 204.3 MHz and 0.019 deg
 (``signoff sim signoff/ring_core.toml ring --corner tt --schematic``). The extracted
-wiring, about 38 fF on each ring node against the 3 fF estimate, slows the ring by 45%
-at the same current. In the extraction a node carries about 16 fF in the link channel,
-13.5 fF on the output's own wiring in its cell, 7.5 fF in the tap channel and at the two
+wiring, about 36 fF on each ring node against the 3 fF estimate, slows the ring by 43%
+at the same current. In the extraction a node carries about 14 fF in the link channel,
+13 fF on the output's own wiring in its cell, 8 fF in the tap channel and at the two
 converter inputs, and 1.4 fF on the input wiring of the next cell. The ring must be
 sized again for 192 MHz with that load.
 
@@ -1080,7 +1082,8 @@ Design failures, causes and fixes
 * 48 fF of extracted wiring on each ring node in the first layout. Every track ran the
   whole cell and every port stripe the whole cell height. Tracks now end at their last
   via, stripes end at their last track unless they leave the cell, and the cells are
-  flipped so the inputs leave at the link side (33 fF with the first sizes).
+  flipped so the inputs leave at the link side (33 fF with the first sizes). Shared link
+  tracks and output devices moved next to the output stripes took 2 fF more off.
 * Spacing error of 2.3 deg on the extraction with the eight node capacitances within
   0.45%. P0 and P6 came from the converters at the ends of the row, whose internal node
   ca had 0.35 fF less wiring for want of a neighbour, and P1 and P7 ran 1.5 deg late
@@ -1095,7 +1098,7 @@ Design failures, causes and fixes
 Open items
 ~~~~~~~~~~
 
-* The ring runs at 112.8 MHz at tt on the extraction, and the delay cell needs new sizes
+* The ring runs at 115.5 MHz at tt on the extraction, and the delay cell needs new sizes
   for the extracted load.
 * The ring bench records 80 ns and needs 11 periods in it, so it fails on the extracted
   core below about 140 MHz and ``core_phase_spacing`` is not measured in CI until the
