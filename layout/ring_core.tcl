@@ -1,6 +1,3 @@
-# ring_core layout: replica bias, a row of six delay cells and eight converters.
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring_core.tcl
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here route.tcl]
 

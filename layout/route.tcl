@@ -1,6 +1,3 @@
-# Drawing helpers and the two-row cell builder used by ring_core.tcl.
-# Every coordinate here is in nanometres, on the 5 nm grid.
-
 # METAL RULES USED
 set track_width 320      ;# met2 track, holds a via1 or via2 pad
 set track_pitch 800
@@ -9,6 +6,7 @@ set stub_width 260       ;# met1 stub from a device terminal
 set device_gap 400       ;# between the outer edges of two guard rings
 set edge_margin 200      ;# track ends to the cell edge
 
+# Coordinates are integer nanometres on the 5 nm grid, and um gives Magic a distance.
 proc um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
@@ -43,13 +41,22 @@ proc via3 {x y} {
     rect via3 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
 }
 
+proc half_width {layer} {
+    global track_width stripe_width stub_width
+    switch $layer {
+        metal1 {return [expr {$stub_width / 2}]}
+        metal2 {return [expr {$track_width / 2}]}
+        default {return [expr {$stripe_width / 2}]}
+    }
+}
+
 proc hwire {layer x1 x2 y} {
-    set half [expr {$layer eq "metal2" ? 160 : 200}]
+    set half [half_width $layer]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc vwire {layer x y1 y2} {
-    set half [expr {$layer eq "metal1" ? 130 : 200}]
+    set half [half_width $layer]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
@@ -74,7 +81,6 @@ proc read_mag {cellname} {
     set scale 5
     set layer ""
     set shapes [dict create]
-    set fixed {}
     foreach line [split $text "\n"] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
             set scale [expr {10.0 * $a / $b}]
@@ -82,12 +88,9 @@ proc read_mag {cellname} {
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict lappend shapes $layer [list [grid [expr {$x1 * $scale}]] [grid [expr {$y1 * $scale}]] \
                 [grid [expr {$x2 * $scale}]] [grid [expr {$y2 * $scale}]]]
-        } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set fixed [list [grid [expr {$x1 * $scale}]] [grid [expr {$y1 * $scale}]] \
-                [grid [expr {$x2 * $scale}]] [grid [expr {$y2 * $scale}]]]
         }
     }
-    return [list $shapes $fixed]
+    return $shapes
 }
 
 proc bbox_of {rects} {
@@ -118,7 +121,7 @@ proc device {model w l nf side} {
     foreach child [cellname list children generated] {
         if {[lsearch $before $child] < 0} {set name $child}
     }
-    lassign [read_mag $name] shapes fixed
+    set shapes [read_mag $name]
     load $current_cell
 
     set tap {}
@@ -154,7 +157,6 @@ proc device {model w l nf side} {
     foreach layer {psubdiffcont nsubdiffcont} {
         if {[dict exists $shapes $layer]} {lappend sidecont {*}[dict get $shapes $layer]}
     }
-    lassign $ring rx1 ry1 rx2 ry2
     set left {}; set right {}
     foreach r $sidecont {
         lassign $r x1 y1 x2 y2
@@ -177,7 +179,7 @@ proc device {model w l nf side} {
 #
 # Device entry: {name model w l nf gate {stripe nets, left to right}}
 
-proc track_span {cell entry index width} {
+proc track_span {entry index width} {
     global edge_margin
     set centre [expr {$width / 2}]
     if {[llength $entry] == 1} {
@@ -234,7 +236,7 @@ proc natural_width {cell spec} {
 }
 
 proc build_cell {cell spec} {
-    global layout track_pitch track_width stub_width device_gap edge_margin current_cell
+    global layout track_pitch device_gap edge_margin current_cell
 
     set current_cell $cell
     load $cell
@@ -285,7 +287,7 @@ proc build_cell {cell spec} {
             set ty [expr {$edge + $sense * (460 + $index * $track_pitch)}]
             set part 0
             foreach net $entry {
-                lassign [track_span $cell $entry $part $width] x1 x2
+                lassign [track_span $entry $part $width] x1 x2
                 lappend layout($cell,tracks,$channel) [list $net $ty $x1 $x2]
                 set layout($cell,used,$channel,$ty,$x1) {}
                 incr part

@@ -1,8 +1,4 @@
-"""Ring-node capacitances of the extracted ring_core, and their spread.
-
-Prints `name = number` lines for signoff. The netlist comes from $SIGNOFF_NETLIST,
-or from the path given on the command line, or from build/extracted/ring_core.spice.
-"""
+"""Ring-node capacitances of the extracted ring_core and their spread, as `name = number` lines."""
 
 import os
 import re
