@@ -986,6 +986,11 @@ converter row, with the replica beside the row on the right. The core measures
 177.7 um x 79.4 um (``ring_core.area_um2`` = 14116 from
 ``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 23.44 um.
 
+.. figure:: ring_core_layout.png
+
+   The drawn core, from ``make layout-png`` (met1 blue, met2 magenta, met3 cyan, met4
+   grey outlines): links above the row, converters below, replica on the right.
+
 * The row holds dummy, stage 1, 2, 4, 3, dummy, every cell in the same orientation and
   flipped upside down, so the inputs' gate channel faces the links. The dummies' vbn and
   inputs are tied to vss and their vctl to vdd, as in the schematic.
