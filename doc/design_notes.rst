@@ -500,7 +500,7 @@ Circuit as drawn
 * ``delay_cell``: nfet_01v8 pair 5/0.5; tail = 3 instances of the unit nfet_01v8 4/1
   (the unit is the ``ictl`` diode, so the tail is 3 x I_CTL = 60 uA); symmetric loads of
   pfet_01v8_lvt, a diode 4/1 beside a device at ``vctl`` of 10/2.5 (same W/L, 6.25 times
-  the area), on each side; one pfet_01v8_lvt 0.85/2 MOS capacitor on each output, gate on
+  the area), on each side; one pfet_01v8_lvt 2.15/2 MOS capacitor on each output, gate on
   the output, source, drain and body at VDD. 11 MOSFETs. ``inp`` high gives ``outp`` high
   (non-inverting), so four stages and one crossed return make the inverting loop, T = 8
   stage delays. The sizes come from the matching work below; the first cut had a 3/0.3
@@ -515,14 +515,18 @@ Circuit as drawn
   (nfet 0.42/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
   pfet_01v8_lvt 4x4 MOS capacitor (in inversion), ``vbn`` to VSS with an nfet_01v8 5x5. 15
   MOSFETs.
-* ``diff2cmos``: pfet_01v8_lvt inputs 0.84/0.35 with their sources at VDD, an nfet_01v8
-  1/0.5 mirror, then two inverters (P 0.84 / N 0.42, then P 1 / N 0.8, L = 0.15 um). 8
-  MOSFETs, no bias port (see Converter below).
+* ``diff2cmos``: two halves, one a ring node. Each has a 4x4 um MIM coupling capacitor
+  (``sky130_fd_pr__cap_mim_m3_1``, 29 fF) into an inverter (nfet_01v8 0.42/0.25,
+  pfet_01v8 1/0.25) held at its own trip point by 290 kOhm of ``res_xhigh_po_0p35``
+  (l = 50 um) from its output to its input. Second inverters (N 0.42, P 0.84, L 0.15)
+  feed a cross-coupled pair (0.42/0.15) on ``ya``/``yb``, and an output inverter (N 0.84,
+  P 1.68) on ``yb`` drives ``out``, with a twin on ``ya``. 16 MOSFETs, 2 capacitors,
+  2 resistors, no bias port (see Converter below).
 * ``ring_core``: replica_bias, stages xs1..xs4, dummies xd0 and xd5 (tail gate, inputs at
   VSS and ``vctl`` at VDD: off, on no ring node, so every ring node carries the same load;
   they stand for the row's end cells in the layout), eight converters (P[k] from stage k+1's
   (outp, outn), P[k+4] from the same pair swapped), and 3 fF to VSS on each ring node as an
-  *estimated* wire load. 145 MOSFETs and one met1 short.
+  *estimated* wire load. 209 MOSFETs, 16 MIM capacitors, 16 poly resistors and one met1 short.
 * Output load in the benches (not in ring_core): ``sky130_fd_sc_hd__dfxtp_1`` clock pin and
   50 um of met1 in 3 RC segments. The met1 figure is an estimate: 0.125 Ohm/sq at 0.14 um
   width gives 50/0.14 = 357 squares = 45 Ohm (not 6 Ohm), and ~0.1 fF/um gives 5 fF.
@@ -675,61 +679,80 @@ show the operating point converged (by gmin stepping at some corners).
 Converter
 ~~~~~~~~~
 
-The ring's nodes swing down from VDD by the swing that the replica sets (|Vt| plus the
-overdrive of the lvt loads). The converter uses that directly. Two pfet_01v8_lvt input
-devices have their sources at VDD, so each is off at the top of the swing and on at the
-bottom, with no tail and no bias. XMPA (gate ``inn``) pulls the internal node ``ca`` up;
-XMPB (gate ``inp``) feeds an nfet 1:1 mirror that pulls ``ca`` down. ``ca`` swings rail to
-rail into two inverters. Static current flows only while XMPB is on, half of each period.
-The input devices are lvt PMOS like the ring's loads, so their on-current follows the
-replica from corner to corner.
+Each ring node drives a MIM coupling capacitor into a CMOS inverter whose input is held
+at its own trip point by a poly resistor from its output. At DC the capacitor blocks the
+ring's level, so the inverter sits where its input equals its output, whatever the
+corner or its devices' mismatch, and the ring's swing is centred on that point. ``inp``
+and ``inn`` each have their own half, so both ring nodes see the same capacitance, and
+the converter has no bias port.
 
-The input width (0.84 um) also sets the ring nodes' load. With 0.84/0.35 the ring at tt,
-20 uA runs at 192.10 MHz against 192.36 MHz with the first converter.
+The self-bias does not put the trip point exactly on the signal's midpoint. It holds the
+mean of the inverter's output equal to the mean of its input, so a trip point away from
+half the supply moves the input off centre by a few tens of mV and shifts that half's
+rising and falling edges in opposite directions. The two halves carry the same error
+with opposite signs on any one output edge, so a cross-coupled pair on the second
+inverters' outputs (``ya``, ``yb``) makes them switch together and the error cancels in
+``out``. Equal L on the first inverter's devices keeps its trip point near half the
+supply from corner to corner.
 
-Figures from ``benches/ring.sp`` (schematic), all eight outputs loaded by
-``output_load``. Commands: ``signoff sim signoff/saccade_ring.toml ring --corner tt``,
-``... --corner slow --at ictl=20.8u`` and ``... --corner fast --at ictl=19.6u``. Skew is the
-largest departure of an output's high time from half a period; current is the mean of
-``xc0`` and ``xc4``, load charging included.
+The resistor and the coupling capacitor give about 9 ns, long against the 5.2 ns
+period. The bias follows the ring's mean within about 25 ns at tt and 55 ns at the slow
+corner (a scratch run of the converter bench to 90 ns, edge by edge), so both benches
+now read their figures after that.
 
-======  =======  ========  ===========  ===========  =========  ==========
-corner  I_CTL    f (MHz)   duty min %   duty max %   skew (ps)  current uA
-======  =======  ========  ===========  ===========  =========  ==========
-tt      20 uA    192.10    49.92        49.93        4          15.1
-slow    20.8 uA  192.29    51.10        51.11        57         11.7
-fast    19.6 uA  190.42    48.64        48.64        72         23.0
-======  =======  ========  ===========  ===========  =========  ==========
+The ring node sees the 29 fF capacitor in series with the inverter's input, which is
+less than the first cut's lvt gates. The ring ran at 234.3 MHz at tt, 20 uA, and the
+delay cell's capacitor was raised from 0.85/2 to 2.15/2 (196.2 MHz at 2.0/2, 190.5 MHz at
+2.2/2): ``signoff sim signoff/saccade_ring.toml ring --corner tt --samples 0`` gives
+191.91 MHz, 0.824 mW, spacing error 0.017 deg, duty 49.80% (schematic). The ring swing on
+that bench reads 0.760 V against 0.873 V with the first cut; the cause has not been
+looked at. The capacitor is the cell's temperature lever, so the coefficients under
+Ring-node matching were taken with the 0.85/2 capacitor and must be taken again.
 
-The first converter on the same bench (``--at ictl=21u`` at slow and ``19.1u`` at fast):
+Converter figures, ``signoff sim signoff/saccade_ring.toml conv --corner tt,slow,fast
+--samples 0`` (schematic, delay cell capacitor 2.15/2):
 
-======  =======  ========  ===========  ===========  =========  ==========
-corner  I_CTL    f (MHz)   duty min %   duty max %   skew (ps)  current uA
-======  =======  ========  ===========  ===========  =========  ==========
-tt      20 uA    192.36    51.61        51.61        84         16.6
-slow    21 uA    193.34    47.97        47.97        105        8.6
-fast    19.1 uA  189.21    53.10        53.10        164        31.9
-======  =======  ========  ===========  ===========  =========  ==========
+======  ==========  =========  =========  =========  ==========
+corner  delay (ps)  rise (ps)  fall (ps)  skew (ps)  current uA
+======  ==========  =========  =========  =========  ==========
+tt      308.7       313.2      304.1      9.0        20.9
+slow    704.2       716.5      692.0      24.6       14.6
+fast    59.6        61.7       57.5       4.3        49.5
+======  ==========  =========  =========  =========  ==========
 
-Sizing was done on a scratch bench: one converter with its load, driven by the ring's
-own (a1, b1) waveforms recorded at each corner. It reproduces the ring's duty within
-0.05%. Mismatch (the 40-sample duty rows) has not been run with this converter.
+``signoff sim signoff/saccade_ring.toml conv --corner tt --samples 40 -j 2`` (schematic,
+taken with the 0.85/2 capacitor, nominal 312 ps): rising-delay sigma 21.2 ps, mean-delay
+sigma 12.1 ps, falling-delay sigma 17.0 ps, skew up to 92 ps in one sample, current 18.9
+to 24.3 uA.
 
-Design failure, first converter. NMOS pair, lvt PMOS mirror and a tail gated by the
-mirror node, then a skewed inverter. Cause: the tail gate sits at VDD - Vsg, so the
-current rose with the supply (8.6 uA slow, 31.9 uA fast), and ``ca`` rose through the
-mirror but fell directly, into an inverter whose threshold is fixed while the stage's
-levels move with the corner. Duty went from 48.0% (slow) to 53.1% (fast). Fix: the
-VDD-referred lvt PMOS input stage above, whose current follows the ring's swing.
+The skew row is met at the three corners. The delay (tt), its sigma and the current at
+the fast corner are not. The delay spreads from 60 to 700 ps over the corners, because
+the first inverter's transconductance at its trip point follows VDD - Vtn - |Vtp|, and
+its output must be slewed from a ring node moving only about 0.45 mV/ps. With 0.3 mS at
+the trip point it needs about 200 ps to move its output by 0.9 V, so 150 ps at tt needs
+several times the current, which the fast corner's 40 uA limit does not leave. The
+self-bias time constant also gives some phase lead, which grows at the fast corner (the
+first inverter's gain is higher there) and there at 290 kOhm carries the output to
+within 60 ps of the crossing. A bias that tracks the ring (the first inverters' current
+set from ``vctl`` or ``vbn``) would hold the gain across corners, but needs a bias port
+that the architecture's port list does not give ``diff2cmos``.
 
-Design failure, first PMOS-input sizing. Inputs 0.42/0.35 with a 0.5/0.3 mirror gave
-49.3% (tt), 50.8% (slow) and 47.2% (fast) on the scratch bench, and the ring ran at
-196.97 MHz. Cause: at the fast corner the mirror turned off slowly through its diode
-and fought XMPA, so ``ca`` rose 164 ps later than it fell; and the small inputs loaded
-the ring nodes less than the old NMOS pair. Fix: inputs 0.84 um wide (more current, the
-ring back at 192.10 MHz) and mirror L = 0.5 um. A 0.7:1 mirror flattened the corners
-further but put duty 3% high, and the first inverter's ratio moved the corners apart, so
-the 1:1 mirror with a weaker output pull-up (P 1 / N 0.8, about -0.4%) was kept.
+Sizing runs on a scratch copy of the converter bench (tt / slow / fast, delay and skew in
+ps, current in uA, schematic, 0.85/2 cell capacitor):
+
+==========================================================  ==================  ===================  ===============
+variant                                                     delay               skew                 current
+==========================================================  ==================  ===================  ===============
+regular 0.42/0.15 and 1/0.15, 1 MOhm, pair 0.42/0.3         378 / 744 / 223     3 / 356 / 19         20 / 15 / 73
+the same without the pair                                   312 / 730 / 151     14 / 490 / 27        16 / 10 / 67
+the same, 510 kOhm, lvt first inverter 0.42/0.15, 1/0.35    180 / 398 / 65      29 / 336 / 52        29 / 12 / 82
+regular 0.42/0.15 and 1/0.15, 290 kOhm, no pair             168 / 498 / lead    40 / 104 / lead      20 / 13 / 77
+regular 0.42/0.25 and 1/0.25, 290 kOhm, pair 0.42/0.15      312 / 611 / 95      12 / 5 / 2           21 / 13 / 46
+==========================================================  ==================  ===================  ===============
+
+"lead" means the output edge came before the ring's crossing, which the bench then
+reads as a delay of nearly a period. The last row is drawn. Its slow figures in this
+table were read at 25 ns, before the bias had settled, which the bench now avoids.
 
 Ring-node matching
 ~~~~~~~~~~~~~~~~~~
@@ -763,7 +786,7 @@ cell (pair / diode / vctl load / capacitor)       node sigma  worst      f at tt
 first cut 3/0.3, 4.5/1, 4.5/1, 3.4/2              0.85 (10)   1.85       192.1
 4.2/0.42, 4/1, 8/2, 2/2                           0.54 (12)   1.15       189.6
 5/0.5, 4/1, 10/2.5, 0.9/2                         0.41 (20)   0.99       190.5
-5/0.5, 4/1, 10/2.5, 0.85/2 (drawn)                                       191.9
+5/0.5, 4/1, 10/2.5, 0.85/2                                                191.9
 ================================================  ==========  =========  =====================
 
 With the 4.2/0.42 pair the groups read 0.27 (pair), 0.27 (diode), 0.28 (``vctl``
@@ -829,15 +852,17 @@ Converter, second round
 
 ``benches/conv.sp`` drives one delay cell from an ideal trapezoid with the ring's swing
 at the corner, so the cell under test gives the converter the ring's own edge. The
+drive starts balanced and opens to the full swing over 1 ns, so the converters' bias
+starts where the ring's does, and the figures are read on edges after 55 ns. The
 converter hangs on that cell's outputs beside the next cell, a second converter with
 swapped inputs and the 3 fF wire estimate, and drives ``output_load``. It prints
 ``delay_ps`` (mean of rise and fall), ``delay_rise_ps``, ``delay_fall_ps``, ``skew_ps``
 (their difference) and ``current_ua`` (its own supply, load charging included). The
 sigma row is on the rising delay, because the phase spacing is taken on rising edges
 and an input offset moves rise and fall in opposite directions, which the mean hides.
-A run takes about 2.5 s.
+A run takes about 4 s.
 
-The drawn converter is still the first cut. ``signoff sim signoff/saccade_ring.toml conv
+Before the present converter, the first cut was drawn. ``signoff sim signoff/saccade_ring.toml conv
 --corner tt,slow,fast --samples 0`` gives 607, 769 and 512 ps, skew 45, 105 and 38 ps,
 and 14.1, 10.9 and 21.8 uA. Over 40 tt samples the rising delay has a sigma of 34.4 ps,
 the mean delay 26.7 ps, and the skew reaches 194 ps. No design of this round met the
@@ -865,7 +890,7 @@ In every variant the lvt PMOS mirror sets the matching: its Vt coefficient is
 20 to 30 mV of offset at the ring's slope of about 1 mV/ps (differential, at the
 crossing), which is 20 ps and more. The converter needs gain ahead of any lvt mirror,
 or a structure without one. An AC-coupled inverter with resistive self-bias cancels its
-own trip-point offset, but it was not built in this round.
+own trip-point offset. It is the present design (Converter, above).
 
 Ring bench
 ~~~~~~~~~~
@@ -873,21 +898,33 @@ Ring bench
 ``benches/ring.sp`` holds ``ring_core`` alone with every output on ``output_load``. It
 picks I_CTL for about 192 MHz from the supply (20 uA at tt, 22 uA at slow, 19.4 uA at
 fast), which ``--at ictl=...`` overrides for sweeps at fixed current. It starts from the
-operating point with ``a1`` at VDD and ``b1`` 0.6 V below, without ``uic``, runs 80 ns at
-a 20 ps maximum step, and writes the eight outputs to ``phases.data``. The post script
+operating point with ``a1`` at VDD and ``b1`` 0.6 V below, without ``uic``, runs 120 ns
+at a 20 ps maximum step, and writes the eight outputs to ``phases.data``. The post script
 of the phases bench (``saccade_ring.figures phases``) then gives ``spacing_error_deg``,
 ``duty_min_pct``, ``duty_max_pct`` and ``freq_mhz`` over the last 10 periods, from
-about 23 ns on. The deck itself prints power, ring swing and the bias at t = 0. A run
-takes about 12 CPU-s. Against a 150 ns run measured from 50 ns, the 80 ns run read the
-same frequency within 0.02% and the same duty within 0.04%.
+about 68 ns on, after the converters' self-bias has settled. The deck itself prints
+power and ring swing over the last 40 ns, and the bias at t = 0. A run takes about
+18 CPU-s. The run was 80 ns with the PMOS-input converter, which has no bias to settle.
 
-``signoff sim signoff/saccade_ring.toml ring --corner tt,slow,fast --samples 0``
-(schematic): 191.89, 191.54 and 192.39 MHz, spacing error 0.01, 0.003 and 0.04 deg,
-duty 50.6, 51.6 and 49.2%. Over 20 samples (``--corner slow,fast --samples 20``) the
-worst spacing is 8.3 deg at slow and 9.3 deg at fast, the duty spans 49.0 to 55.7% at
-slow and 46.1 to 53.7% at fast. The first-cut converter sets these figures (its rising
-delay sigma is 34 ps), so the ``ring_spacing`` and ``ring_duty_max`` rows fail until the
-converter is redesigned.
+With the PMOS-input converter, ``signoff sim signoff/saccade_ring.toml ring --corner
+tt,slow,fast --samples 0`` (schematic) read 191.89, 191.54 and 192.39 MHz, and over 20
+samples (``--corner slow,fast --samples 20``) the worst spacing was 8.3 deg at slow and
+9.3 deg at fast and the duty spanned 46.1 to 55.7%.
+
+With the AC-coupled converter, ``signoff sim signoff/saccade_ring.toml ring --corner
+slow,fast --samples 20 -j 2`` (schematic) gives:
+
+======  ====================  ====================  ===============
+corner  spacing error (deg)   duty (%)              f (MHz)
+======  ====================  ====================  ===============
+slow    3.16 to 10.58         47.36 to 51.34        185.8 to 190.8
+fast    0.98 to 4.47          48.24 to 51.40        179.3 to 185.3
+======  ====================  ====================  ===============
+
+The duty rows are met in every sample. The spacing row is not (24 of 40 samples
+outside 3 deg), because of the converter's delay sigma. The bench's I_CTL per corner
+was picked with the PMOS-input converter and now gives about 188 MHz at slow and 182 MHz
+at fast, so it must be picked again.
 
 CPU rate
 ~~~~~~~~
@@ -930,13 +967,38 @@ Design failures, causes and fixes
    VDS follows VDD. Longer units fix it but break the temperature window; open.
 9. Once the project rows with ``samples`` existed, ``signoff sim`` ran every point of a
    sweep as 20 mismatch samples. Sweeps at the corners are run with ``--samples 0``.
+10. First converter (NMOS pair, lvt PMOS mirror, tail gated by the mirror node, skewed
+    inverter): duty 48.0% at slow and 53.1% at fast on the ring bench. Cause: the tail
+    current rose with the supply (8.6 to 31.9 uA), and the mirror node rose through the
+    mirror but fell directly. Replaced by a VDD-referred lvt PMOS input pair.
+11. PMOS-input converter (lvt inputs 0.84/0.35 at VDD, nfet mirror 1/0.5, two
+    inverters): 607 / 769 / 512 ps and 34.4 ps rising-delay sigma. Cause: the ring
+    crosses only about 0.45 V below VDD, near the lvt |Vt|, so the inputs are starved.
+    An earlier sizing (0.42/0.35 inputs, 0.5/0.3 mirror) also put duty at 47.2% at fast,
+    where the mirror turned off slowly and fought the pull-up. Replaced by the
+    AC-coupled converter.
+12. AC-coupled converter with 1 MOhm (about 30 ns): the converter bench, which started
+    with the drive at its full levels and read at 10 to 16 ns, found no falling output
+    edge at slow. Cause: the bias had a third of a volt to recover and had not done so.
+    Fix: 290 kOhm, a drive that starts balanced, and figures read after 55 ns in the
+    converter bench and after 68 ns in the ring bench.
+13. AC-coupled converter with one half driving the output and no cross-coupled pair:
+    skew 490 ps at slow. Cause: each half's trip point is away from half the supply and
+    the self-bias does not remove that (Converter, above). Fix: the cross-coupled pair,
+    which averages the two halves (skew 5 ps at slow).
+14. With the AC-coupled converter the ring ran at 234.3 MHz at tt, 20 uA. Cause: less
+    load on each ring node than the lvt gates of the PMOS-input converter. Fix: delay
+    cell capacitor 0.85/2 to 2.15/2 (191.91 MHz).
 
 Open items (first cut)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-* Converter: the first cut is still drawn. It misses the delay (607 ps at tt), the
-  skew (up to 105 ps at slow) and the matching (34 ps rising-delay sigma) rows of the
-  converter bench, and with it the ring bench's spacing and duty rows.
+* Converter: the AC-coupled design meets the skew row at every corner but misses the
+  delay (309 ps at tt), its matching (21.2 ps rising-delay sigma) and the 40 uA current
+  at the fast corner (49.5 uA). A bias that tracks the ring is the likely fix and needs
+  a bias port (see Converter).
+* Temperature coefficient and supply figures of the ring are to be taken again with the
+  2.15/2 capacitor, and the converters' start after a supply ramp is to be checked.
 * Ring supply sensitivity 4.9 to 8.8%/V at fixed current (see Supply at fixed current).
 * Replica plus OTA draw 21 uA against "under 15 uA": a half-cell at a quarter of the 60 uA
   tail is 15 uA by itself, so the two requirements conflict; the plan's 0.05 mW for the
