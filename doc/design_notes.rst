@@ -818,13 +818,13 @@ Supply at fixed current (DR12)
 ``signoff sim signoff/saccade_ring.toml ring --corner CORNER --samples 0 --at
 vdd=1.62,1.8,1.98 --at ictl=I`` at each corner's own temperature (schematic):
 
-==============  =========  =========  =========  ======
-corner, I_CTL   1.62 V     1.8 V      1.98 V     %/V
-==============  =========  =========  =========  ======
-tt, 27 C, 20u   189.17     191.89     194.13     7.2
-ss, 0 C, 22u    191.54     194.80     197.74     8.8
-ff, 100 C, 19.4u 189.01    190.91     192.39     4.9
-==============  =========  =========  =========  ======
+=================  =========  =========  =========  ======
+corner, I_CTL      1.62       V          1.8        V
+=================  =========  =========  =========  ======
+tt, 27 C, 20u      189.17     191.89     194.13     7.2
+ss, 0 C, 22u       191.54     194.80     197.74     8.8
+ff, 100 C, 19.4u   189.01     190.91     192.39     4.9
+=================  =========  =========  =========  ======
 
 The first-cut cell read 6.3%/V at tt, 27 C, on the same bench. An ideal 60 uA tail in
 place of the three unit devices (scratch deck, tt) leaves 2.6%/V, so the tails' VDS,
