@@ -819,7 +819,7 @@ Supply at fixed current (DR12)
 vdd=1.62,1.8,1.98 --at ictl=I`` at each corner's own temperature (schematic):
 
 =================  =========  =========  =========  ======
-corner, I_CTL      1.62       V          1.8        V
+corner, I_CTL      1.62 V     1.8 V      1.98 V     %/V
 =================  =========  =========  =========  ======
 tt, 27 C, 20u      189.17     191.89     194.13     7.2
 ss, 0 C, 22u       191.54     194.80     197.74     8.8
