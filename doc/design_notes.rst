@@ -612,14 +612,14 @@ Supply sensitivity at tt, 0 C: +9.3 MHz/V (4.8%/V).
 How it was tuned (scratch runs of the ring without flip-flops, tt/ss/ff at 0 and 100 C):
 
 * nfet_01v8 MOS capacitor (to VSS, always inverted, flat C) with lvt loads 2/0.5: +1100
-  ppm/K at every corner. The swing VDD - vctl = |Vt| + Vov of the loads falls with
-  temperature (|Vt| falls faster than Vov rises), so f rises.
+  ppm/K at every corner. The swing VDD - vctl = ``|Vt|`` + Vov of the loads falls with
+  temperature (``|Vt|`` falls faster than Vov rises), so f rises.
 * Smaller pair (0.6/0.5): near -50 ppm/K but the swing collapses at 100 C (incomplete
   switching); rejected.
 * pfet_01v8_lvt MOS capacitor to VDD: its gate sees Vsg from 0 to the swing, so it is
-  partly in depletion; as |Vt| falls with temperature more of the swing is in inversion
+  partly in depletion; as ``|Vt|`` falls with temperature more of the swing is in inversion
   and C rises. About -1200 ppm/K with short loads: a strong lever of the right sign.
-  Regular pfet_01v8 and hvt capacitors (|Vt| near 1 V, mostly depletion): +350 and +560.
+  Regular pfet_01v8 and hvt capacitors (``|Vt|`` near 1 V, mostly depletion): +350 and +560.
 * Load L 0.5 um gave a 550 ppm/K spread between ss and ff; load L 1 um cut it to about
   230 ppm/K (the diode load's own gate capacitance behaves as a second lvt PMOS capacitor
   that tracks the load's Vt). Load W then sets the level: W 4 -> -430/-140/-400
@@ -663,7 +663,7 @@ point. It is largest at the fast corner, where vctl sits near 1.2 V.
 
 Headroom at ss, 1.62 V, 0 C (scratch ``.op``): vctl = 0.598 V, vrep = 0.595 V; OTA tail
 node 1.345 V, so the lvt tail has Vsd 0.275 V (Vdsat 0.16 V); the lvt pair has Vsg 0.747 V
-against |Vt| 0.667 V (moderate inversion) and Vsd 0.64 V; ring tail node 0.499 V. The
+against ``|Vt|`` 0.667 V (moderate inversion) and Vsd 0.64 V; ring tail node 0.499 V. The
 OTA works at the slow corner with at least 0.2 V on its tail.
 
 Start-up from a 0.2 us supply ramp (scratch deck, ring_core with I_CTL from an ideal 20 uA
@@ -727,7 +727,7 @@ to 24.3 uA.
 
 The skew row is met at the three corners. The delay (tt), its sigma and the current at
 the fast corner are not. The delay spreads from 60 to 700 ps over the corners, because
-the first inverter's transconductance at its trip point follows VDD - Vtn - |Vtp|, and
+the first inverter's transconductance at its trip point follows VDD - Vtn - ``|Vtp|``, and
 its output must be slewed from a ring node moving only about 0.45 mV/ps. With 0.3 mS at
 the trip point it needs about 200 ps to move its output by 0.9 V, so 150 ps at tt needs
 several times the current, which the fast corner's 40 uA limit does not leave. The
@@ -943,7 +943,7 @@ Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 1. First ring (lvt loads 2/0.5, nfet capacitor to VSS): 214 MHz and +1160 ppm/K. Cause:
-   swing set by |Vt| of the loads, which falls with temperature. Fix: lvt PMOS capacitor to
+   swing set by ``|Vt|`` of the loads, which falls with temperature. Fix: lvt PMOS capacitor to
    VDD and longer loads (above).
 2. Replica devices under the minimum width when the cell's were narrow (W/4 < 0.42 um).
    Fix: cell devices kept at W >= 1.68 um so the replica is an exact W/4 copy.
@@ -955,7 +955,7 @@ Design failures, causes and fixes
    pass device apparently cut off), so the ring was still 3% off at 0.5 us. Fix: OTA tail 4 uA (two
    instances of the bias diode), vctl decap 0.85 pF -> 0.14 pF (UGF 3 -> 20 MHz, phase
    margin 88 -> 81 deg), vbn decap smaller, and ictl/vbn joined by a met1 short.
-5. vctl decap first drawn as a regular pfet_01v8 (|Vt| near 1 V, Vsg 0.93 V: in depletion,
+5. vctl decap first drawn as a regular pfet_01v8 (``|Vt|`` near 1 V, Vsg 0.93 V: in depletion,
    little capacitance). Fix: pfet_01v8_lvt.
 6. Converter first drawn with a regular-Vt PMOS mirror: 6 uA and 2.4 ns delay at ss, duty
    57.6%. Fix: lvt mirror, wider stage, skewed first inverter. A PMOS-input variant was
@@ -973,7 +973,7 @@ Design failures, causes and fixes
     mirror but fell directly. Replaced by a VDD-referred lvt PMOS input pair.
 11. PMOS-input converter (lvt inputs 0.84/0.35 at VDD, nfet mirror 1/0.5, two
     inverters): 607 / 769 / 512 ps and 34.4 ps rising-delay sigma. Cause: the ring
-    crosses only about 0.45 V below VDD, near the lvt |Vt|, so the inputs are starved.
+    crosses only about 0.45 V below VDD, near the lvt ``|Vt|``, so the inputs are starved.
     An earlier sizing (0.42/0.35 inputs, 0.5/0.3 mirror) also put duty at 47.2% at fast,
     where the mirror turned off slowly and fought the pull-up. Replaced by the
     AC-coupled converter.
