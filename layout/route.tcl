@@ -169,6 +169,29 @@ proc device {model w l nf side} {
     return $result
 }
 
+# Resistors and capacitors, generated once for each parameter set; returns a dict of
+# cell and shapes (layer to rectangles, in the cell's own nm)
+proc passive {model parameters} {
+    global device_cache current_cell
+    set key "$model $parameters"
+    if {[info exists device_cache($key)]} {
+        return $device_cache($key)
+    }
+    load generated
+    box 0 0 0 0
+    set before [cellname list children generated]
+    magic::gencell sky130::$model passive[array size device_cache] {*}$parameters
+    set name ""
+    foreach child [cellname list children generated] {
+        if {[lsearch $before $child] < 0} {set name $child}
+    }
+    set shapes [read_mag $name]
+    load $current_cell
+    set result [dict create cell $name shapes $shapes]
+    set device_cache($key) $result
+    return $result
+}
+
 # CELL BUILDER
 # Two rows of kit devices, PMOS above NMOS, each with its own guard ring, and four
 # channels of horizontal met2 tracks: PMOS gates above the PMOS row, PMOS sources and
