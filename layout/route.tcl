@@ -1,9 +1,9 @@
 # METAL RULES USED
 set track_width 320      ;# met2 track, holds a via1 or via2 pad
 set track_pitch 800
-set stripe_width 400     ;# met3 stripe and met4 track
+set stripe_width 300     ;# met3 stripe and met4 track
 set stub_width 260       ;# met1 stub from a device terminal
-set device_gap 400       ;# between the outer edges of two guard rings
+set device_gap 300       ;# between the outer edges of two guard rings
 set edge_margin 200      ;# track ends to the cell edge
 
 # Coordinates are integer nanometres on the 5 nm grid, and um gives Magic a distance.
