@@ -1101,664 +1101,6 @@ their fringe to each ring node, and the delay cell's capacitor grew from 0.85 to
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-1. **Unit of idac_freq too short.**
-
-   - Failure: the suggested w=1 l=4 unit gives sigma(I)/I = 3.5%, so 3 sigma DNL is near 1.2 LSB.
-   - Cause: at a fixed 0.156 uA, matching depends on L alone.
-   - Fix: l=20 (see the table above).
-
-2. **A narrow long candidate fails at ss.**
-
-   - Failure: w=0.42 l=20 stops ngspice at ss with "Fatal: Pclm = -0.001 is not positive"
-     (bin ``pshort_model.41``).
-   - Fix: widths of 1 um or more in the long bin.
-
-3. **Bench slow, and points needing gmin stepping.**
-
-   - Failure: the first bench ran 128 separate ``op`` analyses from an ``alter`` loop. It took
-     31 s at tt and 53 CPU-s a mismatch sample (35 CPU-minutes for 40). 43 of 129 operating
-     points needed gmin stepping.
-   - Cause 1: signoff runs ngspice with ``ngbehavior=hsa``. Under it, every point of a dc sweep
-     starts afresh: a diode in a sweep takes 14 iterations a point, against 1 without ``hsa``.
-   - Cause 2: from scratch, ``idac_freq`` often failed to converge within the iteration limit.
-     Removing the diode's cascode switch, or changing the switch length, changed how often, but
-     erratically (4 to 10 gmin steps a sweep).
-   - Fix: one dc sweep with behavioural code sources, plus ``.nodeset`` hints at the blocks'
-     inner nodes (VDD-relative for the PMOS gates). Gmin stepping now happens at no point at
-     any corner. Runs take about 15 s, and 17.7 CPU-s a mismatch sample.
-   - Switch size: moved from w = 0.5 um per unit with l=0.5 to w = 1 um per unit with l=1.
-     W/L and VSG stay the same, bit 0's switch is off the minimum width, and the cascode has
-     more output resistance.
-
-Open points
-~~~~~~~~~~~
-
-- **iref compliance.** With ``pfet_01v8`` units sized for matching, the pin is at VDD - 1.27 V at
-  tt and 0.30 V at slow, not VDD - 0.8 V. ``pfet_01v8_lvt`` units (VSG near 0.72 V) would meet
-  VDD - 0.8 V. But their Vt mismatch (10.89 mV um) needs about 4 times the area for the same DNL.
-  The reference's compliance decides between the two.
-- ``ptat_bit_error_pct`` and ``ctat_bit_error_pct`` under mismatch reach 4 to 6% (worst of 40
-  samples). That comes from the given w=1 l=8 unit, 1.7% per unit. Any row on the bit errors with
-  samples should allow for it.
-
-Ring core
----------
-
-First cut at transistor level of ``delay_cell``, ``replica_bias``, ``diff2cmos`` and
-``ring_core`` (files in ``spice/``; ``ring_core.spice`` includes the other three by bare
-name). Benches: ``benches/cell.sp``, ``benches/replica_loop.sp``, ``benches/ring.sp``. Every
-figure below names the command that made it; ``signoff sim`` runs from the project's root.
-
-Circuit as drawn
-~~~~~~~~~~~~~~~~
-
-* ``delay_cell``: nfet_01v8 pair 5/0.5; tail = 3 instances of the unit nfet_01v8 4/1
-  (the unit is the ``ictl`` diode, so the tail is 3 x I_CTL = 60 uA); symmetric loads of
-  pfet_01v8_lvt, a diode 4/1 beside a device at ``vctl`` of 10/2.5 (same W/L, 6.25 times
-  the area), on each side; one pfet_01v8_lvt 0.85/2 MOS capacitor on each output, gate on
-  the output, source, drain and body at VDD. 11 MOSFETs. ``inp`` high gives ``outp`` high
-  (non-inverting), so four stages and one crossed return make the inverting loop, T = 8
-  stage delays. The sizes come from the matching work below; the first cut had a 3/0.3
-  pair, 4.5/1 loads on both sides and a 3.4/2 capacitor.
-* ``replica_bias``: nfet_01v8 4/1 diode at ``ictl`` (drain ``ictl``, gate ``vbn``; the two
-  ports are one net, joined by a 1 um short of met1, ``sky130_fd_pr__res_generic_m1``, about
-  1 Ohm). Half-cell replica at a quarter of the tail current: tail nfet 3/1 (3/4 of the unit,
-  15 uA), pair device 1.25/0.5 with its gate at VDD, loads 1/1 (diode) and 2.5/2.5 (at
-  ``vctl``), all W/4 of the cell's at the cell's L.
-  5-transistor OTA: pfet_01v8_lvt pair 4/1 (+ input ``vrep``, - input ``vctl``), nfet
-  mirror 2/2, lvt tail = 2 instances of the 4/2 bias diode, bias branch from ``vbn``
-  (nfet 0.42/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
-  pfet_01v8_lvt 4x4 MOS capacitor (in inversion), ``vbn`` to VSS with an nfet_01v8 5x5. 15
-  MOSFETs.
-* ``diff2cmos``: pfet_01v8_lvt inputs 0.84/0.35 with their sources at VDD, an nfet_01v8
-  1/0.5 mirror, then two inverters (P 0.84 / N 0.42, then P 1 / N 0.8, L = 0.15 um). 8
-  MOSFETs, no bias port (see Converter below).
-* ``ring_core``: replica_bias, stages xs1..xs4, dummies xd0 and xd5 (tail gate, inputs at
-  VSS and ``vctl`` at VDD: off, on no ring node, so every ring node carries the same load;
-  they stand for the row's end cells in the layout), eight converters (P[k] from stage k+1's
-  (outp, outn), P[k+4] from the same pair swapped), and 3 fF to VSS on each ring node as an
-  *estimated* wire load. 145 MOSFETs and one met1 short.
-* Output load in the benches (not in ring_core): ``sky130_fd_sc_hd__dfxtp_1`` clock pin and
-  50 um of met1 in 3 RC segments. The met1 figure is an estimate: 0.125 Ohm/sq at 0.14 um
-  width gives 50/0.14 = 357 squares = 45 Ohm (not 6 Ohm), and ~0.1 fF/um gives 5 fF.
-
-One-cell delay (DR1)
-~~~~~~~~~~~~~~~~~~~~
-
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
-
-``signoff sim signoff/saccade_ring.toml cell --corner tt``: delay_ps = 640.4 (rise 641.6,
-fall 639.2), swing 0.880 V, against 651 ps for T/8 at 192 MHz. The cell is driven by a first
-delay_cell (so it sees the ring's own edge), loaded by the next cell, two converter inputs
-and the wire estimate, biased from replica_bias at 20 uA. The whole ring gives 650 ps per
-stage (192.36 MHz). The swing is 0.87 V at tt (0.97 V at ss/1.62 V/0 C, 0.72 V at
-ff/1.98 V/100 C), larger than the plan's 0.7 V: the load devices' overdrive was raised for
-the temperature coefficient (below), and C x Vsw per node is about 45 fC as planned.
-
-Frequency and power at tt, I_CTL = 20 uA
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
-
-``signoff sim signoff/saccade_ring.toml ring --corner tt``:
-freq_mhz = 192.36 (target 192, within 0.2%), power_mw = 0.756, duty_p0_pct = 51.61,
-spacing_p0p1_deg = 45.00, spacing_p7p0_deg = 45.00, ring swing 0.873 V, vctl 0.876 V,
-vbn 0.780 V. These figures, the power split and the two tables below were taken with
-the first converter. With the present one the same command gives freq_mhz = 192.10 and
-power_mw = 0.735.
-
-Power split at tt (0.756 mW total from VDD, the bench's 20 uA I_CTL source included):
-I_CTL 20 uA (0.036 mW); ring tails 4 x 59.7 uA (0.430 mW); replica 14.9 uA and OTA 4.0 uA
-plus its 2.1 uA bias (together 21 uA, 0.038 mW); converters with their flip-flop clock
-pins and wires 0.252 mW (about 17.5 uA each) by difference. Device currents from a scratch
-``.op`` of replica_bias and one cell (``print @m.xb.xmrt...[id]`` etc.).
-
-f against I_CTL at tt
-~~~~~~~~~~~~~~~~~~~~~
-
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
-
-``signoff sim signoff/saccade_ring.toml ring --corner tt --at ictl=10u,15u,20u,25u,30u``:
-
-====== ======== ========
-I_CTL  f (MHz)  P (mW)
-====== ======== ========
-10 uA  121.30   0.488
-15 uA  159.63   0.623
-20 uA  192.36   0.756
-25 uA  221.26   0.887
-30 uA  247.35   1.016
-====== ======== ========
-
-f rises as I_CTL^0.65 (10 to 30 uA). 0.75 x and 1.25 x of 192 MHz need about 0.64 x and
-1.41 x of 20 uA, as the plan assumed.
-
-Temperature coefficient at fixed I_CTL = 20 uA (DR4)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
-
-``signoff sim signoff/saccade_ring.toml ring --corner tt,slow,fast --at temp=0,27,80,100``
-and ``signoff sim signoff/saccade_ring.toml ring --corner tt --at vdd=1.62,1.98 --at temp=0,100``
-(frequencies in MHz; the coefficient is (f100 - f0) / f27 / 100 K):
-
-=================== ======= ======= ======= ======= ============
-corner              0 C     27 C    80 C    100 C   ppm/K
-=================== ======= ======= ======= ======= ============
-tt, 1.8 V           193.82  192.36  189.36  188.24  -290
-ss, 1.62 V (slow)   186.91  185.94  183.23  182.02  -263
-ff, 1.98 V (fast)   200.53  198.43  195.12  194.18  -320
-tt, 1.62 V          192.76                  186.34  -339
-tt, 1.98 V          196.09                  190.09  -311
-=================== ======= ======= ======= ======= ============
-
-All inside the -150 to -500 ppm/K window, with the spread between corners kept small
-(-263 to -339). The spread of f at fixed current over the three corners is 182 to 201 MHz.
-Supply sensitivity at tt, 0 C: +9.3 MHz/V (4.8%/V).
-
-How it was tuned (scratch runs of the ring without flip-flops, tt/ss/ff at 0 and 100 C):
-
-* nfet_01v8 MOS capacitor (to VSS, always inverted, flat C) with lvt loads 2/0.5: +1100
-  ppm/K at every corner. The swing VDD - vctl = |Vt| + Vov of the loads falls with
-  temperature (|Vt| falls faster than Vov rises), so f rises.
-* Smaller pair (0.6/0.5): near -50 ppm/K but the swing collapses at 100 C (incomplete
-  switching); rejected.
-* pfet_01v8_lvt MOS capacitor to VDD: its gate sees Vsg from 0 to the swing, so it is
-  partly in depletion; as |Vt| falls with temperature more of the swing is in inversion
-  and C rises. About -1200 ppm/K with short loads: a strong lever of the right sign.
-  Regular pfet_01v8 and hvt capacitors (|Vt| near 1 V, mostly depletion): +350 and +560.
-* Load L 0.5 um gave a 550 ppm/K spread between ss and ff; load L 1 um cut it to about
-  230 ppm/K (the diode load's own gate capacitance behaves as a second lvt PMOS capacitor
-  that tracks the load's Vt). Load W then sets the level: W 4 -> -430/-140/-400
-  (tt/ss/ff), W 4.5 with a 4/2 capacitor -> -400/-230/-380; the capacitor (3.4/2) then set
-  192 MHz.
-
-Replica loop (DR5 headroom)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The replica loop bench works like the PTAT and CTAT loop benches. It takes the netlist
-that signoff supplies and, in its own copy, moves the drains of the OTA output devices
-(``XMO2`` and ``XMOM2``) of ``replica_bias`` off vctl onto an extra port. The one instance
-of ``replica_bias`` in ``ring_core`` gets the extra node, and ``ring_core`` brings vctl and
-the new node out as two extra ports. ``benches/replica_loop.sp`` instantiates the whole
-core with 20 uA into ictl (10 MOhm || 1 pF), joins the two nets through ``vloop`` and
-takes the loop gain by Tian's method. vctl and vbn therefore carry the replica's own
-decoupling and the four delay cells as drawn. The dummies' gates sit on vss and
-vdd, so they load neither net. A ring has no DC state other than its balanced one, so the
-cells are linearised there. The bench refuses a missing or duplicated output device, a
-drain that is not on vctl, and an instance whose node count does not match. It fails on an
-operating point where vctl and vrep differ by more than 50 mV or vbn is outside 0.4 to
-1.2 V, and on a loop gain below 10 at 10 Hz.
-
-``signoff sim signoff/saccade_ring.toml replica_loop --corner CORNER``, one corner at a time:
-
-====== ============ ========= ============= ==============
-corner phase margin crossover vctl - vrep   OTA tail Vsd
-====== ============ ========= ============= ==============
-tt     80.3 deg     19.7 MHz  -4.1 mV       0.291 V
-slow   78.2 deg     17.3 MHz  +2.4 mV       0.275 V
-fast   80.5 deg     19.7 MHz  -12.5 mV      0.323 V
-====== ============ ========= ============= ==============
-
-The earlier bench held a hand-copied ``replica_bias`` with the feedback net renamed, broke
-the loop with 1 MH and 1 F, and loaded vctl with four cells frozen in one switched state.
-It read 80.8, 81.1 and 80.7 deg at tt, slow and fast. Tian's method on that earlier
-circuit gave 81.6 deg at slow (scratch deck), so the 3 deg lower margin at slow comes from
-the loads of the balanced core and not from the method. The row (45 deg minimum) is met at
-the three corners. The vctl - vrep column is the OTA's regulation error at the operating
-point. It is largest at the fast corner, where vctl sits near 1.2 V.
-
-Headroom at ss, 1.62 V, 0 C (scratch ``.op``): vctl = 0.598 V, vrep = 0.595 V; OTA tail
-node 1.345 V, so the lvt tail has Vsd 0.275 V (Vdsat 0.16 V); the lvt pair has Vsg 0.747 V
-against |Vt| 0.667 V (moderate inversion) and Vsd 0.64 V; ring tail node 0.499 V. The
-OTA works at the slow corner with at least 0.2 V on its tail.
-
-Start-up from a 0.2 us supply ramp (scratch deck, ring_core with I_CTL from an ideal 20 uA
-source with 10 MOhm || 1 pF, no .ic, VDD ramped 0 to full in 0.2 us): the ring is within 1%
-of its final frequency by 154 ns (tt), 202 ns (ss, 1.62 V, 0 C) and 161 ns (ff, 1.98 V,
-100 C) from the start of the ramp, so it runs well within 0.3 us of the ramp's end.
-
-Ring start in the benches: ``.ic v(xring.a1)={vdd} v(xring.b1)={vdd-0.6}`` without ``uic``; the bias
-solves in the operating point: the ring bench prints ``op_vctl_v`` and ``op_vbn_v`` (the
-t = 0 values) next to the replica_loop ``.op`` figures (0.876 V, 0.780 V at tt), and the logs
-show the operating point converged (by gmin stepping at some corners).
-
-Converter
-~~~~~~~~~
-
-The ring's nodes swing down from VDD by the swing that the replica sets (|Vt| plus the
-overdrive of the lvt loads). The converter uses that directly. Two pfet_01v8_lvt input
-devices have their sources at VDD, so each is off at the top of the swing and on at the
-bottom, with no tail and no bias. XMPA (gate ``inn``) pulls the internal node ``ca`` up;
-XMPB (gate ``inp``) feeds an nfet 1:1 mirror that pulls ``ca`` down. ``ca`` swings rail to
-rail into two inverters. Static current flows only while XMPB is on, half of each period.
-The input devices are lvt PMOS like the ring's loads, so their on-current follows the
-replica from corner to corner.
-
-The input width (0.84 um) also sets the ring nodes' load. With 0.84/0.35 the ring at tt,
-20 uA runs at 192.10 MHz against 192.36 MHz with the first converter.
-
-Figures from ``benches/ring.sp`` (schematic), all eight outputs loaded by
-``output_load``. Commands: ``signoff sim signoff/saccade_ring.toml ring --corner tt``,
-``... --corner slow --at ictl=20.8u`` and ``... --corner fast --at ictl=19.6u``. Skew is the
-largest departure of an output's high time from half a period; current is the mean of
-``xc0`` and ``xc4``, load charging included.
-
-======  =======  ========  ===========  ===========  =========  ==========
-corner  I_CTL    f (MHz)   duty min %   duty max %   skew (ps)  current uA
-======  =======  ========  ===========  ===========  =========  ==========
-tt      20 uA    192.10    49.92        49.93        4          15.1
-slow    20.8 uA  192.29    51.10        51.11        57         11.7
-fast    19.6 uA  190.42    48.64        48.64        72         23.0
-======  =======  ========  ===========  ===========  =========  ==========
-
-The first converter on the same bench (``--at ictl=21u`` at slow and ``19.1u`` at fast):
-
-======  =======  ========  ===========  ===========  =========  ==========
-corner  I_CTL    f (MHz)   duty min %   duty max %   skew (ps)  current uA
-======  =======  ========  ===========  ===========  =========  ==========
-tt      20 uA    192.36    51.61        51.61        84         16.6
-slow    21 uA    193.34    47.97        47.97        105        8.6
-fast    19.1 uA  189.21    53.10        53.10        164        31.9
-======  =======  ========  ===========  ===========  =========  ==========
-
-Sizing was done on a scratch bench: one converter with its load, driven by the ring's
-own (a1, b1) waveforms recorded at each corner. It reproduces the ring's duty within
-0.05%. Mismatch (the 40-sample duty rows) has not been run with this converter.
-
-Design failure, first converter. NMOS pair, lvt PMOS mirror and a tail gated by the
-mirror node, then a skewed inverter. Cause: the tail gate sits at VDD - Vsg, so the
-current rose with the supply (8.6 uA slow, 31.9 uA fast), and ``ca`` rose through the
-mirror but fell directly, into an inverter whose threshold is fixed while the stage's
-levels move with the corner. Duty went from 48.0% (slow) to 53.1% (fast). Fix: the
-VDD-referred lvt PMOS input stage above, whose current follows the ring's swing.
-
-Design failure, first PMOS-input sizing. Inputs 0.42/0.35 with a 0.5/0.3 mirror gave
-49.3% (tt), 50.8% (slow) and 47.2% (fast) on the scratch bench, and the ring ran at
-196.97 MHz. Cause: at the fast corner the mirror turned off slowly through its diode
-and fought XMPA, so ``ca`` rose 164 ps later than it fell; and the small inputs loaded
-the ring nodes less than the old NMOS pair. Fix: inputs 0.84 um wide (more current, the
-ring back at 192.10 MHz) and mirror L = 0.5 um. A 0.7:1 mirror flattened the corners
-further but put duty 3% high, and the first inverter's ratio moved the corners apart, so
-the 1:1 mirror with a weaker output pull-up (P 1 / N 0.8, about -0.4%) was kept.
-
-Ring-node matching
-~~~~~~~~~~~~~~~~~~
-
-The ring nodes' spacing is read in a scratch copy of the ring bench from the
-differential crossings of the eight ring nodes (a1 - b1 to a4 - b4 and their
-negatives), with ``saccade_ring.measure.phase_figures``. To find the devices that
-dominate, the delay cells kept the kit's mismatch in one device group while every other
-MOSFET used a copy of the kit model with the mismatch term set to zero. Schematic, tt,
-20 uA, the first-cut cell, 10 samples (80 spacings) a group:
-
-==================  ================  ===========
-group in the cell   node sigma (deg)  worst (deg)
-==================  ================  ===========
-all                 0.85              1.85
-pair 3/0.3          0.48              0.98
-loads at vctl       0.53              1.43
-diode loads         0.30              0.92
-capacitors          0.10              0.22
-tail                0.05              0.14
-==================  ================  ===========
-
-The pair and both load devices carry it. The device at ``vctl`` was enlarged most,
-because its gate hangs on ``vctl`` and adds nothing to the ring node. The diode's gate
-and the pair's gate do, so those grew less and the capacitor shrank to hold 651 ps. The
-diode's W stays with the capacitor as the lever of the temperature coefficient.
-
-================================================  ==========  =========  =====================
-cell (pair / diode / vctl load / capacitor)       node sigma  worst      f at tt, 20 uA (MHz)
-================================================  ==========  =========  =====================
-first cut 3/0.3, 4.5/1, 4.5/1, 3.4/2              0.85 (10)   1.85       192.1
-4.2/0.42, 4/1, 8/2, 2/2                           0.54 (12)   1.15       189.6
-5/0.5, 4/1, 10/2.5, 0.9/2                         0.41 (20)   0.99       190.5
-5/0.5, 4/1, 10/2.5, 0.85/2 (drawn)                                       191.9
-================================================  ==========  =========  =====================
-
-With the 4.2/0.42 pair the groups read 0.27 (pair), 0.27 (diode), 0.28 (``vctl``
-load) and 0.07 deg (capacitors). The drawn cell meets the 0.45 deg budget at 0.41 deg
-over 20 samples. A pair of 6/0.6 with 6.75/1.5 diodes and no capacitor ran at 161 MHz
-with a positive coefficient (+245 ppm/K at tt), and a 6/1.33 diode without a capacitor
-ran at 208 MHz at +110 ppm/K: the lvt capacitor cannot be dropped.
-
-The ``vctl`` net now carries 4 x 2 x 25 um2 of lvt gate. The replica loop reads
-86.8, 84.9 and 87.5 deg at tt, slow and fast with its crossover at 5.1 to 5.4 MHz
-(``signoff sim signoff/saccade_ring.toml replica_loop --corner CORNER``), against 80 deg
-and 20 MHz before; the OTA tail keeps 0.31 V at slow. The start-up from a 0.2 us ramp
-has not been repeated with the larger load on ``vctl``.
-
-Temperature coefficient of the drawn cell, ``signoff sim signoff/saccade_ring.toml ring
---corner CORNER --samples 0 --at temp=0,27,100 --at ictl=I`` (schematic, MHz):
-
-=========================  =======  =======  =======  ========
-corner, I_CTL              0 C      27 C     100 C    ppm/K
-=========================  =======  =======  =======  ========
-tt, 1.8 V, 20 uA           193.55   191.89   187.40   -320
-ss, 1.62 V, 22 uA          191.54   190.27   186.54   -263
-ff, 1.98 V, 19.4 uA        200.09   197.90   192.39   -389
-=========================  =======  =======  =======  ========
-
-Supply at fixed current (DR12)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``signoff sim signoff/saccade_ring.toml ring --corner CORNER --samples 0 --at
-vdd=1.62,1.8,1.98 --at ictl=I`` at each corner's own temperature (schematic):
-
-==============  =========  =========  =========  ======
-corner, I_CTL   1.62 V     1.8 V      1.98 V     %/V
-==============  =========  =========  =========  ======
-tt, 27 C, 20u   189.17     191.89     194.13     7.2
-ss, 0 C, 22u    191.54     194.80     197.74     8.8
-ff, 100 C, 19.4u 189.01    190.91     192.39     4.9
-==============  =========  =========  =========  ======
-
-The first-cut cell read 6.3%/V at tt, 27 C, on the same bench. An ideal 60 uA tail in
-place of the three unit devices (scratch deck, tt) leaves 2.6%/V, so the tails' VDS,
-which follows VDD while the ``ictl`` diode's does not, carries about two thirds of it.
-The remainder comes with the load and capacitor levels that move with VDD. Two longer
-units were tried, with the ``ictl`` diode, the replica tail and the OTA bias device
-scaled with them (scratch runs, capacitor W retuned for 192 MHz at tt):
-
-=================  ===================  ======================  =================
-unit               %/V tt / ss / ff     ppm/K tt / ss / ff      f at tt (MHz)
-=================  ===================  ======================  =================
-4/1 (drawn)        7.2 / 8.8 / 4.9      -320 / -263 / -389      191.9
-6/1.5, cap 1.1/2   3.1 / 1.1 / 3.5      -528 / -575 / -571      192.1
-8/2, cap 1.3/2     0.3 / -2.9 / 2.3     -698 / -776 / -719      192.2
-=================  ===================  ======================  =================
-
-Both longer units bring the ring's share well under 4%/V but push the temperature
-coefficient past the -500 ppm/K limit of the temperature plan, and they widen the spread
-of f at fixed current between corners (the 8/2 unit reads 204 MHz at slow and 184 MHz at
-fast). The drawn cell keeps the 4/1 unit. The 6/1.5 unit with part of the lvt
-capacitor moved to a flat capacitor is the next step; it is not done.
-
-Converter, second round
-~~~~~~~~~~~~~~~~~~~~~~~
-
-``benches/conv.sp`` drives one delay cell from an ideal trapezoid with the ring's swing
-at the corner, so the cell under test gives the converter the ring's own edge. The
-converter hangs on that cell's outputs beside the next cell, a second converter with
-swapped inputs and the 3 fF wire estimate, and drives ``output_load``. It prints
-``delay_ps`` (mean of rise and fall), ``delay_rise_ps``, ``delay_fall_ps``, ``skew_ps``
-(their difference) and ``current_ua`` (its own supply, load charging included). The
-sigma row is on the rising delay, because the phase spacing is taken on rising edges
-and an input offset moves rise and fall in opposite directions, which the mean hides.
-A run takes about 2.5 s.
-
-The drawn converter is still the first cut. ``signoff sim signoff/saccade_ring.toml conv
---corner tt,slow,fast --samples 0`` gives 607, 769 and 512 ps, skew 45, 105 and 38 ps,
-and 14.1, 10.9 and 21.8 uA. Over 40 tt samples the rising delay has a sigma of 34.4 ps,
-the mean delay 26.7 ps, and the skew reaches 194 ps. No design of this round met the
-targets. Figures from a scratch copy of the bench (schematic, tt / slow / fast, delay
-and skew in ps, current in uA; sigma over 12 to 20 tt samples):
-
-1. **NMOS pair with lvt PMOS diodes, three mirrors to a push-pull node.** Tail 20 uA
-   from ``vbn``, pair 2/0.15, diodes and copies 0.42/0.35 and 0.84/0.35, then two
-   inverters: 372 / 424 / 355 ps, skew 15 / 49 / 18, 38 uA, rising-delay sigma 88 ps.
-   With ideal 100 ps input edges it still took 351 ps, so the time is in the
-   converter, not in the ring's slope. The diodes of the off side sit near cut-off, and
-   the push-pull node slews 0.9 V on about 5 fF at the copy current. Larger devices
-   for matching (pair 4/0.5, lvt 2/0.5) gave 724 ps and 34.7 ps sigma.
-2. **The same with a bleed on each diode and a self-biased inverter (res_xhigh_po
-   feedback) at the push-pull node.** 321 ps, 64 uA. The stage count (pair, two
-   mirrors, two or three inverters at tens of uA) keeps it above 300 ps.
-3. **NMOS pair with one lvt mirror (5-transistor) and an lvt common-source stage with
-   a sink from ``vbn``.** The rising edge failed to appear within the period: with the
-   ring's 0.87 V swing the pair switches fully, the high-side device drops into triode,
-   the output low follows the low input down to 0.35 V, and the mirror then recovers it
-   at a few mV/ps.
-
-In every variant the lvt PMOS mirror sets the matching: its Vt coefficient is
-10.9 mV um against 3.4 mV um for nfet_01v8, and a mirror small enough to be fast gives
-20 to 30 mV of offset at the ring's slope of about 1 mV/ps (differential, at the
-crossing), which is 20 ps and more. The converter needs gain ahead of any lvt mirror,
-or a structure without one. An AC-coupled inverter with resistive self-bias cancels its
-own trip-point offset, but it was not built in this round.
-
-Ring bench
-~~~~~~~~~~
-
-``benches/ring.sp`` holds ``ring_core`` alone with every output on ``output_load``. It
-picks I_CTL for about 192 MHz from the supply (20 uA at tt, 22 uA at slow, 19.4 uA at
-fast), which ``--at ictl=...`` overrides for sweeps at fixed current. It starts from the
-operating point with ``a1`` at VDD and ``b1`` 0.6 V below, without ``uic``, runs 80 ns at
-a 20 ps maximum step, and writes the eight outputs to ``phases.data``. The post script
-of the phases bench (``saccade_ring.figures phases``) then gives ``spacing_error_deg``,
-``duty_min_pct``, ``duty_max_pct`` and ``freq_mhz`` over the last 10 periods, from
-about 23 ns on. The deck itself prints power, ring swing and the bias at t = 0. A run
-takes about 12 CPU-s. Against a 150 ns run measured from 50 ns, the 80 ns run read the
-same frequency within 0.02% and the same duty within 0.04%.
-
-``signoff sim signoff/saccade_ring.toml ring --corner tt,slow,fast --samples 0``
-(schematic): 191.89, 191.54 and 192.39 MHz, spacing error 0.01, 0.003 and 0.04 deg,
-duty 50.6, 51.6 and 49.2%. Over 20 samples (``--corner slow,fast --samples 20``) the
-worst spacing is 8.3 deg at slow and 9.3 deg at fast, the duty spans 49.0 to 55.7% at
-slow and 46.1 to 53.7% at fast. The first-cut converter sets these figures (its rising
-delay sigma is 34 ps), so the ``ring_spacing`` and ``ring_duty_max`` rows fail until the
-converter is redesigned.
-
-CPU rate
-~~~~~~~~
-
-Scratch ngspice deck of ring_core with the eight flip-flop loads (153 + 192 MOSFETs, 1852
-equations), 10 ps max step, ``rusage all``: 60 ns in 23.1 s of transient time, i.e. about
-385 CPU s per simulated us (6008 points, 3.3 iterations a point, 75% of the time in
-device evaluation). With a 20 ps max step: 240 s/us. ring_core alone (no flip-flops), from
-the start-up runs: 160 to 190 s/us. Measured while the 8-core machine was loaded (load
-average 9), so these are upper figures; the ring bench (150 ns) takes about 60 s of CPU.
-This is about 3x DR7's planning figure (120 s/us for the whole circuit) and must be
-budgeted or cut (fewer converter devices, a 20 ps step, shorter windows). These figures
-were taken with the first converter (9 MOSFETs); the present one has 8.
-
-Design failures, causes and fixes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-1. First ring (lvt loads 2/0.5, nfet capacitor to VSS): 214 MHz and +1160 ppm/K. Cause:
-   swing set by |Vt| of the loads, which falls with temperature. Fix: lvt PMOS capacitor to
-   VDD and longer loads (above).
-2. Replica devices under the minimum width when the cell's were narrow (W/4 < 0.42 um).
-   Fix: cell devices kept at W >= 1.68 um so the replica is an exact W/4 copy.
-3. Ring measured "not oscillating" at ss: only the measurement window was too short for
-   the slower corner. Fix: windows sized for 10 periods down to 110 MHz (150 ns run,
-   measured from 50 ns).
-4. Supply ramp: vctl followed VDD through its decap to VDD and the OTA (1 uA tail) slewed it
-   down at under 1 V/us; vbn, fed through a pass nfet from ictl, was left high at ss (the
-   pass device apparently cut off), so the ring was still 3% off at 0.5 us. Fix: OTA tail 4 uA (two
-   instances of the bias diode), vctl decap 0.85 pF -> 0.14 pF (UGF 3 -> 20 MHz, phase
-   margin 88 -> 81 deg), vbn decap smaller, and ictl/vbn joined by a met1 short.
-5. vctl decap first drawn as a regular pfet_01v8 (|Vt| near 1 V, Vsg 0.93 V: in depletion,
-   little capacitance). Fix: pfet_01v8_lvt.
-6. Converter first drawn with a regular-Vt PMOS mirror: 6 uA and 2.4 ns delay at ss, duty
-   57.6%. Fix: lvt mirror, wider stage, skewed first inverter. A PMOS-input variant was
-   slower and worse; not kept.
-7. Ring-node spacing sigma 0.85 deg over 10 tt samples with the first-cut cell, against
-   0.45 deg. Cause: the 3/0.3 pair and the 4.5/1 lvt loads (10.9 mV um). Fix: pair
-   5/0.5 and the load at ``vctl`` 10/2.5, 0.41 deg (see Ring-node matching).
-8. Ring at 7.2 to 8.8%/V at fixed current after the matching change. Cause: the tails'
-   VDS follows VDD. Longer units fix it but break the temperature window; open.
-9. Once the project rows with ``samples`` existed, ``signoff sim`` ran every point of a
-   sweep as 20 mismatch samples. Sweeps at the corners are run with ``--samples 0``.
-
-Open items (first cut)
-~~~~~~~~~~~~~~~~~~~~~~
-
-* Converter: the first cut is still drawn. It misses the delay (607 ps at tt), the
-  skew (up to 105 ps at slow) and the matching (34 ps rising-delay sigma) rows of the
-  converter bench, and with it the ring bench's spacing and duty rows.
-* Ring supply sensitivity 4.9 to 8.8%/V at fixed current (see Supply at fixed current).
-* Replica plus OTA draw 21 uA against "under 15 uA": a half-cell at a quarter of the 60 uA
-  tail is 15 uA by itself, so the two requirements conflict; the plan's 0.05 mW for the
-  replica (28 uA) is met.
-* CPU rate above DR7's figure (see above).
-* The dummies are electrically off; if the layout needs them biased, their tails can take
-  vbn at the cost of 120 uA.
-* ``.noise`` of the delay cell (DR8) not yet run.
-
-
-Layout
-------
-
-``ring_core`` is drawn by ``layout/ring_core.tcl``, which places the kit's device
-generators and routes them, with the drawing helpers and the cell builder in
-``layout/route.tcl``. ``make layout`` runs it in Magic and writes
-``build/layout/ring_core.gds``. No GDS is committed. Each cell's procedure starts with
-its device table (name, model, W, L, fingers, gate net and the nets of the source and
-drain stripes from left to right), and placement and routing follow from the table, so
-a change of size is a change of one line.
-
-Cells
-~~~~~
-
-Every cell is built the same way. PMOS devices sit in one row and NMOS devices in a row
-below it, each device inside its own guard ring. Horizontal met2 tracks run in four
-channels: PMOS gates above the PMOS row, PMOS sources and drains below it, NMOS sources
-and drains above the NMOS row and NMOS gates below it. Each terminal reaches its track
-on a met1 stub. A net found in two channels is joined by vertical met3, a port stripe
-or a spine. Supply and bias rails (vdd, vss, vbn, vctl) cross the whole cell so the level
-above can join them, and every other track ends at its last via.
-
-* ``delay_cell`` is mirrored about its centre line, with the outp half on the left and
-  the outn half on the right and split tracks, so both outputs and both inputs carry the
-  same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
-  the order inn, outp, outn, inp. It is drawn once and placed six times.
-* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. It is
-  built from two copies of ``conv_half``, one above the other with the lower one
-  mirrored, so the upper half's y and yo stripes run on into the lower half's yo and y.
-  Each half holds one self-biased inverter, its second inverter, one side of the
-  cross-coupled pair and the output inverter (lower half) or its twin (upper half).
-  Both halves' g and x stripes run the height of the two halves, so the two sides
-  carry the same wire.
-* Above the halves sit the two ``res_xhigh_po_0p35`` feedback resistors, each a snake
-  of four strands with both ends under the g and x stripes, and above them the two
-  ``cap_mim_m3_1`` capacitors, turned a quarter. A ring node meets only a capacitor's
-  bottom plate (met3) at the converter's upper edge, and the top plate reaches g on
-  met4 below the capacitor.
-* ``replica_bias`` holds the met1 short from ictl to vbn as the kit's
-  ``res_generic_m1``, drawn across its NMOS gate channel.
-
-Floor plan
-~~~~~~~~~~
-
-From the top down: the link channel, the delay-cell row, the tap channel and the
-converter row, with the replica beside the row on the right. The core measures
-174.2 um x 123.5 um (``ring_core.area_um2`` = 21504 from
-``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 22.96 um.
-
-.. figure:: ring_core_layout.png
-
-   The drawn core, from ``make layout-png`` (met1 blue, met2 magenta, met3 cyan, met4
-   grey outlines): links above the row, converters below, replica on the right.
-
-* The row holds dummy, stage 1, 2, 4, 3, dummy, every cell in the same orientation and
-  flipped upside down, so the inputs' gate channel faces the links. The dummies' vbn and
-  inputs are tied to vss and their vctl to vdd, as in the schematic.
-* Every link, the crossed return from stage 4 to stage 1 included, is a met4 segment of
-  the same length, ten quarter pitches plus 0.2 um at each end (57.8 um, 2.52 pitches).
-  The longest link, stage 2 to stage 3, sets that length, and a shorter link runs on past
-  its far end. The ports below a segment repeat every quarter pitch, so a segment covers
-  the same met3 wherever it starts. The segments lie on six tracks between vss shields
-  (two tracks hold two segments each, a quarter pitch apart), vss fill takes the rest of
-  each track, and every ring port rises through the whole channel, so all eight ring
-  nodes carry the same wire.
-* vss stripes halfway between the ring ports, in the link channel, keep the ports of
-  different stages from coupling to each other. Each of those neighbours switches at its
-  own phase, which the total capacitance does not show.
-* Under each stage, P[k-1] sits on the left and P[k+3], mirrored, on the right. Each
-  ring node drops into the tap channel and runs on a met4 bus between vss shields to one
-  inp and one inn, so both nodes of a stage have buses of the same length. The taps
-  land 1 um inside the converters' outer edges, clear of the output drops.
-* One static converter at each end of the converter row (both inputs at vss) gives
-  P0 and P6 the same neighbours as the other converters.
-* vbn and vctl leave stage 3 on met4 over the right dummy to the replica. Two pairs of
-  met3 supply spines, left of the row and between the row and the replica, join the
-  rails of the row, the converters and the replica, and hold the vss shields.
-
-Ports and labels are on metal in the top cell:
-
-========================= ======= ====================================================
-Label                     Metal   Where
-========================= ======= ====================================================
-vdd, vss (ports)          met3    left supply spines, at the lower edge
-ictl (port)               met3    replica stripe
-p0 to p7 (ports)          met3    converter output stripes, at the lower edge
-a1, b1 to a4, b4          met4    link segments
-vbn, vctl                 met4    straps from stage 3 to the replica
-========================= ======= ====================================================
-
-The estimated wire capacitors (``cw*``, 3 fF on each ring node) left
-``spice/ring_core.spice`` when the layout was drawn, and the schematic gained the two
-end converters ``xcd0`` and ``xcd5``. Their inputs are AC-coupled, so both are tied to
-vss.
-
-Ring-node wiring
-~~~~~~~~~~~~~~~~
-
-Met3 stripes and met4 tracks are 0.3 um wide, and the guard rings of neighbouring
-devices are 0.3 um apart. This took the ring-node wiring from 40.5 fF to 38.4 fF with
-the new converter. Of a node's 38.4 fF, 20.4 fF is to vss (shields, fill and
-substrate), 7.2 fF to vdd inside the cell, 3.6 fF is the fringe between the coupling
-capacitors' plates and 2.5 fF is to the other output of the same stage. A channel line
-pitch of 1.2 um gave 38.8 fF and one of 2 um gave 39.0 fF against 38.6 fF at 1.6 um,
-because the shields then sit closer to the links or the risers grow, so the pitch
-stays at 1.6 um.
-
-Verification
-~~~~~~~~~~~~
-
-``signoff run signoff/ring_core.toml --only drc,lvs`` passes. The kit's KLayout deck and
-Magic's full rules find no error, and the layout matches the schematic.
-``signoff extract signoff/ring_core.toml ring_core`` writes the extracted netlist
-(capacitance only) that every bench of ``signoff/ring_core.toml`` simulates.
-
-The command bench ``node_caps`` (``saccade_ring/node_caps.py``) reads the extracted
-netlist, sums every capacitor on each ring node (a coupling capacitor counts on both of
-its nets) and prints ``node_cap_spread_pct``, (max - min) / mean of the eight ring nodes.
-The project row ``node_cap_spread`` holds it to at most 0.9%. That denominator is the
-extracted wiring alone, so the row is stricter than 0.9% of a node's whole 65 fF.
-
-Extracted, ``python3 -m saccade_ring.node_caps`` after ``signoff extract``:
-
-======== ======== ======== ======== ======== ======== ======== ======== ========
-a1       b1       a2       b2       a3       b3       a4       b4       spread
-======== ======== ======== ======== ======== ======== ======== ======== ========
-38.45 fF 38.45 fF 38.47 fF 38.43 fF 38.46 fF 38.44 fF 38.44 fF 38.44 fF 0.11%
-======== ======== ======== ======== ======== ======== ======== ======== ========
-
-The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
-return, one pitch too long. ``signoff run signoff/ring_core.toml --only faults`` catches
-it at 7.83%.
-
-Spacing of the extracted core, from the ring bench's own deck as ``signoff sim
-signoff/ring_core.toml ring --corner CORNER`` writes it, run again by hand for 160 ns
-(measured from 100 ns) because the bench's 80 ns record holds too few periods at these
-frequencies:
-
-======= ======= =========== =================== ===========
-corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
-======= ======= =========== =================== ===========
-tt      20 uA   115.5       0.073               51.3
-slow    22 uA   111.0       0.095               52.4
-fast    19.4 uA 125.1       0.056               49.4
-======= ======= =========== =================== ===========
-
-The schematic at tt gives 204.3 MHz and 0.019 deg
-(``signoff sim signoff/ring_core.toml ring --corner tt --schematic``). The extracted
-wiring, about 36 fF on each ring node against the 3 fF estimate, slows the ring by 43%
-at the same current. In the extraction a node carries about 14 fF in the link channel,
-13 fF on the output's own wiring in its cell, 8 fF in the tap channel and at the two
-converter inputs, and 1.4 fF on the input wiring of the next cell. The ring must be
-sized again for 192 MHz with that load.
-
-Design failures, causes and fixes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
 * Stage 4's tap bus shorted to vss. The fill between the buses was drawn in stage order,
   while the row holds the stages in the order 1, 2, 4, 3. The fill now follows the row.
 * The replica's vss reached the core's vss only through the substrate, which LVS
