@@ -1206,8 +1206,18 @@ above can join them, and every other track ends at its last via.
   the outn half on the right and split tracks, so both outputs and both inputs carry the
   same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
   the order inn, outp, outn, inp. It is drawn once and placed six times.
-* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. Its
-  spines sit in the middle of the cell, away from both edges.
+* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. It is
+  built from two copies of ``conv_half``, one above the other with the lower one
+  mirrored, so the upper half's y and yo stripes run on into the lower half's yo and y.
+  Each half holds one self-biased inverter, its second inverter, one side of the
+  cross-coupled pair and the output inverter (lower half) or its twin (upper half).
+  Both halves' g and x stripes run the height of the two halves, so the two sides
+  carry the same wire.
+* Above the halves sit the two ``res_xhigh_po_0p35`` feedback resistors, each a snake
+  of four strands with both ends under the g and x stripes, and above them the two
+  ``cap_mim_m3_1`` capacitors, turned a quarter. A ring node meets only a capacitor's
+  bottom plate (met3) at the converter's upper edge, and the top plate reaches g on
+  met4 below the capacitor.
 * ``replica_bias`` holds the met1 short from ictl to vbn as the kit's
   ``res_generic_m1``, drawn across its NMOS gate channel.
 
@@ -1216,8 +1226,8 @@ Floor plan
 
 From the top down: the link channel, the delay-cell row, the tap channel and the
 converter row, with the replica beside the row on the right. The core measures
-177.7 um x 79.4 um (``ring_core.area_um2`` = 14116 from
-``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 23.44 um.
+174.2 um x 123.5 um (``ring_core.area_um2`` = 21504 from
+``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 22.96 um.
 
 .. figure:: ring_core_layout.png
 
@@ -1228,7 +1238,7 @@ converter row, with the replica beside the row on the right. The core measures
   flipped upside down, so the inputs' gate channel faces the links. The dummies' vbn and
   inputs are tied to vss and their vctl to vdd, as in the schematic.
 * Every link, the crossed return from stage 4 to stage 1 included, is a met4 segment of
-  the same length, ten quarter pitches plus 0.2 um at each end (59.0 um, 2.52 pitches).
+  the same length, ten quarter pitches plus 0.2 um at each end (57.8 um, 2.52 pitches).
   The longest link, stage 2 to stage 3, sets that length, and a shorter link runs on past
   its far end. The ports below a segment repeat every quarter pitch, so a segment covers
   the same met3 wherever it starts. The segments lie on six tracks between vss shields
@@ -1240,8 +1250,9 @@ converter row, with the replica beside the row on the right. The core measures
   own phase, which the total capacitance does not show.
 * Under each stage, P[k-1] sits on the left and P[k+3], mirrored, on the right. Each
   ring node drops into the tap channel and runs on a met4 bus between vss shields to one
-  inp and one inn, so both nodes of a stage have buses of the same length.
-* One static converter at each end of the converter row (inp at vdd, inn at vss) gives
+  inp and one inn, so both nodes of a stage have buses of the same length. The taps
+  land 1 um inside the converters' outer edges, clear of the output drops.
+* One static converter at each end of the converter row (both inputs at vss) gives
   P0 and P6 the same neighbours as the other converters.
 * vbn and vctl leave stage 3 on met4 over the right dummy to the replica. Two pairs of
   met3 supply spines, left of the row and between the row and the replica, join the
@@ -1261,7 +1272,20 @@ vbn, vctl                 met4    straps from stage 3 to the replica
 
 The estimated wire capacitors (``cw*``, 3 fF on each ring node) left
 ``spice/ring_core.spice`` when the layout was drawn, and the schematic gained the two
-end converters ``xcd0`` and ``xcd5``.
+end converters ``xcd0`` and ``xcd5``. Their inputs are AC-coupled, so both are tied to
+vss.
+
+Ring-node wiring
+~~~~~~~~~~~~~~~~
+
+Met3 stripes and met4 tracks are 0.3 um wide, and the guard rings of neighbouring
+devices are 0.3 um apart. This took the ring-node wiring from 40.5 fF to 38.4 fF with
+the new converter. Of a node's 38.4 fF, 20.4 fF is to vss (shields, fill and
+substrate), 7.2 fF to vdd inside the cell, 3.6 fF is the fringe between the coupling
+capacitors' plates and 2.5 fF is to the other output of the same stage. A channel line
+pitch of 1.2 um gave 38.8 fF and one of 2 um gave 39.0 fF against 38.6 fF at 1.6 um,
+because the shields then sit closer to the links or the risers grow, so the pitch
+stays at 1.6 um.
 
 Verification
 ~~~~~~~~~~~~
@@ -1282,33 +1306,30 @@ Extracted, ``python3 -m saccade_ring.node_caps`` after ``signoff extract``:
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 a1       b1       a2       b2       a3       b3       a4       b4       spread
 ======== ======== ======== ======== ======== ======== ======== ======== ========
-36.32 fF 36.33 fF 36.34 fF 36.30 fF 36.34 fF 36.32 fF 36.30 fF 36.31 fF 0.11%
+38.45 fF 38.45 fF 38.47 fF 38.43 fF 38.46 fF 38.44 fF 38.44 fF 38.44 fF 0.11%
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 
 The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
 return, one pitch too long. ``signoff run signoff/ring_core.toml --only faults`` catches
-it at 9.22%.
+it at 7.83%.
 
-Spacing of the extracted core, from the ring bench's own deck as ``signoff sim
-signoff/ring_core.toml ring --corner CORNER`` writes it, run again by hand for 160 ns
-(measured from 100 ns) because the bench's 80 ns record holds too few periods at these
-frequencies:
+Spacing of the extracted core at tt and I_CTL = 20 uA, from the ring bench's own deck
+as ``signoff sim signoff/ring_core.toml ring --corner tt`` writes it, run again by hand
+for 200 ns so that its last 10 periods start near 100 ns, after the converters' self-bias
+has settled:
 
 ======= ======= =========== =================== ===========
 corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
 ======= ======= =========== =================== ===========
-tt      20 uA   115.5       0.073               51.3
-slow    22 uA   111.0       0.095               52.4
-fast    19.4 uA 125.1       0.056               49.4
+tt      20 uA   102.1       0.63                49.3 to 49.9
 ======= ======= =========== =================== ===========
 
-The schematic at tt gives 204.3 MHz and 0.019 deg
-(``signoff sim signoff/ring_core.toml ring --corner tt --schematic``). The extracted
-wiring, about 36 fF on each ring node against the 3 fF estimate, slows the ring by 43%
-at the same current. In the extraction a node carries about 14 fF in the link channel,
-13 fF on the output's own wiring in its cell, 8 fF in the tap channel and at the two
-converter inputs, and 1.4 fF on the input wiring of the next cell. The ring must be
-sized again for 192 MHz with that load.
+The schematic at tt gives 203.1 MHz and 0.010 deg
+(``signoff sim signoff/ring_core.toml ring --corner tt --schematic``). The bench's own
+120 ns record gives 102.5 MHz and 1.12 deg on the extraction, measured before the
+self-bias has settled. The new converter adds the coupling capacitors' bottom plates and
+their fringe to each ring node, and the delay cell's capacitor grew from 0.85 to
+2.15 um, so the extracted ring is slower than the first converter's 115.5 MHz.
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1333,17 +1354,30 @@ Design failures, causes and fixes
   the converters mended this left 0.18 deg, and the vss stripes between the ports bring
   it to 0.05 deg for 1 fF more on each node.
 
+* Every ring node shorted to the other output of its stage (LVS found four capacitor
+  bottom plates on each node). The converter's taps were drawn at the capacitors'
+  centres, 0.18 um from the delay cell's output drops in the tap channel. The taps now
+  land 1 um inside the converter's outer edge.
+* The first converter layout failed DRC at the capacitors (capm.11, capm.2b, met3.3c
+  and met3.3d). The via from the g stripe to the top plate's met4 sat 0.37 um below the
+  bottom plate. It now sits 1.3 um below, and the capacitors moved 0.1 um inward so the
+  bottom plates of neighbouring converters are 1.3 um apart.
+* LVS read the snake resistors as 51.59 um against the schematic's 50 um, because
+  Magic counts each bend. The strands are 12.1 um, which extracts as 50 um.
+
 Open items
 ~~~~~~~~~~
 
-* The ring runs at 115.5 MHz at tt on the extraction, and the delay cell needs new sizes
-  for the extracted load.
-* The ring bench records 80 ns and needs 11 periods in it, so it fails on the extracted
-  core below about 140 MHz and ``core_phase_spacing`` is not measured in CI until the
-  ring is sized again or the record is longer.
-* ``diff2cmos`` is still the first cut. When it gains a vbn port, its table and the end
-  converters' ties in ``layout/ring_core.tcl`` change with it.
-
+* The ring runs at 102.1 MHz at tt on the extraction against 203.1 MHz on the
+  schematic, and the delay cell needs new sizes for the extracted load.
+* The extracted spacing error at tt is 0.63 deg against 0.073 deg with the first
+  converter. Its cause is not found yet. Candidates are the output stripe, which runs to
+  the core's edge while the twin's ends in its half, and the taps now near the
+  converters' edges, next to the neighbouring stage's taps. The
+  slow and fast corners are not run again.
+* The ring bench's 120 ns record holds too few settled periods below about 190 MHz, so
+  ``core_phase_spacing`` is not measured in CI until the ring is sized again or the
+  record is longer.
 
 Whole circuit
 -------------
