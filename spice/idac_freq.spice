@@ -115,10 +115,15 @@ xmchg iref qc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 xmcl vdd nb sd vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * RAMP HOLD
-* While VDD rises near 9 V/us, 2 pF into 50 kOhm puts det near 0.9 V and xmpo holds the line
-* low, because the units' gates would otherwise ride up with VDD faster than xm2 can sink.
+* While VDD rises near 9 V/us, 2 pF into 50 kOhm puts det near 0.9 V and xmpo holds the line,
+* because the units' gates would otherwise ride up with VDD faster than xm2 can sink.
 * det decays with 100 ns after the ramp.
 xcd vdd det sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrd det vss vss sky130_fd_pr__res_high_po w=0.35 l=54
-xmpo line det vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xmpo hd det vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* xmpo pulls through a pfet follower, so the line stops near one VSG(xmh) above VSS (0.55 V at
+* tt) and not at VSS. The rising line lifts hb through the 1.7 pF gate of xmh and xmhs drains
+* it again, so the hold engages only near the end of the ramp.
+xmh line hb hd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 as=58.0 ad=58.0 ps=400.58 pd=400.58
+xmhs hb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends idac_freq
