@@ -330,7 +330,7 @@ the bit's current to ``out`` or to a dump.
   ``idac_ctat`` it is one ``nfet`` w=1 l=1, at 0.7 to 0.86 V for 3 to 6 uA. In ``idac_freq`` it is
   2 x ``nfet`` w=4 l=1, the same as the ictl load, for 0 to 19.8 uA.
 
-``idac_ptat`` / ``idac_ctat`` unit: ``pfet_01v8`` w=1 l=8, which the brief fixes to match the
+``idac_ptat`` / ``idac_ctat`` unit: ``pfet_01v8`` w=1 l=8, which matches the
 10-unit diode of the bias core (0.2 uA per unit at tt). With the kit's sigma(Vt) =
 5.856 mV/sqrt(WL), that is 2.07 mV. At gm/Id 8.4 /V this gives sigma(I)/I = 1.7% per unit. The
 mismatch runs measured 1.76% (ptat) and 2.2% (ctat) on the LSB.
@@ -384,8 +384,12 @@ a ramp, so the line is driven. The pin no longer touches the gates.
   about half of it (2 uA, set by ``xmqs2`` against a copy of the ``z`` current). ``xmcl`` stops
   ``sd`` from floating far below VSS. All three are off at the operating point (the DAC's
   output current is the same to five digits without them, at every corner).
-- Ramp hold. A 2 pF MIM cap from VDD into 50 kOhm drives ``xmpo`` (w=60 l=0.5), which holds the
-  line low while VDD rises near 9 V/us. It releases with a time constant of 100 ns.
+- Ramp hold. A 2 pF MIM cap from VDD into 50 kOhm drives ``xmpo`` (w=60 l=0.5) while VDD rises
+  near 9 V/us, and releases with a time constant of 100 ns. ``xmpo`` pulls the line through a
+  pfet follower (``xmh``, w=200 l=1, gate ``hb``), so the line stops one VSG of ``xmh`` above
+  VSS (near 0.55 V at tt) and not at VSS. The rising line lifts ``hb`` through the 1.7 pF gate
+  of ``xmh``, and ``xmhs`` (nfet w=4 l=1 on ``nb``) drains it again, so the hold engages only
+  near the end of the ramp. At the operating point ``hb`` is at VSS and ``xmpo`` is off.
 - Bias. 108 kOhm of res_high_po into an NMOS diode, about 10 uA at tt.
 
 The driver draws 77 uA at tt (0.14 mW, against the architecture's 0.3 mW), 56 uA at slow and
@@ -411,6 +415,10 @@ tt      66.4 deg      1.42 MHz   0.816   0.529   0.368 V
 slow    63.2 deg      1.33 MHz   0.714   0.299   0.485 V
 fast    64.3 deg      1.49 MHz   0.913   0.815   0.195 V
 ======  ============  =========  ======  ======  ===========
+
+The table is from the cell with the pfet follower hold. The hold is off at the operating
+point, and the figures equal those taken before it, as does ``ictl`` at F = 64 (20.163 uA at
+tt, 20.143 uA at slow, 20.183 uA at fast).
 
 The crossover cannot go much higher. The reference units' channel charge is shared with their
 drain, so the line's voltage reaches the pin through about 3 pF as well as through gm. That is a
@@ -480,14 +488,30 @@ ptat_bit_error_pct      0.57 to 3.98         0.89
 ctat_bit_error_pct      0.72 to 4.71         0.92
 ======================  ===================  =======  ============
 
-The run was repeated with ``xmchg`` in place and gave the same row (3 sigma 0.2315 LSB).
+The run was repeated with ``xmchg`` in place, and again with the pfet follower hold, and
+gave the same row each time (3 sigma 0.2315 LSB, ``freq_i64_ua`` 20.163 uA at tt without
+mismatch).
 
 One corner takes about 3 s, and 40 samples about a minute at ``-j 2``.
 
 Settling
 ~~~~~~~~
 
-The settling target is not met after the ramp. It is met after the code steps.
+The code steps settle at every corner. The read after the ramp settles at tt and fast, and not
+at slow.
+
+``signoff sim signoff/saccade_ring.toml clock --corner tt,fast -j 2`` (schematic), every read
+against the same code started from its operating point:
+
+======  ===================  ===================  ===================  =======  ========
+corner  F = 64               F = 0                F = 127              outputs  power
+======  ===================  ===================  ===================  =======  ========
+tt      193.32 MHz, +0.020%  123.24 MHz, -0.002%  246.21 MHz, -0.004%  8        1.154 mW
+fast    193.62 MHz, +0.026%  130.90 MHz, -0.000%  240.64 MHz, -0.000%  8        1.550 mW
+======  ===================  ===================  ===================  =======  ========
+
+At slow (``--corner slow``) the run fails at the F = 64 read, where the window holds too few
+periods (the ring is still far from its frequency).
 
 A scratch deck of the DAC alone (the bench reference, an ictl load of 2 x ``nfet`` w=4 l=1, the
 clock bench's ramp and code sequence, schematic) gives the output current averaged over each
@@ -496,82 +520,76 @@ read window of the clock bench, against the operating point of the same deck:
 ======  ==========================  ==========================  ==========================
 corner  F = 64, 0.3 us after ramp   F = 0, 0.1 us after step    F = 127, 0.1 us after step
 ======  ==========================  ==========================  ==========================
-tt      20.051 uA (-0.55%)          10.078 uA (-0.04%)          30.087 uA (0.00%)
-slow    20.448 uA (+1.52%)          10.080 uA (+0.09%)          30.057 uA (0.00%)
-fast    19.955 uA (-1.13%)          10.086 uA (-0.06%)          30.118 uA (0.00%)
+tt      20.170 uA (+0.03%)          10.082 uA (+0.00%)          30.088 uA (0.00%)
+slow    19.818 uA (-1.61%)          9.662 uA (-4.07%)           30.045 uA (-0.04%)
+fast    20.195 uA (+0.06%)          10.092 uA (+0.00%)          30.118 uA (0.00%)
 ======  ==========================  ==========================  ==========================
 
-Before ``xmchg`` the same deck read -3.1% (tt) and -52% (slow) at F = 64, and -0.25% (tt) and
--1.5% (slow) at F = 0.
-
-``signoff sim signoff/saccade_ring.toml clock --corner tt,slow,fast -j 2`` (schematic) fails at
-the F = 64 read at every corner. Its figures stop at the first unsettled read, so the table
-gives every read of the same run from its data, against the operating point of the same deck:
-
-======  =========================  ========================  ==========================  =======  ========
-corner  F = 64 (from op)           F = 0 (from op)           F = 127 (from op)           outputs  power
-======  =========================  ========================  ==========================  =======  ========
-tt      192.60 (193.28), -0.35%    123.21 (123.24), -0.02%   246.17 (246.21), -0.02%     8        1.151 mW
-slow    189.95 (188.64), +0.70%    114.35 (114.33), +0.02%   242.01 (242.02), -0.01%     8        0.841 mW
-fast    192.36 (193.57), -0.62%    130.85 (130.90), -0.03%   240.64 (240.64), -0.00%     8        1.541 mW
-======  =========================  ========================  ==========================  =======  ========
-
-The earlier run of this bench at slow, with one output short (``outputs_ok`` = 7), read F = 64 at
-158.6 MHz, with the DAC at about a third of its current at that read. It is not seen with
-``xmchg``, and it was not traced further.
-
 The code steps settle because the line driver restores the line within tens of nanoseconds
-and ``u`` does not move. After the ramp the sequence is as follows. The line rides up with VDD
-until the hold takes it, and the hold's fall drags ``sd`` to VSS, so the reference is off and
-the pin is near VSS when the ramp ends. With the pin low, ``xms`` is off and ``u`` sits at its
-floor, so the line driver itself keeps the line near VSS. ``xmchg`` now charges the pin in
-about 30 ns instead of 150 ns (tt) or 200 ns (slow). The line is still held low for about 80 ns
-after the ramp (``det`` decays with 100 ns), so the reference charges the pin to about 1.1 V,
-and ``xmdis`` and the loop bring it back. The last tens of millivolts settle at the loop's own
-rate (about 60 ns) and start too late, about 100 ns after the ramp.
+and ``u`` does not move. After the ramp at tt the sequence is as follows. The line rides up
+with VDD, because ``hb`` rides up with it. The reference is then nearly off and the pin ends
+the ramp near VSS, so ``xms`` is off and ``u`` sits at its floor. ``xmchg`` charges the pin
+in about 30 ns, with an overshoot near 0.1 V. Meanwhile ``xmhs`` drains ``hb`` and the hold
+brings the line down to about 0.55 V, just above its 0.53 V target. While the line is above
+its target the reference carries less than the outside 10 uA, so the pin comes back down,
+and about 100 ns after the ramp the line is at its target and the pin within a few
+millivolts of its operating voltage.
 
-Start-up variants were tried in the same scratch deck (schematic, the F = 64 read against
-the operating point). None is adopted, because none meets 0.2% at all three corners:
+At slow the follower's pull fades as the line nears 0.7 V, about one pfet threshold above VSS
+at 0 C, against a 0.30 V target, and ``xm2`` pulls the rest at its limit of 40 times the
+stack bias (about 7 mV/ns on 43 pF). While the line falls, the units' channel charge drags
+``sd`` and the output switches' sources to VSS, so the reference and the output carry almost
+nothing until the line stops, about 250 ns after the ramp. The loop then settles with about
+100 ns, too late for the F = 64 read, and the F = 0 read that follows is still 4% off.
 
-=====================================================  ========  ========  ========
-variant                                                tt        slow      fast
-=====================================================  ========  ========  ========
-present design                                         -0.56%    +1.52%    -1.13%
-hold cut to zero 5 ns after the ramp (behavioural)     -0.49%    -0.19%    -0.42%
-no hold                                                +0.02%    -3.93%    +0.05%
-``xmpo`` w=30 / 15 / 8                                 -1.34% /  -15.3% /  -0.93% /
-                                                       -2.93% /  +3.50% /  -1.10% /
-                                                       -2.45%    +2.30%    -0.72%
-no hold, ``xm2`` m=80                                  -2.66%    +0.26%    -1.07%
-no hold, stack bias doubled (``xmib`` w=16)            +0.47%    -13.6%    +0.14%
-hold through a pfet w=200 l=1, gate two pfet diodes    +0.03%    -1.97%    +0.06%
-(w=2 l=1, 5 uA) below VDD
-=====================================================  ========  ========  ========
+Start-up variants in the same scratch deck (schematic, the F = 64 read against the operating
+point):
+
+=============================================================  ========  ========  ========
+variant                                                        tt        slow      fast
+=============================================================  ========  ========  ========
+pfet follower hold (as drawn)                                  +0.03%    -1.61%    +0.06%
+same with two pfet diodes (w=2 l=1) from VDD to ``hb``         +0.03%    -1.97%    +0.06%
+``hb`` on VSS                                                  -0.61%    -0.72%    -0.65%
+``xmpo`` straight to VSS (the hold before the follower)        -0.56%    +1.52%    -1.13%
+hold cut to zero 5 ns after the ramp (behavioural)             -0.49%    -0.19%    -0.42%
+no hold                                                        +0.02%    -3.93%    +0.05%
+no hold, ``xm2`` m=80                                          -2.66%    +0.26%    -1.07%
+no hold, stack bias doubled (``xmib`` w=16)                    +0.47%    -13.6%    +0.14%
+comparator of line against ``a`` gating a switch under xmpo    -1.40%    -4.84%    -1.03%
+same, and ``ym`` clamped while the line is below ``a``         -1.79%    -6.06%    -0.67%
+line pushed and pulled to ``a`` while ``det`` is high          +1.63%    +1.52%    not run
+comparator pull to VSS, enabled once the pin is charged        -3.14%    -37.3%    not run
+follower, and a comparator pull to VSS enabled by ``det``      -0.67%    +0.24%    not run
+and ``hb`` low
+follower, and a comparator pull enabled by ``hb`` low,         -0.60%    +0.22%    not run
+switching near 60 mV above ``a``
+=============================================================  ========  ========  ========
+
+The comparator in these rows is a pfet_01v8_lvt pair (w=2 l=0.5) with a 2.5 uA tail from
+``pb``, an nfet mirror and one ratioed inverter, and its pull is an nfet w=20 to 60, l=0.15.
 
 What they show:
 
-- A hold that releases exactly at the end of the ramp is not enough. At tt the pin still
-  overshoots by 0.4 V at 240 ns, and the loop then decays with about 66 ns, every node of the
-  driver and the loop together (pin error about 1.5 times the line's).
-- Without the hold, tt and fast settle within 0.05%, because the line comes down from above
-  while ``xmchg`` charges the pin, and the pin overshoots by only 80 mV. At slow the line ends
-  the ramp 1.2 V above its target and ``xm2`` pulls it down at its limit of 40 times the
-  stack bias (about 7 mV/ns, 43 pF), so it is still falling at the read.
-- The pfet follower hold was also run in the clock bench on a copy of the cells
-  (``signoff sim signoff/saccade_ring.toml clock --corner tt,fast -j 2``, schematic). Every
-  read settled: F = 64 at +0.021% (tt) and +0.027% (fast), F = 0 and F = 127 within 0.01%,
-  with 8 outputs and 1.154 mW (tt). At slow (``--corner slow``) the run failed with too few
-  periods in the F = 64 window, so the ring was still far from its frequency. It stays out of
-  the cell until slow is met.
-- So the hold is needed at slow only, and it must stop at the line's target, not at VSS. A
-  pfet follower does that at tt and fast, but at slow the target is 0.30 V, below any pfet
-  follower's reach, and its two-diode reference has no headroom at 1.62 V.
+- The hold is needed at slow only. Without it tt and fast settle within 0.05%, because the
+  line comes down from above while ``xmchg`` charges the pin.
+- A hold that pulls to VSS, or that acts while VDD is still rising, leaves the line below its
+  target while the pin is still low. The driver, whose ``u`` is at its floor, then keeps the
+  line low, and the reference charges the pin to 1.0 V or more, which the loop (66 ns at tt,
+  about 100 ns at slow) cannot recover by the read.
+- A comparator against ``a`` does not fix this. At the end of the ramp ``a`` still lags its
+  final value by about 90 mV at tt, so the pull takes the line too low, and once the pull has
+  stopped the driver takes the line down further. A pull held back until the pin is charged
+  starts too late, and the falling line switches the reference and the output off for as
+  long as it falls.
+- The reads near 0.2% at slow (last rows) come with -0.6% at tt, and they depend on the race
+  between the pin and the line, so we do not take them as a margin.
 
 The settling is bounded by the loop. Near the operating point 1 mV at the pin moves the output
-current by about 0.5%, so for 0.2% at the read the pin must be within about 20 mV of its
-operating voltage 50 ns after the ramp. That needs the pin held near its operating voltage
-through the ramp, or a hold that releases at the end of the ramp, and not a faster loop,
-because the right-half-plane zero keeps the crossover near 1.4 MHz.
+current by about 0.5%, so for 0.2% at the read the pin must be within a few millivolts of its
+operating voltage early after the ramp. At slow that needs the pin near its operating voltage
+already at the end of the ramp, and not a faster loop, because the right-half-plane zero keeps
+the crossover near 1.4 MHz.
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -640,20 +658,42 @@ Design failures, causes and fixes
     moved tt and fast by up to 2.7%, because the start-up then depends on the race between the
     falling line and the charging pin.
 
-15. **A pfet hold follower has no headroom at slow.** Pulling the line down through a pfet
-    whose gate is two pfet diodes below VDD holds it at its target within tens of millivolts
-    at tt and fast, but at 1.62 V the two diodes need more than VDD, and the read was -2.0%.
-    A small direct hold beside it (``xmpd`` w=8 or 20 to VSS) brought slow no closer than
-    -0.54% and put tt back at -1.1% or worse.
+15. **A pfet hold follower has no headroom at slow.** The hold through ``xmh`` stops the line
+    one pfet VSG above VSS, which is the line's target within tens of millivolts at tt and fast
+    but near 0.7 V against 0.30 V at slow, where the read is -1.6%. Open (see Settling). A
+    small direct hold beside it (``xmpd`` w=8 or 20 to VSS) brought slow no closer than -0.54%
+    and put tt back at -1.1% or worse.
+
+16. **A hold to VSS overcharged the pin.** With ``xmpo`` straight on the line, the line was
+    held near VSS for about 80 ns after the ramp, the reference charged the pin to about 1.1 V,
+    and the F = 64 read was -0.56% (tt), +1.52% (slow) and -1.13% (fast). Fixed at tt and fast
+    with the pfet follower, which stops the line near its target.
+
+17. **Two diodes on the follower's gate did nothing.** The first follower had ``hb`` two pfet
+    diodes (w=2 l=1) below VDD. They cannot carry the current of ``xmhs`` at any corner, so
+    ``hb`` sits at VSS, and during the ramp it is set by the gate coupling of ``xmh`` and by
+    ``xmhs``. Removed; the tt and fast reads are the same to four digits.
+
+18. **A comparator hold against ``a`` did not settle.** A pfet_01v8_lvt comparator of the line
+    against ``a``, gating the hold, stops the pull at ``a``, but the line still went 0.1 to
+    0.2 V below its target. The pin is near VSS at the end of the ramp, so ``u`` is at its
+    floor and the driver itself takes the line down once the hold lets go, and ``a`` still
+    lags its final value by about 90 mV at the end of the ramp (tt). The reference then
+    charged the pin to 1.0 V or more. Gating the pull until the pin is charged, clamping
+    ``ym``, a push-pull to ``a`` and an offset comparator all failed at one corner or more
+    (table in Settling). Not adopted.
 
 Open points
 ~~~~~~~~~~~
 
-- Settling after the ramp (see Settling). The hold should pull the line down only while it is
-  above its target, which ``a`` already gives within 15 mV. The next step is an nfet
-  comparator of the line against ``a`` that gates ``xmpo``, so the hold stops at the target at
-  every corner and is off at the operating point.
-- One output did not toggle in the slow clock run (``outputs_ok = 7``); not yet traced.
+- Settling after the ramp at slow (see Settling). The line ends the ramp 1.2 V above its
+  0.30 V target with the pin near VSS, and every hold tried either leaves the line high too
+  long or takes it below its target while the pin is still low. The next step is to bring the
+  pin near its operating voltage by the end of the ramp, for example from a replica of
+  ``xms`` and its resistor, so that the loop only trims after the ramp.
+- ``a`` sits 24 mV (tt), 32 mV (slow) and 23 mV (fast) above the line at the operating point
+  (scratch ``.op``, schematic), so a comparator against ``a`` stops that far above the target.
+- One output did not toggle in an earlier slow clock run (``outputs_ok = 7``); not yet traced.
 - ``ptat_bit_error_pct`` and ``ctat_bit_error_pct`` under mismatch reach 4 to 5% (worst of 40
   samples), from the given w=1 l=8 unit at 1.7% per unit.
 
