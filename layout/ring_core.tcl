@@ -13,18 +13,18 @@ proc delay_cell {} {
     global pfet_lvt nfet
     set devices [list \
         p [list \
-            [list mlcp $pfet_lvt 10 2.5 1 vctl {vdd outp}] \
-            [list mldp $pfet_lvt 4 1 1 outp {vdd outp}] \
-            [list mcp  $pfet_lvt 2.15 2 1 outp {vdd vdd}] \
-            [list mcn  $pfet_lvt 2.15 2 1 outn {vdd vdd}] \
-            [list mldn $pfet_lvt 4 1 1 outn {outn vdd}] \
-            [list mlcn $pfet_lvt 10 2.5 1 vctl {outn vdd}]] \
+            [list mlcp $pfet_lvt 4.5 1 1 vctl {vdd outp}] \
+            [list mldp $pfet_lvt 4.5 1 1 outp {vdd outp}] \
+            [list mcp  $pfet_lvt 3.4 2 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 3.4 2 1 outn {vdd vdd}] \
+            [list mldn $pfet_lvt 4.5 1 1 outn {outn vdd}] \
+            [list mlcn $pfet_lvt 4.5 1 1 vctl {outn vdd}]] \
         n [list \
-            [list m2  $nfet 5 0.5 1 inn {outp tail}] \
+            [list m2  $nfet 3 0.3 1 inn {outp tail}] \
             [list mt1 $nfet 4 1 1 vbn {vss tail}] \
             [list mt2 $nfet 4 1 1 vbn {tail vss}] \
             [list mt3 $nfet 4 1 1 vbn {tail vss}] \
-            [list m1  $nfet 5 0.5 1 inp {tail outn}]]]
+            [list m1  $nfet 3 0.3 1 inp {tail outn}]]]
 
     set spec [dict merge $devices [dict create \
         pgate {{outp outn} vctl} \
@@ -37,126 +37,29 @@ proc delay_cell {} {
 }
 
 # CONVERTER
-# Two identical halves, one above the other, the lower one mirrored, so the ports of the
-# upper half meet the crossed ports of the lower one: y over yo and yo over y. Each half
-# holds its self-biased inverter (g to x), second inverter (x to y), one side of the
-# cross-coupled pair (yo to y) and the output inverter or its twin (y to o). The feedback
-# resistors lie above the halves, and the coupling capacitors above them, so a ring node
-# meets only the capacitor's bottom plate at the converter's upper edge.
-proc converter_half {width} {
-    global pfet nfet layout
+proc diff2cmos {} {
+    global pfet pfet_lvt nfet
     set devices [list \
         p [list \
-            [list map $pfet 1 0.25 1 g {vdd x}] \
-            [list mcp $pfet 0.84 0.15 1 x {y vdd}] \
-            [list mtp $pfet 1.68 0.15 1 y {o vdd}] \
-            [list mep $pfet 0.42 0.15 1 yo {vdd y}]] \
+            [list mpa  $pfet_lvt 0.84 0.35 1 inn {vdd ca}] \
+            [list mpb  $pfet_lvt 0.84 0.35 1 inp {cm vdd}] \
+            [list mi1p $pfet 0.84 0.15 1 ca {vdd cb}] \
+            [list mi2p $pfet 1 0.15 1 cb {out vdd}]] \
         n [list \
-            [list man $nfet 0.42 0.25 1 g {vss x}] \
-            [list mcn $nfet 0.42 0.15 1 x {y vss}] \
-            [list mtn $nfet 0.84 0.15 1 y {o vss}] \
-            [list men $nfet 0.42 0.15 1 yo {vss y}]]]
-
-    # g and x stand over the resistor's ends, y and yo mirror each other, and the lower
-    # half's g and x rise through the upper half at the mirrored places
-    set g $layout(converter,g_x)
-    set x $layout(converter,x_x)
-    set y [expr {$x + 900}]
-    set yo [expr {$width - $y}]
-    set o [grid [expr {$width / 2}]]
-    if {$yo - $o < 700 || $width - $x - $yo < 700} {error "converter: $width nm is too narrow"}
-    set f [lmap position [list $g $x $y $yo $o] {expr {double($position) / $width}}]
-    lassign $f fg fx fy fyo fo
+            [list mnb  $nfet 1 0.5 1 cm {vss cm}] \
+            [list mna  $nfet 1 0.5 1 cm {ca vss}] \
+            [list mi1n $nfet 0.42 0.15 1 ca {vss cb}] \
+            [list mi2n $nfet 0.8 0.15 1 cb {out vss}]]]
 
     set spec [dict merge $devices [dict create \
-        pgate {g x yo y} \
-        psd {vdd x y o} \
-        nsd {vss x y o} \
-        ngate {g x yo y} \
-        ports [list g $fg both x $fx both y $fy both yo $fyo both o $fo {}] \
+        pgate {inn inp ca cb} \
+        psd {vdd ca cm cb out} \
+        nsd {vss cm ca cb out} \
+        ngate {cm ca cb} \
+        ports {inp 0.2 top inn 0.45 top out 0.9 bottom} \
+        spines_from 0.55 \
         rails {vdd vss}]]
     return $spec
-}
-
-proc build_converter {width} {
-    global layout current_cell
-
-    # Magic adds about 0.53 um for each bend of the snake, so four strands of 12.1 um
-    # extract as the schematic's 50 um.
-    set resistor [passive sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 12.1 nx 4 snake 1 guard 1}]
-    set capacitor [passive sky130_fd_pr__cap_mim_m3_1 {w 4 l 4}]
-    lassign [bbox_of [dict get $resistor shapes pwell]] rx1 ry1 rx2 ry2
-    set ends [lsort -integer -index 0 [dict get $resistor shapes xpolycontact]]
-    lassign [lindex $ends 0] ex1 ey1 ex2 ey2
-    lassign [lindex $ends 1] fx1 - fx2
-    set resistor_x [expr {500 - $rx1}]
-    set layout(converter,g_x) [expr {$resistor_x + ($ex1 + $ex2) / 2}]
-    set layout(converter,x_x) [expr {$resistor_x + ($fx1 + $fx2) / 2}]
-
-    lassign [build_cell conv_half [dict replace [converter_half $width] width $width]] - half_height
-    set current_cell diff2cmos
-    load diff2cmos
-
-    # HALVES
-    # lower half (b, mirrored) from 0, upper half (a) from half_height
-    box 0 0 0 0
-    getcell conv_half h child 0 0 parent [um $width] 0
-    getcell conv_half child 0 0 parent 0 [um $half_height]
-    set top [expr {2 * $half_height}]
-
-    # RESISTORS
-    # Both ends of the snake lie at its lower edge, under the g and x stripes.
-    set resistor_y [expr {$top + 400 - $ry1}]
-    set end_y [expr {$resistor_y + ($ey1 + $ey2) / 2}]
-    set resistor_top [expr {$resistor_y + $ry2}]
-    set capacitor_y [expr {$resistor_top + 1800 + 2930}]
-    set height [expr {$capacitor_y + 2930}]
-    foreach side {a b} sense {1 -1} {
-        set origin [expr {$sense > 0 ? 0 : $width}]
-        set gx [expr {$origin + $sense * $layout(converter,g_x)}]
-        set xx [expr {$origin + $sense * $layout(converter,x_x)}]
-        set cx [expr {$origin + $sense * $resistor_x}]
-        box 0 0 0 0
-        getcell [dict get $resistor cell] child 0 0 parent [um $cx] [um $resistor_y]
-        foreach sx [list $gx $xx] {
-            rect viali [expr {$sx - 85}] [expr {$end_y - 85}] [expr {$sx + 85}] [expr {$end_y + 85}]
-            rect metal1 [expr {$sx - 160}] [expr {$end_y - 160}] [expr {$sx + 160}] [expr {$end_y + 160}]
-            via1 $sx $end_y
-            via2 $sx $end_y
-        }
-
-        # g and x run the height of both halves, so the two halves carry the same wire
-        vwire metal3 $gx 0 [expr {$capacitor_y - 4400}]
-        vwire metal3 $xx 0 [expr {$end_y + 200}]
-
-        # CAPACITOR
-        # Turned a quarter, with its top plate (met4) below its bottom plate's met4 strip.
-        # The top plate reaches the g stripe on met4, clear of the bottom plate's met3.
-        set mx [expr {$origin + $sense * ($resistor_x + 100)}]
-        box 0 0 0 0
-        getcell [dict get $capacitor cell] 270 child 0 0 parent [um $mx] [um $capacitor_y]
-        via3 $gx [expr {$capacitor_y - 4400}]
-        vwire metal4 $gx [expr {$capacitor_y - 4400}] $capacitor_y
-
-        # The tap lands near the converter's outer edge, clear of the delay cell's
-        # output drops at three quarters of the converter's width.
-        set layout(diff2cmos,port,[expr {$side eq "a" ? "inp" : "inn"}]) [expr {$origin + $sense * 1000}]
-    }
-
-    # output of the lower half down to the converter's lower edge
-    set o_x [expr {$width - $layout(conv_half,port,o)}]
-    lassign $layout(conv_half,port,o,span) - o_top
-    vwire metal3 $o_x 0 $o_top
-    set layout(diff2cmos,port,out) $o_x
-    set layout(diff2cmos,rails) {}
-    foreach offset [list 0 $half_height] {
-        foreach {channel net} {psd vdd nsd vss} {
-            lappend layout(diff2cmos,rails) $net [expr {$offset + [track_y conv_half $channel $net]}]
-        }
-    }
-    set layout(diff2cmos,width) $width
-    set layout(diff2cmos,height) $height
-    return [list $width $height]
 }
 
 # REPLICA BIAS
@@ -165,8 +68,8 @@ proc replica_bias {} {
     global pfet_lvt nfet layout
     set devices [list \
         p [list \
-            [list mrld $pfet_lvt 1 1 1 vrep {vdd vrep}] \
-            [list mrlc $pfet_lvt 2.5 2.5 1 vctl {vrep vdd}] \
+            [list mrld $pfet_lvt 1.125 1 1 vrep {vdd vrep}] \
+            [list mrlc $pfet_lvt 1.125 1 1 vctl {vrep vdd}] \
             [list mobp $pfet_lvt 4 2 1 vbp {vdd vbp}] \
             [list mot1 $pfet_lvt 4 2 1 vbp {otail vdd}] \
             [list mot2 $pfet_lvt 4 2 1 vbp {vdd otail}] \
@@ -176,7 +79,7 @@ proc replica_bias {} {
         n [list \
             [list md   $nfet 4 1 1 vbn {ictl vss}] \
             [list mrt  $nfet 3 1 1 vbn {vss rtail}] \
-            [list mrp  $nfet 1.25 0.5 1 vdd {rtail vrep}] \
+            [list mrp  $nfet 0.75 0.3 1 vdd {rtail vrep}] \
             [list mobn $nfet 0.42 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \
             [list mom2 $nfet 2 2 1 omir {vss vctl}] \
@@ -232,10 +135,11 @@ proc ring_core {} {
 
     # The pitch holds one delay cell or two converters, which then abut so their wells merge.
     set cell_spec [delay_cell]
-    set pitch [natural_width delay_cell $cell_spec]
+    set converter_spec [diff2cmos]
+    set pitch [expr {max([natural_width delay_cell $cell_spec], 2 * [natural_width diff2cmos $converter_spec])}]
     set pitch [expr {int(ceil($pitch / 80.0)) * 80}]
     lassign [build_cell delay_cell [dict replace $cell_spec width $pitch]] pitch cell_height
-    lassign [build_converter [expr {$pitch / 2}]] converter_width converter_height
+    lassign [build_cell diff2cmos [dict replace $converter_spec width [expr {$pitch / 2}]]] converter_width converter_height
     set replica_spec [replica_bias]
     lassign [build_cell replica_bias $replica_spec] replica_width replica_height
     place_resistor replica_bias [dict get $replica_spec resistor]
@@ -427,16 +331,19 @@ proc ring_core {} {
             netlabel p$index metal3 $x 300 [expr {$index + 3}]
         }
     }
-    # End converters, with both inputs at vss, give P0 and P6 the neighbours that every
-    # other converter has.
+    # End converters, held static with inp at vdd and inn at vss, give P0 and P6 the
+    # neighbours that every other converter has.
     box 0 0 0 0
     getcell diff2cmos h child 0 0 parent [um $pitch] [um $converter_y]
     getcell diff2cmos child 0 0 parent [um [expr {5 * $pitch}]] [um $converter_y]
-    foreach port {inp inn} {
-        foreach x [list [expr {$pitch - $layout(diff2cmos,port,$port)}] [expr {5 * $pitch + $layout(diff2cmos,port,$port)}]] {
-            vwire metal3 $x [expr {$tap_bottom - 200}] [expr {$tap_bottom + $line_pitch + 200}]
-            via3 $x [expr {$tap_bottom + $line_pitch}]
-        }
+    foreach x [list [expr {$pitch - $layout(diff2cmos,port,inp)}] [expr {5 * $pitch + $layout(diff2cmos,port,inp)}]] {
+        set y [expr {$converter_y + [track_y diff2cmos psd vdd]}]
+        vwire metal3 $x $y [expr {$converter_y + $converter_height}]
+        via2 $x $y
+    }
+    foreach x [list [expr {$pitch - $layout(diff2cmos,port,inn)}] [expr {5 * $pitch + $layout(diff2cmos,port,inn)}]] {
+        vwire metal3 $x [expr {$tap_bottom - 200}] [expr {$tap_bottom + $line_pitch + 200}]
+        via3 $x [expr {$tap_bottom + $line_pitch}]
     }
 
     foreach side {a b} {
@@ -461,11 +368,10 @@ proc ring_core {} {
     }
 
     # converter rails, joined along the row and out to both pairs of supply spines
-    set converter_rails {}
-    foreach {net y} $layout(diff2cmos,rails) {
-        set y [expr {$converter_y + $y}]
+    foreach {channel net} {psd vdd nsd vss} {
+        set y [expr {$converter_y + [track_y diff2cmos $channel $net]}]
         hwire metal2 [expr {$rail_vdd - 200}] [expr {$right_vdd + 200}] $y
-        lappend converter_rails $net $y
+        set converter_rail($net) $y
     }
 
     # REPLICA BIAS
@@ -500,9 +406,7 @@ proc ring_core {} {
     foreach {x net} [list $rail_vss vss $rail_vdd vdd $right_vss vss $right_vdd vdd] {
         vwire metal3 $x $spine_bottom $spine_top
         via2 $x $row_rail($net)
-        foreach {rail y} $converter_rails {
-            if {$rail eq $net} {via2 $x $y}
-        }
+        via2 $x $converter_rail($net)
     }
     foreach {x net} [list $right_vss vss $right_vdd vdd] {
         via2 $x $replica_rail($net)

@@ -1,9 +1,9 @@
 # METAL RULES USED
 set track_width 320      ;# met2 track, holds a via1 or via2 pad
 set track_pitch 800
-set stripe_width 300     ;# met3 stripe and met4 track
+set stripe_width 400     ;# met3 stripe and met4 track
 set stub_width 260       ;# met1 stub from a device terminal
-set device_gap 300       ;# between the outer edges of two guard rings
+set device_gap 400       ;# between the outer edges of two guard rings
 set edge_margin 200      ;# track ends to the cell edge
 
 # Coordinates are integer nanometres on the 5 nm grid, and um gives Magic a distance.
@@ -165,29 +165,6 @@ proc device {model w l nf side} {
         }
     }
     set result [dict create cell $name ring $ring well $well sd $sd gates $gates sides [list $left $right]]
-    set device_cache($key) $result
-    return $result
-}
-
-# Resistors and capacitors, generated once for each parameter set; returns a dict of
-# cell and shapes (layer to rectangles, in the cell's own nm)
-proc passive {model parameters} {
-    global device_cache current_cell
-    set key "$model $parameters"
-    if {[info exists device_cache($key)]} {
-        return $device_cache($key)
-    }
-    load generated
-    box 0 0 0 0
-    set before [cellname list children generated]
-    magic::gencell sky130::$model passive[array size device_cache] {*}$parameters
-    set name ""
-    foreach child [cellname list children generated] {
-        if {[lsearch $before $child] < 0} {set name $child}
-    }
-    set shapes [read_mag $name]
-    load $current_cell
-    set result [dict create cell $name shapes $shapes]
     set device_cache($key) $result
     return $result
 }

@@ -7,9 +7,9 @@ XMD ictl vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=
 RSH ictl vbn sky130_fd_pr__res_generic_m1 w=0.14 l=1
 * half-cell replica at a quarter of the tail current: tail 3/4 unit W, pair and loads W/4
 XMRT rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMRP vrep vdd rtail vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
-XMRLD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMRLC vrep vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2.5 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XMRP vrep vdd rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+XMRLD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=1 as=0.3262 ad=0.3262 ps=2.83 pd=2.83
+XMRLC vrep vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.125 l=1 as=0.3262 ad=0.3262 ps=2.83 pd=2.83
 * OTA bias: NMOS from vbn (unit W/L / 10, same L) sinks ~2 uA through a PMOS diode (vbp)
 XMOBN vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMOBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -23,7 +23,7 @@ xc5 vdd vss b2 a2 p5 diff2cmos
 xc6 vdd vss b3 a3 p6 diff2cmos
 xc7 vdd vss b4 a4 p7 diff2cmos
 * end converters of the converter row, so P0 and P6 see the same neighbours as the others:
-* both inputs at vss (the inputs are AC-coupled), on no ring node
-xcd0 vdd vss vss vss cd0 diff2cmos
-xcd5 vdd vss vss vss cd5 diff2cmos
+* inp at vdd and inn at vss hold them static with no current, on no ring node
+xcd0 vdd vss vdd vss cd0 diff2cmos
+xcd5 vdd vss vdd vss cd5 diff2cmos
 .ends ring_core
