@@ -700,44 +700,59 @@ Open points
 Ring core
 ---------
 
-First cut at transistor level of ``delay_cell``, ``replica_bias``, ``diff2cmos`` and
-``ring_core`` (files in ``spice/``; ``ring_core.spice`` includes the other three by bare
-name). Benches: ``benches/cell.sp``, ``benches/replica_loop.sp``, ``benches/ring.sp``. Every
-figure below names the command that made it; ``signoff sim`` runs from the project's root.
+``delay_cell``, ``replica_bias``, ``diff2cmos`` and ``ring_core`` are in ``spice/``
+(``ring_core.spice`` includes the other three by bare name). Benches: ``benches/cell.sp``,
+``benches/conv.sp``, ``benches/replica_loop.sp`` and ``benches/ring.sp``. Every figure below
+names the command that made it, and ``signoff sim`` runs from the project's root.
+
+The circuit holds the first-cut cells. A resized delay cell (larger pair and ``vctl`` loads
+for matching) and an AC-coupled converter were designed and drawn as well, and their figures
+are kept below under Ring-node matching, Supply at fixed current and Converter, second
+round. They are not in the circuit, because together they missed rows that the first cut
+meets. On the schematic, with 3 fF per ring node and the top's estimates, we measured:
+
+- F = 127 at tt read 229.2 MHz, short of the 240 MHz of span_high
+  (``signoff sim signoff/saccade_ring.toml clock --corner tt``);
+- the ring's own coefficient at fast and 1.8 V came out near -660 ppm/K, so the trim at
+  fast took TN = 28 with F = 5 and read +3.6% at 1.62 V and 0 C, past the 2.5% of
+  trim_full_range (``... trim --corner fast``);
+- the four-times larger gate load on ``vctl`` slowed the replica loop to about 5 MHz, and
+  the clock bench's reads after a code step missed 0.2% (+1.7% at tt at F = 0). Tripling the
+  replica OTA's bias (``XMOBN`` 1.26/1) brought every read within 0.07% at tt and fast, with
+  the replica loop at 9.5, 9.5 and 8.6 MHz and 85.3, 82.9 and 86.3 deg at tt, slow and fast.
+
+With the AC-coupled converter the phases over 40 tt samples gave a worst spacing error of
+5.13 deg (19 samples outside 3 deg) and duty cycles from 48.6 to 51.4%
+(``signoff sim signoff/saccade_ring.toml phases --corner tt --samples 40``).
 
 Circuit as drawn
 ~~~~~~~~~~~~~~~~
 
-* ``delay_cell``: nfet_01v8 pair 5/0.5; tail = 3 instances of the unit nfet_01v8 4/1
+* ``delay_cell``: nfet_01v8 pair 3/0.3; tail = 3 instances of the unit nfet_01v8 4/1
   (the unit is the ``ictl`` diode, so the tail is 3 x I_CTL = 60 uA); symmetric loads of
-  pfet_01v8_lvt, a diode 4/1 beside a device at ``vctl`` of 10/2.5 (same W/L, 6.25 times
-  the area), on each side; one pfet_01v8_lvt 2.15/2 MOS capacitor on each output, gate on
-  the output, source, drain and body at VDD. 11 MOSFETs. ``inp`` high gives ``outp`` high
-  (non-inverting), so four stages and one crossed return make the inverting loop, T = 8
-  stage delays. The sizes come from the matching work below; the first cut had a 3/0.3
-  pair, 4.5/1 loads on both sides and a 3.4/2 capacitor.
+  pfet_01v8_lvt 4.5/1, a diode beside a device at ``vctl``, on each side; one
+  pfet_01v8_lvt 3.4/2 MOS capacitor on each output, gate on the output, source, drain and
+  body at VDD. 11 MOSFETs. ``inp`` high gives ``outp`` high (non-inverting), so four
+  stages and one crossed return make the inverting loop, T = 8 stage delays.
 * ``replica_bias``: nfet_01v8 4/1 diode at ``ictl`` (drain ``ictl``, gate ``vbn``; the two
   ports are one net, joined by a 1 um short of met1, ``sky130_fd_pr__res_generic_m1``, about
   1 Ohm). Half-cell replica at a quarter of the tail current: tail nfet 3/1 (3/4 of the unit,
-  15 uA), pair device 1.25/0.5 with its gate at VDD, loads 1/1 (diode) and 2.5/2.5 (at
-  ``vctl``), all W/4 of the cell's at the cell's L.
+  15 uA), pair device 0.75/0.3 with its gate at VDD, loads 1.125/1, all W/4 of the cell's.
   5-transistor OTA: pfet_01v8_lvt pair 4/1 (+ input ``vrep``, - input ``vctl``), nfet
   mirror 2/2, lvt tail = 2 instances of the 4/2 bias diode, bias branch from ``vbn``
   (nfet 0.42/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
   pfet_01v8_lvt 4x4 MOS capacitor (in inversion), ``vbn`` to VSS with an nfet_01v8 5x5. 15
   MOSFETs.
-* ``diff2cmos``: two halves, one a ring node. Each has a 4x4 um MIM coupling capacitor
-  (``sky130_fd_pr__cap_mim_m3_1``, 29 fF) into an inverter (nfet_01v8 0.42/0.25,
-  pfet_01v8 1/0.25) held at its own trip point by 290 kOhm of ``res_xhigh_po_0p35``
-  (l = 50 um) from its output to its input. Second inverters (N 0.42, P 0.84, L 0.15)
-  feed a cross-coupled pair (0.42/0.15) on ``ya``/``yb``, and an output inverter (N 0.84,
-  P 1.68) on ``yb`` drives ``out``, with a twin on ``ya``. 16 MOSFETs, 2 capacitors,
-  2 resistors, no bias port (see Converter below).
+* ``diff2cmos``: lvt PMOS inputs 0.84/0.35 with their sources at VDD, a 1:1 nfet mirror
+  1/0.5 and two inverters (see Converter below). 8 MOSFETs.
 * ``ring_core``: replica_bias, stages xs1..xs4, dummies xd0 and xd5 (tail gate, inputs at
-  VSS and ``vctl`` at VDD: off, on no ring node, so every ring node carries the same load;
-  they stand for the row's end cells in the layout), eight converters (P[k] from stage k+1's
-  (outp, outn), P[k+4] from the same pair swapped), and 3 fF to VSS on each ring node as an
-  *estimated* wire load. 209 MOSFETs, 16 MIM capacitors, 16 poly resistors and one met1 short.
+  VSS and ``vctl`` at VDD: off, on no ring node), eight converters (P[k] from stage k+1's
+  (outp, outn), P[k+4] from the same pair swapped) and two static end converters xcd0 and
+  xcd5 (inp at VDD, inn at VSS, no current), which give P0 and P6 the same neighbours in
+  the layout as the others. ``ring_core`` is the LVS reference of the drawn core, so it holds
+  no estimated wire load. The top ``saccade_ring`` hangs 3 fF to VSS on each ring node
+  (``xcore.a1`` and so on) as the schematic's estimate. The drawn core extracts far more
+  (see Layout).
 * Output load in the benches (not in ring_core): ``sky130_fd_sc_hd__dfxtp_1`` clock pin and
   50 um of met1 in 3 RC segments. The met1 figure is an estimate: 0.125 Ohm/sq at 0.14 um
   width gives 50/0.14 = 357 squares = 45 Ohm (not 6 Ohm), and ~0.1 fF/um gives 5 fF.
@@ -745,8 +760,7 @@ Circuit as drawn
 One-cell delay (DR1)
 ~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
+These figures were taken with the first-cut cell, which is the one in the circuit.
 
 ``signoff sim signoff/saccade_ring.toml cell --corner tt``: delay_ps = 640.4 (rise 641.6,
 fall 639.2), swing 0.880 V, against 651 ps for T/8 at 192 MHz. The cell is driven by a first
@@ -759,8 +773,7 @@ the temperature coefficient (below), and C x Vsw per node is about 45 fC as plan
 Frequency and power at tt, I_CTL = 20 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
+These figures were taken with the first-cut cell, which is the one in the circuit.
 
 ``signoff sim signoff/saccade_ring.toml ring --corner tt``:
 freq_mhz = 192.36 (target 192, within 0.2%), power_mw = 0.756, duty_p0_pct = 51.61,
@@ -778,8 +791,7 @@ pins and wires 0.252 mW (about 17.5 uA each) by difference. Device currents from
 f against I_CTL at tt
 ~~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
+These figures were taken with the first-cut cell, which is the one in the circuit.
 
 ``signoff sim signoff/saccade_ring.toml ring --corner tt --at ictl=10u,15u,20u,25u,30u``:
 
@@ -799,8 +811,7 @@ f rises as I_CTL^0.65 (10 to 30 uA). 0.75 x and 1.25 x of 192 MHz need about 0.6
 Temperature coefficient at fixed I_CTL = 20 uA (DR4)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell (3/0.3 pair, 4.5/1 loads, 3.4/2
-capacitor). The drawn cell's figures are under Ring-node matching.
+These figures were taken with the first-cut cell, which is the one in the circuit.
 
 ``signoff sim signoff/saccade_ring.toml ring --corner tt,slow,fast --at temp=0,27,80,100``
 and ``signoff sim signoff/saccade_ring.toml ring --corner tt --at vdd=1.62,1.98 --at temp=0,100``
