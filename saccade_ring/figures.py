@@ -77,7 +77,8 @@ def clock(folder, vdd):
     windows = _windows(time, waves, vdd)
     figures = {}
     for name, code in (("freq_mhz", 64), ("f_low_mhz", 0), ("f_high_mhz", 127)):
-        figures[name], error = _settled_read(folder, "clock", time, waves, windows, code, vdd)
+        # a ring far off its code's frequency still gives a figure, which its row then judges
+        figures[name], error = _settled_read(folder, "clock", time, waves, windows, code, vdd, least=3)
         figures[f"settle_error_f{code}_pct"] = 100 * error
 
     t, outputs = _cut(time, waves, *_window(windows, 64))

@@ -81,6 +81,18 @@ def test_settled_clock_record_passes(tmp_path):
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
 
 
+def test_slow_ring_is_read_over_the_periods_its_window_holds(tmp_path):
+    # 120 MHz at F = 64 fits only 7 periods between 0.5 us and the step at 570 ns
+    CODE_MHZ[64] = 120.0
+    try:
+        clock_record(tmp_path)
+        result = figures.clock(tmp_path, VDD)
+    finally:
+        CODE_MHZ[64] = 192.0
+    assert result["freq_mhz"] == pytest.approx(120.0, rel=5e-4)
+    assert result["f_high_mhz"] == pytest.approx(250.0, rel=2e-4)
+
+
 def test_slowly_settling_clock_record_fails(tmp_path):
     # 2% short at the end of the ramp with a 0.4 us time constant: about 0.9% low at the read,
     # while two adjacent windows there differ by only about 0.1%
