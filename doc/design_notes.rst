@@ -715,7 +715,12 @@ meets. On the schematic, with 3 fF per ring node and the top's estimates, we mea
   (``signoff sim signoff/saccade_ring.toml clock --corner tt``);
 - the ring's own coefficient at fast and 1.8 V came out near -660 ppm/K, so the trim at
   fast took TN = 28 with F = 5 and read +3.6% at 1.62 V and 0 C, past the 2.5% of
-  trim_full_range (``... trim --corner fast``);
+  trim_full_range (``... trim --corner fast``). Diode loads of 4.8/1 and a 2.1/2
+  capacitor (replica diode 1.2/1) brought the coefficient at 20 uA and 1.8 V to -319,
+  -171 and -394 ppm/K at tt, slow and fast (``... ring --corner C --samples 0 --at
+  temp=20,80 --at vdd=1.8 --at ictl=20u``), and the trim at fast then read 0.23% at
+  1.8 V but 3.19% over the full range, because with the AC-coupled converter the ring at
+  fixed current moves -7.6%/V at fast (-7.3%/V with the earlier sizes too);
 - the four-times larger gate load on ``vctl`` slowed the replica loop to about 5 MHz, and
   the clock bench's reads after a code step missed 0.2% (+1.7% at tt at F = 0). Tripling the
   replica OTA's bias (``XMOBN`` 1.26/1) brought every read within 0.07% at tt and fast, with
@@ -1257,18 +1262,10 @@ above can join them, and every other track ends at its last via.
   the outn half on the right and split tracks, so both outputs and both inputs carry the
   same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
   the order inn, outp, outn, inp. It is drawn once and placed six times.
-* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. It is
-  built from two copies of ``conv_half``, one above the other with the lower one
-  mirrored, so the upper half's y and yo stripes run on into the lower half's yo and y.
-  Each half holds one self-biased inverter, its second inverter, one side of the
-  cross-coupled pair and the output inverter (lower half) or its twin (upper half).
-  Both halves' g and x stripes run the height of the two halves, so the two sides
-  carry the same wire.
-* Above the halves sit the two ``res_xhigh_po_0p35`` feedback resistors, each a snake
-  of four strands with both ends under the g and x stripes, and above them the two
-  ``cap_mim_m3_1`` capacitors, turned a quarter. A ring node meets only a capacitor's
-  bottom plate (met3) at the converter's upper edge, and the top plate reaches g on
-  met4 below the capacitor.
+* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. The script
+  drew the AC-coupled converter as well (two stacked halves with their MIM capacitors and
+  snake resistors, commit 6de2c17), but the circuit holds the first-cut converter, whose
+  eight MOSFETs the builder places like any other cell.
 * ``replica_bias`` holds the met1 short from ictl to vbn as the kit's
   ``res_generic_m1``, drawn across its NMOS gate channel.
 
@@ -1277,8 +1274,8 @@ Floor plan
 
 From the top down: the link channel, the delay-cell row, the tap channel and the
 converter row, with the replica beside the row on the right. The core measures
-174.2 um x 123.5 um (``ring_core.area_um2`` = 21504 from
-``signoff run signoff/ring_core.toml --only drc,lvs``). The pitch is 22.96 um.
+``ring_core.area_um2`` = 11521 um2 with the first-cut cells
+(``signoff run signoff/ring_core.toml``).
 
 .. figure:: ring_core_layout.png
 
@@ -1322,21 +1319,18 @@ vbn, vctl                 met4    straps from stage 3 to the replica
 ========================= ======= ====================================================
 
 The estimated wire capacitors (``cw*``, 3 fF on each ring node) left
-``spice/ring_core.spice`` when the layout was drawn, and the schematic gained the two
-end converters ``xcd0`` and ``xcd5``. Their inputs are AC-coupled, so both are tied to
-vss.
+``spice/ring_core.spice`` when the layout was drawn and now hang from the top, and the
+schematic gained the two static end converters ``xcd0`` and ``xcd5``.
 
 Ring-node wiring
 ~~~~~~~~~~~~~~~~
 
 Met3 stripes and met4 tracks are 0.3 um wide, and the guard rings of neighbouring
-devices are 0.3 um apart. This took the ring-node wiring from 40.5 fF to 38.4 fF with
-the new converter. Of a node's 38.4 fF, 20.4 fF is to vss (shields, fill and
-substrate), 7.2 fF to vdd inside the cell, 3.6 fF is the fringe between the coupling
-capacitors' plates and 2.5 fF is to the other output of the same stage. A channel line
-pitch of 1.2 um gave 38.8 fF and one of 2 um gave 39.0 fF against 38.6 fF at 1.6 um,
-because the shields then sit closer to the links or the risers grow, so the pitch
-stays at 1.6 um.
+devices are 0.3 um apart. With the first-cut cells each ring node extracts 32.2 fF of
+wiring (38.4 fF with the AC-coupled converter, whose capacitor plates add their bottom
+plate and fringe). Most of it is to vss (shields, fill and substrate) and to vdd inside
+the cell. A channel line pitch of 1.2 um or 2 um gave more than the 1.6 um kept, because
+the shields then sit closer to the links or the risers grow.
 
 Verification
 ~~~~~~~~~~~~
@@ -1352,35 +1346,33 @@ its nets) and prints ``node_cap_spread_pct``, (max - min) / mean of the eight ri
 The project row ``node_cap_spread`` holds it to at most 0.9%. That denominator is the
 extracted wiring alone, so the row is stricter than 0.9% of a node's whole 65 fF.
 
-Extracted, ``python3 -m saccade_ring.node_caps`` after ``signoff extract``:
+Extracted with the first-cut cells, from the node_caps bench of
+``signoff run signoff/ring_core.toml``:
 
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 a1       b1       a2       b2       a3       b3       a4       b4       spread
 ======== ======== ======== ======== ======== ======== ======== ======== ========
-38.45 fF 38.45 fF 38.47 fF 38.43 fF 38.46 fF 38.44 fF 38.44 fF 38.44 fF 0.11%
+32.25 fF 32.25 fF 32.27 fF 32.23 fF 32.27 fF 32.25 fF 32.23 fF 32.24 fF 0.13%
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 
 The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
-return, one pitch too long. ``signoff run signoff/ring_core.toml --only faults`` catches
-it at 7.83%.
+return, one pitch too long, and the faults check of the same run catches it on the
+node_cap_spread row.
 
-Spacing of the extracted core at tt and I_CTL = 20 uA, from the ring bench's own deck
-as ``signoff sim signoff/ring_core.toml ring --corner tt`` writes it, run again by hand
-for 200 ns so that its last 10 periods start near 100 ns, after the converters' self-bias
-has settled:
+The ring bench on the extracted core (the same run, I_CTL 20, 20.8 and 19.6 uA):
 
 ======= ======= =========== =================== ===========
 corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
 ======= ======= =========== =================== ===========
-tt      20 uA   102.1       0.63                49.3 to 49.9
+tt      20 uA   123.4       0.088               51.0
+slow    20.8 uA 116.5       0.121               52.5
+fast    19.6 uA 131.6       0.082               49.0
 ======= ======= =========== =================== ===========
 
-The schematic at tt gives 203.1 MHz and 0.010 deg
-(``signoff sim signoff/ring_core.toml ring --corner tt --schematic``). The bench's own
-120 ns record gives 102.5 MHz and 1.12 deg on the extraction, measured before the
-self-bias has settled. The new converter adds the coupling capacitors' bottom plates and
-their fringe to each ring node, and the delay cell's capacitor grew from 0.85 to
-2.15 um, so the extracted ring is slower than the first converter's 115.5 MHz.
+The schematic core with its 3 fF estimate runs near 192 MHz at the same currents. The
+extracted ring is 36% slow, so the delay cell must be resized for the drawn load (less
+node capacitor, or more tail current) before the whole circuit can simulate the
+extracted core. The spacing row is met at these frequencies, not at 192 MHz.
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1419,16 +1411,13 @@ Design failures, causes and fixes
 Open items
 ~~~~~~~~~~
 
-* The ring runs at 102.1 MHz at tt on the extraction against 203.1 MHz on the
-  schematic, and the delay cell needs new sizes for the extracted load.
-* The extracted spacing error at tt is 0.63 deg against 0.073 deg with the first
-  converter. Its cause is not found yet. Candidates are the output stripe, which runs to
-  the core's edge while the twin's ends in its half, and the taps now near the
-  converters' edges, next to the neighbouring stage's taps. The
-  slow and fast corners are not run again.
-* The ring bench's 120 ns record holds too few settled periods below about 190 MHz, so
-  ``core_phase_spacing`` is not measured in CI until the ring is sized again or the
-  record is longer.
+* The extracted ring runs 36% slower than the schematic (123.4 against about 192 MHz at
+  tt and 20 uA), and the delay cell needs new sizes for the drawn load.
+* With the AC-coupled converter drawn (commit 6de2c17) the extracted spacing error at tt
+  was 0.63 deg, against 0.088 deg with the first-cut converter. Its cause is not found.
+  Candidates are the output stripe, which runs to the core's edge while the twin's ends
+  in its half, and the taps near the converters' edges, next to the neighbouring stage's
+  taps.
 
 Whole circuit
 -------------
@@ -1501,14 +1490,49 @@ Design failures
   file, so the first runs used two threads and no ``ngbehavior=hsa``. The session now
   issues signoff's start-up lines before it loads the circuit.
 
+Range crossings
+~~~~~~~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench (startup, ptat_loop, ctat_loop,
+replica_loop, iref_loop, dac, conv and ring) once at four crossings of the ranges, which
+``tools/crossings.toml`` adds to the locked corners: ss at 1.98 V and 0 C, ff at 1.62 V and
+100 C with low passives, ss at 1.62 V and 0 C with low passives, and ff at 1.98 V and
+100 C with high passives. Every block worked at every crossing. The worst figures were:
+
+====================== ================= =====================
+figure                 worst             crossing
+====================== ================= =====================
+PTAT loop margin       88.2 deg          ff, 1.62 V, 100 C
+CTAT loop margin       62.6 deg          ss, 1.98 V, 0 C
+replica loop margin    78.2 deg          ss, low passives
+reference loop margin  52.0 deg          ss, low passives
+PTAT start-up          3.96 us           ss, low passives
+CTAT start-up          1.86 us           ss, low passives
+DAC bit error          0.087%            ss, low passives
+converter delay        710 ps            ss, low passives
+converter skew         72 ps             ff, high passives
+====================== ================= =====================
+
+The reference loop has its least margin where the pin's MIM capacitor and the
+res_high_po bias are both low, and keeps 7 deg above its row. The converter misses its
+rows at every crossing, as at the corners, and stays listed. The ring alone ran at 199.5
+to 206.3 MHz at 20 uA (no wire estimate in that bench) with its spacing within 0.001 deg.
+
+Reads after a ramp or a code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock and bracket benches run the circuit once from a supply ramp and then, in the
+same deck and sample, once more from the operating point at each code (``alterparam
+ramp=0`` and ``reset``). ``saccade_ring/figures.py`` takes each read over the last 10
+periods of its window, starting no earlier than 0.3 us after the end of the ramp or
+0.1 us after the code step, and refuses the run when the read differs from the same code
+started from its operating point by more than 0.2%. A ring too slow for 10 periods in its
+window is read over what the window holds, down to 3 periods, so a wrong code still gives
+a figure for its row to judge. With the first cut the clock bench read 185.0 MHz at
+F = 64 against 193.8 MHz from the operating point, and the comparison now catches that.
+
 Figures
 ~~~~~~~
 
 The whole-circuit figures of every row stand in the README's results table, with the
-run that made them. Two block figures moved when the circuit was joined: with the bench
-reference the F = 64 frequency reads 185.0 MHz 0.3 us after the supply ramp (clock
-bench) and 193.8 MHz from the operating point at 20 C (trim bench), against 192.1 MHz
-for the ring core alone at 20 uA. In a scratch run of the clock netlist vctl was still
-moving by about 25 mV between 400 and 480 ns, so the clock bench reads the ring before
-the replica loop has fully settled. The difference stays open.
-
+run that made them.

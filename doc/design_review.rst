@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the
 architecture and working failing cases through them. A second reading of the
-plan added R1 to R4. Each row gives the failing case, its severity, the fix, the
+plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20. Each row gives the failing case, its severity, the fix, the
 test or run that covers it, and where it stands now. "Open" rows are on the
 pending list.
 
@@ -34,7 +34,7 @@ pending list.
      - Place the cells dummy, 1, 2, 4, 3, dummy and route every link on one
        layer at the length of two pitches; ring-node capacitances within 1%.
      - ``phases`` on the extracted core, 40 samples
-     - Open: the core is not drawn yet.
+     - Partly met. The core is drawn in the order dummy, 1, 2, 4, 3, dummy with every link one met4 segment of 2.52 pitches (the port order does not allow two). The eight extracted ring-node capacitances agree within 0.13%, and the extracted core alone holds its spacing within 0.12 deg, but it runs near 123 MHz at 20 uA, so the phases bench still simulates the schematic (open).
    * - DR3
      - Fast corner reading +12% at F = 64 with -500 ppm/K: a TN gain learnt at
        F = 64 is applied near 0.82 of that current and over-corrects to 1.2%.
@@ -44,7 +44,7 @@ pending list.
        corrects both codes. At most 12 measurements.
      - Unit tests of the trim on a synthetic ring whose gains scale as
        1/I_CTL; ``trim`` at all three corners
-     - Unit tests pass. On the schematic the trim meets both rows at tt (0.23% and 1.76%) and fast (0.38% and 1.92%); at slow the bench refuses a false operating point of ctat_gen (open).
+     - Met on the schematic at all three corners (DR11 gives the figures). Unit tests pass.
    * - DR4
      - On silicon res_xhigh_po's tc1 (near -2.5e-3 /K, which ngspice drops)
        leaves VEB/R2 nearly flat, so TP corrects a positive ring coefficient
@@ -58,14 +58,14 @@ pending list.
      - Met on the schematic at fixed 20 uA: -290, -263 and -320 ppm/K at tt, slow and fast, -339 and -311 at tt with 1.62 and 1.98 V (ring bench, first converter). The model's silicon case is open.
    * - DR5
      - At ss, 1.62 V, 0 C an OTA input at VEB near 0.75 V leaves 0.87 V, where
-       a pfet_01v8 pair with |Vt| near 1.1 V cannot conduct, so the loops open
+       a pfet_01v8 pair with ``|Vt|`` near 1.1 V cannot conduct, so the loops open
        and the start-up branch sets the current.
      - blocking
      - Every OTA uses a pfet_01v8_lvt pair in weak inversion with at least 0.2 V
        on its tail; the headroom of every stack is recorded at ss, 1.62 V, 0 C.
      - ``ptat_loop``, ``ctat_loop``, ``replica_loop`` and ``startup`` at the slow
        corner; ``bracket``
-     - Met: all three loops and both start-ups at all corners, headroom in the design notes; bracket at slow has 38 of 39 samples bracketing and one aborted run (open).
+     - Met: all three loops and both start-ups at all corners, headroom in the design notes. The bracket row has no figure while the reads at slow are not settled (DR10).
    * - DR6
      - Fast corner with F = 0 sized to absorb a full-scale TN: the F step is
        0.8% (+/-0.40%) and the TN step +/-0.10%, so with +/-0.5% curvature the
@@ -85,7 +85,7 @@ pending list.
        0.15 us transients from the operating point, faults on short rows, and a
        measured cost table.
      - The cost table in the README; CI's time on a clean clone
-     - Open: the whole circuit costs about 4.5 to 8 CPU-minutes per simulated us, so CI took 194 CPU-minutes (29 minutes here on 8 cores). The cost table is in the README.
+     - See DR14 and DR19. The 194 CPU-minutes were measured while other simulations shared the machine; the README's cost table is measured with nothing else running.
    * - DR8
      - 4 x 60 uA in the ring gives about -103 dBc/Hz at 1 MHz, short of the
        -105 dBc/Hz stretch row.
@@ -113,7 +113,7 @@ pending list.
        on fixed-seed mismatch samples as a recorded make target.
      - ``dac`` (freq_dnl_lsb over 40 samples, a project row);
        ``make trim-mismatch``
-     - Open: freq_dac_dnl reads 0.59 LSB (3-sigma, 40 samples) after the unit was shrunk so the ring starts in time; make trim-mismatch has not been run.
+     - Partly fixed: freq_dac_dnl reads 0.231 LSB (3-sigma, 40 samples) with the w=1 l=20 unit back. make trim-mismatch records each sample's trim and misses, and has not been run on this revision (open).
    * - R3
      - Duty and spacing were measured at tt only. At ss, 1.62 V, 0 C a 300 ps
        converter rise/fall skew moves the duty cycle to 44.2%.
@@ -121,7 +121,7 @@ pending list.
      - Run ``phases`` with its 40 samples at all three corners, with F set for
        about 192 MHz at each.
      - ``phases`` at slow and fast (project rows)
-     - Partly fixed: the converter now holds skew under 100 ps at all three corners on the ring bench (57 ps at slow, 72 ps at fast). The 40-sample phases runs at slow and fast are not in CI (open).
+     - Open. Spacing and duty at slow and fast are judged on the core alone over 20 samples (ring_spacing, ring_duty_min, ring_duty_max), and the first-cut converter misses them (DR17).
    * - R4
      - No row depended on idac_ctat, so swapped bits or a swapped out and dump
        could ship.
@@ -132,3 +132,111 @@ pending list.
      - ``dac`` (ptat_bit_error_pct, ctat_bit_error_pct, project rows); the
        trim's own checks and their unit tests
      - Fixed: ptat_dac_bits and ctat_dac_bits at every corner (0.03 to 0.09%); the trim stops when TN does not raise or TP does not lower the slope, with unit tests for swapped and dead DACs.
+   * - DR9
+     - Phases at tt over 40 samples: worst spacing error 12.2 deg and worst
+       duty 55.2%. Each converter took 530 to 590 ps with a delay sigma near
+       30 ps, while the ring nodes were within 1.2 deg.
+     - blocking
+     - A converter of at most 150 ps with a delay sigma of at most 6 ps and
+       skew of at most 25 ps at every corner; ring-node spacing sigma at most
+       0.45 deg.
+     - ``phases`` over 40 samples; ``conv`` over 40 samples (project rows
+       conv_delay, conv_delay_sigma, conv_skew)
+     - Open. The first-cut converter stays in the circuit: conv_delay 557 ps, conv_delay_sigma 38.0 ps, conv_skew up to 72 ps, phase_spacing 12.3 deg worst of 40 tt samples. Three redesigns are recorded in the design notes. The AC-coupled one gave 309 ps, 21.2 ps, 25 ps at worst and 5.13 deg, but is not in the circuit. The resized delay cell reached a ring-node spacing sigma of 0.41 deg (20 tt samples) and is not in the circuit either (design notes, Ring core).
+   * - DR10
+     - Reads before the circuit settles: at tt the clock bench read 185.0 MHz
+       at F = 64 against 193.8 MHz from the operating point, and F = 127 was
+       still rising at the end of the bracket window. The 10 uA reference
+       alone slewed the unit gate line.
+     - blocking
+     - Drive the idac_freq gate line, so the circuit is within 0.2% 0.3 us
+       after a 0.2 us ramp and 0.1 us after a code step at every corner; the
+       w=1 l=20 unit returns for the DNL.
+     - ``clock`` and ``bracket`` settling checks; ``dac`` (freq_dac_dnl)
+     - Partly fixed. The w=1 l=20 unit is back with a driven line, freq_dac_dnl is 0.231 LSB (3-sigma, 40 tt samples), and every read at tt and fast settles within 0.03%. At slow the read after the ramp is still off (about -1.6%), so function_corners at slow and slow_start_bracket have no figure (open).
+   * - DR11
+     - Trim at slow: gmin stepping put ctat_gen's R2 node at -11.5 kV at
+       F = 68, TP = 16, 20 C, so both trim rows had no slow figure.
+     - blocking
+     - The trim deck turns gmin stepping off (``gminsteps=0``), so a point
+       that direct iteration cannot solve goes to source stepping, which rises
+       from zero; the refusal of a false root stays.
+     - ``trim`` at slow
+     - Fixed. The trim deck turns gmin stepping off. Both trim rows are met at all three corners (0.28, 0.28 and 0.30% at 1.8 V, 1.63, 1.75 and 1.68% over the full range at tt, slow and fast).
+   * - DR12
+     - Supply at tt after trim: 7.5%/V, 4.8%/V of it in the ring at fixed
+       current.
+     - major
+     - At most 4%/V of trimmed frequency at every corner, with each block's
+       share recorded.
+     - ``trim`` at three corners (error_full_pct); the block shares in the
+       design notes
+     - Open. At the trimmed codes the frequency moves 6.5 to 8.1%/V over the corners, against 4%/V. The ring alone moves 6.3%/V at tt at fixed current. Longer tail units cut the ring's share but pushed its coefficient past -500 ppm/K (design notes, Supply at fixed current).
+   * - DR13
+     - Bracket at slow, sample 35 stopped with "timestep too small" at a Q2
+       base, so the row could not be judged.
+     - major
+     - Cause: the ramp benches' operating point at VDD = 0 converged to a
+       false root of res_xhigh_po with R1's top at -17 kV. Ramp runs now start
+       unpowered (``uic``).
+     - ``bracket`` at slow, 40 samples; sample 35 run alone
+     - Fixed. Every sample now runs to the end, and sample 35 returns its reads in 72 CPU-s. At slow the reads are then refused by the settling check (DR10).
+   * - DR14
+     - The cost table was taken while other simulations shared the machine.
+     - minor
+     - Measure the cost with nothing else running.
+     - The README's cost table
+     - Fixed. The README's cost table comes from the clean-clone CI run, with nothing else running.
+   * - DR15
+     - IREF line driver at ss, 1.62 V, 0 C with the w=1 l=20 unit: 43 pF must
+       fall about 1.35 V after the ramp and ends 0.3 V above VSS, where a PMOS
+       follower has no room and an NMOS follower pulls down with its bias.
+     - blocking
+     - A flipped-voltage follower with a 40:1 sink, held low through the ramp,
+       its loop closed through the pin; the pin at least 0.4 V above VSS.
+     - ``clock`` and ``bracket`` settling checks; ``iref_loop``
+       (iref_loop_stability)
+     - Partly fixed. A flipped-voltage follower with a 40:1 sink drives the line and a pfet follower holds it through the ramp. iref_loop_stability reads 66.4, 63.2 and 64.3 deg, the pin sits at 0.71 to 0.91 V and the driver takes 0.14 mW at tt. Settling at slow stays open, with three hold designs recorded in the design notes.
+   * - DR16
+     - The ring crosses 0.36 to 0.49 V below VDD, near the lvt ``|Vt|``, so a
+       converter with PMOS inputs is starved (550 ps).
+     - major
+     - An NMOS pair with its tail from vbn and an lvt PMOS mirror, or an
+       AC-coupled self-biased inverter.
+     - ``conv`` at three corners; ``phases``
+     - Open with the first-cut converter. The AC-coupled inverter was built (see DR9).
+   * - DR17
+     - Duty budget: 50 ps of skew and 1% sigma put the worst of 320 outputs
+       on the 54% limit.
+     - major
+     - Skew at most 25 ps at every corner, ring and converter duty sigma at
+       most 0.8%.
+     - ``conv``; ``phases`` over 40 samples; ``ring`` at slow and fast
+     - Open. With the first-cut converter the duty over 40 tt samples reaches 45.85% and 55.19%, and the core alone 45.0% and 56.7% at fast and slow. The AC-coupled converter held 48.6 to 51.4% at tt and 47.4 to 51.4% at slow and fast.
+   * - DR18
+     - Two adjacent 52 ns windows differ by only 12% of the remaining error at
+       a 0.4 us time constant, so a read 1.6% low passes a 0.2% check.
+     - major
+     - Each read is compared with the same sample and code started from its
+       operating point in the same deck; the run fails beyond 0.2%.
+     - ``clock`` and ``bracket`` (``saccade_ring/figures.py``) and the unit
+       tests in ``tests/test_settling.py``
+     - Fixed. Every read is compared with the operating point in the same deck. ``tests/test_settling.py`` holds a settling record that must fail, a settled one, a slow ring and garbled references.
+   * - DR19
+     - CI budget: the whole circuit adds up to about 72 us, 108 to 325
+       CPU-minutes at 1.5 to 4.5 CPU-minutes per us.
+     - major
+     - Budget every bench in simulated us, waits and references counted;
+       judge slow and fast spacing and duty on the core alone.
+     - The README's cost table; CI's time on a clean clone
+     - See the README's cost table. Spacing and duty at slow and fast are judged on the core alone (ring_spacing, ring_duty_min and ring_duty_max over 20 samples).
+   * - DR20
+     - A link one pitch too long adds about 2 fF to one stage and moves two
+       spacings by 1.04 deg, which a 40-sample run catches only a third to
+       four fifths of the time.
+     - major
+     - A project row on the spread of the eight ring nodes' extracted
+       capacitances, at most 0.9% of a node's total.
+     - The node-capacitance bench on the extracted core; the planted layout
+       fault
+     - Met on the drawn core. The eight ring nodes extract 32.23 to 32.27 fF, a spread of 0.13% against 0.9%, and the planted fault (a4's link one pitch too long) fails the row.

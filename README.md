@@ -28,7 +28,7 @@ follows "A 8 Phases 192 MHz Crystal-Less Clock Generator with PVT Calibration"
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | input | 10 uA reference, sunk by the outside source; the pin sits near 0.6 V at tt and needs the sink to comply down to about 0.3 V |
+| IREF | input | 10 uA reference, sunk by the outside source; the pin sits at 0.82 V at tt (0.71 V at slow, 0.91 V at fast) |
 | F[6:0] | input | frequency code, binary, F = 64 at the centre |
 | TN[4:0] | input | weight of the PTAT current, for a negative temperature coefficient |
 | TP[4:0] | input | weight of the CTAT current, for a positive temperature coefficient |
@@ -39,41 +39,50 @@ Python product code (`saccade_ring/trim.py`).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the CI run
-`signoff run signoff/saccade_ring.toml` on commit 133f6f6 unless the row says
-otherwise. The CI run on 9be3932 gave the same figures and also the trim rows.
-The design notes keep the block-level runs.
+The core (`ring_core`) is drawn, DRC clean and LVS matched, but its extracted wiring makes
+it run near 123 MHz at 20 uA, so every whole-circuit figure below still comes from the
+schematic, with an estimate of 3 fF on each ring node. The figures marked extracted come
+from the drawn core alone. All come from the CI run `make test` on a clean clone of commit
+@COMMIT@.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| function_typical, F = 64 | 182.4 to 201.6 MHz | 185.0 MHz | tt | met |
-| span_low, F = 0 | at most 144 MHz | 122.0 MHz | tt | met |
-| span_high, F = 127 | at least 240 MHz | 245.6 MHz | tt | met |
-| function_corners | 8 outputs | 8 (f at F = 64: 173.0 / 185.0 / 190.1 MHz) | slow / tt / fast | met |
-| power, F = 64 | at most 2.2 mW | 0.97 mW | tt | met |
-| slow_start_bracket | 95% of 40 samples | 38 of 39 bracket; sample 35 aborted (timestep too small) | slow | open |
-| phase_spacing | at most 3 deg | worst 12.2 deg, 39 of 40 samples outside | tt, 40 samples | open |
-| duty_cycle_min | at least 46% | 46.3% | tt, 40 samples | met |
-| duty_cycle_max | at most 54% | 55.2%, 1 of 40 outside | tt, 40 samples | open |
-| trim_nominal_supply | at most 1.0% | 0.23% (F = 39, TN = 19) / 0.38% (F = 39, TN = 14); slow refused, false operating point of ctat_gen | tt / fast, CI run on 9be3932 | open at slow |
-| trim_full_range | at most 2.5% | 1.76% / 1.92%; slow refused as above | tt / fast, CI run on 9be3932 | open at slow |
-| ptat_loop_stability | at least 45 deg | 88.7 / 88.9 / 89.6 deg | tt / slow / fast | met |
-| ctat_loop_stability | at least 45 deg | 64.0 / 62.7 / 67.0 deg | tt / slow / fast | met |
-| replica_loop_stability | at least 45 deg | 80.3 / 78.3 / 80.5 deg | tt / slow / fast | met |
-| ptat_startup | at most 20 us | 3.3 / 4.3 / 2.7 us | tt / slow / fast | met |
-| ctat_startup (project row) | at most 20 us | 1.5 / 2.0 / 1.3 us | tt / slow / fast | met |
-| ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.04 / 0.09 / 0.03% | tt / slow / fast | met |
-| freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.59 LSB | tt, 40 samples | open |
+| function_typical, F = 64 | 182.4 to 201.6 MHz | 193.32 MHz | tt | met |
+| span_low, F = 0 | at most 144 MHz | 123.24 MHz | tt | met |
+| span_high, F = 127 | at least 240 MHz | 246.21 MHz | tt | met |
+| function_corners | 8 outputs | 8 at tt and fast; at slow the read after the ramp is not settled | all three | open at slow |
+| power, F = 64 | at most 2.2 mW | 1.15 mW | tt | met |
+| trim_nominal_supply | at most 1.0% | 0.28 / 0.28 / 0.30% | tt / slow / fast | met |
+| trim_full_range | at most 2.5% | 1.63 / 1.75 / 1.68% | tt / slow / fast | met |
+| phase_spacing | at most 3 deg | 12.3 deg, 39 of 40 samples outside | tt, 40 samples | open |
+| duty_cycle_min | at least 46% | 45.85%, 1 of 40 outside | tt, 40 samples | open |
+| duty_cycle_max | at most 54% | 55.19%, 1 of 40 outside | tt, 40 samples | open |
+| slow_start_bracket | 95% of 40 samples | no figure: every read after the ramp differs from its operating point by more than 0.2% | slow, 40 samples | open |
+| ptat / ctat / replica loop stability | at least 45 deg | 88.7 / 62.7 / 78.2 deg at worst | all three | met |
+| ptat_startup, ctat_startup (project row) | at most 20 us | 4.3 / 2.0 us at worst | all three | met |
+| iref_loop_stability (project row) | at least 45 deg | 63.1 deg at worst | all three | met |
+| freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.231 LSB | tt, 40 samples | met |
+| ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.09% at worst | all three | met |
+| conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 557 ps, 38.0 ps, 72 ps | tt, 40 samples, all three | open |
+| ring_spacing, ring_duty_min, ring_duty_max (project rows) | 3 deg, 46%, 54% | 11.8 deg, 45.0%, 56.7% | core alone, slow and fast, 20 samples each | open |
+| core_phase_spacing | at most 3 deg | 0.09 / 0.12 / 0.08 deg at 123 / 116 / 132 MHz, not at 192 MHz | extracted core, tt / slow / fast | met at those frequencies |
+| node_cap_spread (project row) | at most 0.9% | 0.13% (32.2 fF a ring node) | extracted core | met |
 | model_agreement | at most 0.5% | no model yet | | open |
 | phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | no noise bench yet | | open |
 
+Every open row stands in `signoff/pending` with its reason. The design notes keep the
+block-level runs, and the design review table keeps the faults found in the plan and in
+the first cut.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machines
 (`signoff help`). It judges every row of `signoff/saccade_ring.limits.toml`, a copy of
 the locked specification table, through the configuration `signoff/saccade_ring.toml`.
-Only a run whose last line reads SIGNOFF PASS is signed off. Rows and parts that are not
+Only a run whose last line reads SIGNOFF PASS is signed off. The drawn core has its own
+configuration of kind analog, `signoff/ring_core.toml`, with the copy of
+`signoff/ring_core.limits.toml`; it is built by `make layout` and judged for DRC, LVS and its
+rows on the extracted netlist. Rows and parts that are not
 met or not built yet are listed, with their figures and reasons, in `signoff/pending`,
 which CI prints.
 
@@ -81,11 +90,14 @@ which CI prints.
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # whole circuit at tt: frequency, then phases
-    make test     # unit tests, then signoff run on every configuration in signoff/
+    make          # whole circuit at tt from its operating point: frequency, phases, duty cycles
+    make test     # unit tests, the drawn core from its script, then signoff run on every configuration in signoff/
 
 `.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
-`make trim-mismatch` runs the full trim on the fixed-seed mismatch set, outside CI.
+Three targets record runs that are too long for CI: `make trim-mismatch` (the full trim
+on ten fixed-seed mismatch samples, each trimmed on its own), `make crossings` (each
+block's shortest bench at the crossings of the ranges) and `make layout-png` (the
+picture of the drawn core in the design notes).
 
 ## Layout of the project
 
@@ -93,9 +105,11 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top `saccade_ring` |
 | `benches/` | ngspice testbenches, one per figure group, and the shared fixture |
-| `saccade_ring/` | trim procedure, measurement code, the trim bench and the loop benches |
-| `tests/` | unit tests; `tests/faults/` holds the planted faults |
-| `doc/` | design notes and the design review table |
+| `layout/` | the Magic script that draws `ring_core` from the kit's device generators |
+| `saccade_ring/` | trim procedure, measurement code, and the trim, loop and node-capacitance benches |
+| `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `tools/` | the trim-mismatch recorder and the configuration of the range crossings |
+| `doc/` | design notes, the design review table and the layout picture |
 
 ## Simulation cost
 
