@@ -13,6 +13,7 @@ from .measure import MeasureError
 
 OUTPUTS = [f"v(p{k})" for k in range(8)]
 PERIODS = 10
+LEAST_PERIODS = 3
 
 # Waits before a read: after the end of the supply ramp, and after a code step
 AFTER_RAMP = 0.3e-6
@@ -58,16 +59,17 @@ def _reference(folder, bench, code, vdd):
     return measure.frequency_mhz(time, waves["v(p0)"], vdd, PERIODS)
 
 
-def _settled_read(folder, bench, time, waves, windows, code, vdd, least=PERIODS):
+def _settled_read(folder, bench, time, waves, windows, code, vdd):
     """Frequency at a code after the ramp or a step, refused unless it agrees with the operating point's.
 
-    A ring too slow for PERIODS periods in its window is read over what the window holds, down to least.
+    A ring too slow for PERIODS periods in its window is read over what the window holds, down to
+    LEAST_PERIODS, so a ring far off its code's frequency still gives a figure for its row to judge.
     """
     start, stop = _window(windows, code)
     t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
     earliest = _earliest(time, waves, start)
     held = int(np.sum(measure.crossings(t, wave, vdd / 2) >= earliest)) - 1
-    read = measure.frequency_after_mhz(t, wave, vdd, max(min(PERIODS, held), least), earliest)
+    read = measure.frequency_after_mhz(t, wave, vdd, max(min(PERIODS, held), LEAST_PERIODS), earliest)
     error = measure.settling_error(read, _reference(folder, bench, code, vdd))
     return read, error
 
@@ -77,8 +79,7 @@ def clock(folder, vdd):
     windows = _windows(time, waves, vdd)
     figures = {}
     for name, code in (("freq_mhz", 64), ("f_low_mhz", 0), ("f_high_mhz", 127)):
-        # a ring far off its code's frequency still gives a figure, which its row then judges
-        figures[name], error = _settled_read(folder, "clock", time, waves, windows, code, vdd, least=3)
+        figures[name], error = _settled_read(folder, "clock", time, waves, windows, code, vdd)
         figures[f"settle_error_f{code}_pct"] = 100 * error
 
     t, outputs = _cut(time, waves, *_window(windows, 64))
@@ -99,8 +100,7 @@ def bracket(folder, vdd, target=192.0):
             # a sample that never started does not bracket; there is no read to settle
             figures[name] = 0.0
             continue
-        # a slow sample reads over fewer periods: its window was sized for 192 MHz
-        figures[name], error = _settled_read(folder, "bracket", time, waves, windows, code, vdd, least=3)
+        figures[name], error = _settled_read(folder, "bracket", time, waves, windows, code, vdd)
         figures[f"settle_error_f{code}_pct"] = 100 * error
     figures["bracketed"] = float(0 < figures["f_low_mhz"] < target < figures["f_high_mhz"])
     return figures

@@ -43,14 +43,14 @@ The core (`ring_core`) is drawn, DRC clean and LVS matched, but its extracted wi
 it run near 123 MHz at 20 uA, so every whole-circuit figure below still comes from the
 schematic, with an estimate of 3 fF on each ring node. The figures marked extracted come
 from the drawn core alone. All come from the CI run `make test` on a clean clone of commit
-@COMMIT@.
+dc5c694.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
 | function_typical, F = 64 | 182.4 to 201.6 MHz | 193.32 MHz | tt | met |
 | span_low, F = 0 | at most 144 MHz | 123.24 MHz | tt | met |
 | span_high, F = 127 | at least 240 MHz | 246.21 MHz | tt | met |
-| function_corners | 8 outputs | 8 at tt and fast; at slow the read after the ramp is not settled | all three | open at slow |
+| function_corners | 8 outputs | 8 at tt and fast; at slow the read after the ramp is 23% off its operating point, so the run is refused | all three | open at slow |
 | power, F = 64 | at most 2.2 mW | 1.15 mW | tt | met |
 | trim_nominal_supply | at most 1.0% | 0.28 / 0.28 / 0.30% | tt / slow / fast | met |
 | trim_full_range | at most 2.5% | 1.63 / 1.75 / 1.68% | tt / slow / fast | met |
@@ -64,7 +64,7 @@ from the drawn core alone. All come from the CI run `make test` on a clean clone
 | freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.231 LSB | tt, 40 samples | met |
 | ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.09% at worst | all three | met |
 | conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 557 ps, 38.0 ps, 72 ps | tt, 40 samples, all three | open |
-| ring_spacing, ring_duty_min, ring_duty_max (project rows) | 3 deg, 46%, 54% | 11.8 deg, 45.0%, 56.7% | core alone, slow and fast, 20 samples each | open |
+| ring_spacing, ring_duty_min, ring_duty_max (project rows) | 3 deg, 46%, 54% | 11.8 deg, 45.0%, 55.6% | core alone, slow and fast, 10 samples each | open |
 | core_phase_spacing | at most 3 deg | 0.09 / 0.12 / 0.08 deg at 123 / 116 / 132 MHz, not at 192 MHz | extracted core, tt / slow / fast | met at those frequencies |
 | node_cap_spread (project row) | at most 0.9% | 0.13% (32.2 fF a ring node) | extracted core | met |
 | model_agreement | at most 0.5% | no model yet | | open |
@@ -113,23 +113,24 @@ picture of the drawn core in the design notes).
 
 ## Simulation cost
 
-The whole circuit (about 170 MOSFETs of our own and 192 in the eight flip-flops) costs
-about 4.5 CPU-minutes per simulated us at a 50 ps maximum step and about 8 at 25 ps, on
-one thread with KLU. The table gives the CPU time of each bench in the CI run on commit
-133f6f6, read from its run folders on an 8-core machine running 8 simulations at once.
+The whole circuit (about 190 MOSFETs of our own and 192 in the eight flip-flops) costs
+about 1.8 CPU-minutes per simulated us on one thread with KLU. The table gives the CPU time
+of each bench in the CI run on commit dc5c694, a clean clone with an empty HOME on an
+8-core machine with nothing else running, read from the times of its run folders.
 
 | Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
 |---|---|---|---|---|
-| clock | 3 corners | 0.78 us from a ramp | 3.5 min | 10 min |
-| phases | 40 samples at tt | 0.1 us from the operating point | 0.9 min | 37 min |
-| bracket | 40 samples at slow | 0.5 us from a ramp | 2.4 min | 96 min |
-| trim | 3 corners | 29 transients of 0.1 us | about 17 min | about 50 min |
-| dac | 3 corners and 40 samples | DC sweep | 3 s | 2 min |
-| ptat_loop, ctat_loop, replica_loop, startup | 3 corners each | .ac, 1 us ramp | 1 to 8 s | 1 min |
-| planted fault | clock at tt | 0.78 us | 3.5 min | 3.5 min |
+| bracket | 40 samples at slow | 0.2 us ramp, F = 0 and F = 127 (0.765 us), then 0.21 us of references from the operating point | 104 s | 69 min |
+| trim | 3 corners | 12 trim points and 18 sweep points of 0.1 us, each from its operating point | 10.5 min | 31 min |
+| phases | 40 samples at tt | 0.1 us from the operating point | 28 s | 18 min |
+| ring (core alone) | 10 samples at slow and 10 at fast | 0.12 us from the operating point | 25 s | 8 min |
+| clock | 3 corners | 0.935 us from a ramp, then 0.3 us of references | 158 s | 8 min |
+| dac | 3 corners and 40 samples | DC sweep | 7 s | 5 min |
+| conv | 3 corners and 40 samples | one converter, 0.1 us | 6 s | 4.5 min |
+| loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.3 min |
+| ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
+| planted faults | clock at tt, dac at 3 corners, node capacitances | | | about 2.5 min |
 
-The whole of `.ci/run` on commit 9be3932 took 194 CPU-minutes and 29 minutes of wall
-time here, over the 150 CPU-minutes that the architecture planned (the rate is four
-times its estimate).
-A 2-core machine would need about 100 minutes. The overrun is an open item.
-
+The whole of `.ci/run` took 149.1 CPU-minutes and 21.4 minutes of wall time, just inside
+the 150 CPU-minutes that the architecture plans. A 2-core machine would need about
+75 minutes.
