@@ -1431,14 +1431,15 @@ through 1 kOhm.
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-We measured about 0.5 CPU-s per simulated ns for the whole circuit at a 25 ps maximum
-step and 0.36 CPU-s/ns at 50 ps, from 60 ns transients started at the operating point
-(tt, KLU, one thread). That is 6 to 8 CPU-minutes per simulated us, about four times
-the 2 CPU-minutes that the architecture assumed. The eight flip-flops carry about half
-of it, and the rest is device evaluation of the sky130 models; KLU saved a quarter
-over the default solver, and device bypass was rejected because it moved the period by
-1.3%. A 10 ps step changes the period by 0.15% against 50 ps and by 0.03% against
-25 ps, so the trim and phases benches use 25 ps and the ramp benches 50 ps.
+The clean-clone CI run on commit dc5c694, with nothing else on the 8-core machine, spent
+104 CPU-s on each bracket sample, which simulates 0.975 us of the whole circuit: about
+1.8 CPU-minutes per simulated us at a 50 ps maximum step, on one thread with KLU. The
+first figures here (6 to 8 CPU-minutes per us) were taken while other simulations shared
+the machine and were about four times too high. The eight flip-flops carry about half of
+the cost. Device bypass was rejected because it moved the period by 1.3%. A 10 ps step
+changes the period by 0.15% against 50 ps and by 0.03% against 25 ps, so the trim and
+phases benches use 25 ps and the ramp benches 50 ps. The README keeps the cost of every
+bench.
 
 Collapsing the DACs' parallel unit instances into one kit device with ``m=N mult=N``
 took the circuit from 517 to 166 transistors of our own. The kit's mismatch terms are
@@ -1517,6 +1518,31 @@ The reference loop has its least margin where the pin's MIM capacitor and the
 res_high_po bias are both low, and keeps 7 deg above its row. The converter misses its
 rows at every crossing, as at the corners, and stays listed. The ring alone ran at 199.5
 to 206.3 MHz at 20 uA (no wire estimate in that bench) with its spacing within 0.001 deg.
+
+Trim on mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trim-mismatch`` (``tools/trim_mismatch.py --samples 10 --jobs 8``) trims each of ten
+fixed-seed tt samples on its own and sweeps it, on commit dc5c694 and the schematic. Every
+sample met both trim rows:
+
+====== =========== ============ ===== ===== ===== ====================
+sample error 1.8 V error full   F     TN    TP    untrimmed ppm/K
+====== =========== ============ ===== ===== ===== ====================
+1      0.37%       1.59%        43    18    0     -344
+2      0.28%       1.54%        46    18    0     -347
+3      0.19%       1.45%        39    19    0     -370
+4      0.26%       1.63%        41    18    0     -356
+5      0.19%       1.55%        42    19    0     -370
+6      0.14%       1.62%        45    18    0     -346
+7      0.23%       1.51%        44    18    0     -343
+8      0.16%       1.64%        44    18    0     -362
+9      0.08%       1.52%        46    18    0     -340
+10     0.11%       1.50%        43    17    0     -351
+====== =========== ============ ===== ===== ===== ====================
+
+A sample's trim takes about 11 CPU-minutes. Sample 3 took about 36 minutes, because one
+of its sweep points at 1.98 V stepped slowly; it was not traced.
 
 Reads after a ramp or a code step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
