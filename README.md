@@ -58,6 +58,7 @@ dc5c694.
 | duty_cycle_min | at least 46% | 45.85%, 1 of 40 outside | tt, 40 samples | open |
 | duty_cycle_max | at most 54% | 55.19%, 1 of 40 outside | tt, 40 samples | open |
 | slow_start_bracket | 95% of 40 samples | no figure: every read after the ramp differs from its operating point by more than 0.2% | slow, 40 samples | open |
+| trim on 10 tt mismatch samples, each trimmed on its own (recorded by `make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.37% / 1.64% at worst, 10 of 10 met | tt, 10 samples | met |
 | ptat / ctat / replica loop stability | at least 45 deg | 88.7 / 62.7 / 78.2 deg at worst | all three | met |
 | ptat_startup, ctat_startup (project row) | at most 20 us | 4.3 / 2.0 us at worst | all three | met |
 | iref_loop_stability (project row) | at least 45 deg | 63.1 deg at worst | all three | met |
