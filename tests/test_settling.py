@@ -23,11 +23,11 @@ def write(path, time, columns):
     np.savetxt(path, data, header=" ".join(names), comments="")
 
 
-def clock_record(folder, f64_error=0.0, tau=0.4e-6):
+def clock_record(folder, f64_error=0.0, tau=0.4e-6, code_mhz=CODE_MHZ):
     """Clock bench files: a ramp record and three records from the operating point."""
     time = np.arange(0, T_STOP, STEP)
     code = np.where(time < T_LOW, 64, np.where(time < T_HIGH, 0, 127))
-    mhz = np.array([CODE_MHZ[c] for c in code])
+    mhz = np.array([code_mhz[c] for c in code])
     # a read still settling after the ramp: the error decays with tau
     mhz = mhz * np.where(code == 64, 1 - f64_error * np.exp(-np.clip(time - RAMP, 0, None) / tau), 1)
     outputs = sine(time, mhz)
@@ -37,7 +37,7 @@ def clock_record(folder, f64_error=0.0, tau=0.4e-6):
     columns["v(f0)"] = np.where(code == 127, VDD, 0)
     columns["i(vdd)"] = np.full(time.shape, -1e-3)
     write(folder / "clock.data", time, columns)
-    for value, mhz_ref in CODE_MHZ.items():
+    for value, mhz_ref in code_mhz.items():
         ref_time = np.arange(0, 130e-9, STEP)
         write(folder / f"clock_ref{value}.data", ref_time,
               {"v(p0)": sine(ref_time, np.full(ref_time.shape, mhz_ref))[0]})
@@ -83,12 +83,8 @@ def test_settled_clock_record_passes(tmp_path):
 
 def test_slow_ring_is_read_over_the_periods_its_window_holds(tmp_path):
     # 120 MHz at F = 64 fits only 7 periods between 0.5 us and the step at 570 ns
-    CODE_MHZ[64] = 120.0
-    try:
-        clock_record(tmp_path)
-        result = figures.clock(tmp_path, VDD)
-    finally:
-        CODE_MHZ[64] = 192.0
+    clock_record(tmp_path, code_mhz=CODE_MHZ | {64: 120.0})
+    result = figures.clock(tmp_path, VDD)
     assert result["freq_mhz"] == pytest.approx(120.0, rel=5e-4)
     assert result["f_high_mhz"] == pytest.approx(250.0, rel=2e-4)
 
