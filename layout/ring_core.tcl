@@ -13,17 +13,19 @@ proc delay_cell {} {
     global pfet_lvt nfet
     set devices [list \
         p [list \
-            [list mlcp $pfet_lvt 4.5 1 1 vctl {vdd outp}] \
-            [list mldp $pfet_lvt 4.5 1 1 outp {vdd outp}] \
-            [list mcp  $pfet_lvt 3.4 2 1 outp {vdd vdd}] \
-            [list mcn  $pfet_lvt 3.4 2 1 outn {vdd vdd}] \
-            [list mldn $pfet_lvt 4.5 1 1 outn {outn vdd}] \
-            [list mlcn $pfet_lvt 4.5 1 1 vctl {outn vdd}]] \
+            [list mlcp $pfet_lvt 3.7 1.5 1 vctl {vdd outp}] \
+            [list mldp $pfet_lvt 3.7 1.5 1 outp {vdd outp}] \
+            [list mcp  $pfet_lvt 2 1 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 2 1 1 outn {vdd vdd}] \
+            [list mldn $pfet_lvt 3.7 1.5 1 outn {outn vdd}] \
+            [list mlcn $pfet_lvt 3.7 1.5 1 vctl {outn vdd}]] \
         n [list \
             [list m2  $nfet 3 0.3 1 inn {outp tail}] \
-            [list mt1 $nfet 4 1 1 vbn {vss tail}] \
-            [list mt2 $nfet 4 1 1 vbn {tail vss}] \
-            [list mt3 $nfet 4 1 1 vbn {tail vss}] \
+            [list mt1 $nfet 8 1 1 vbn {vss tail}] \
+            [list mt2 $nfet 8 1 1 vbn {tail vss}] \
+            [list mt3 $nfet 8 1 1 vbn {vss tail}] \
+            [list mt4 $nfet 8 1 1 vbn {tail vss}] \
+            [list mt5 $nfet 8 1 1 vbn {vss tail}] \
             [list m1  $nfet 3 0.3 1 inp {tail outn}]]]
 
     set spec [dict merge $devices [dict create \
@@ -68,8 +70,8 @@ proc replica_bias {} {
     global pfet_lvt nfet layout
     set devices [list \
         p [list \
-            [list mrld $pfet_lvt 1.125 1 1 vrep {vdd vrep}] \
-            [list mrlc $pfet_lvt 1.125 1 1 vctl {vrep vdd}] \
+            [list mrld $pfet_lvt 0.925 1.5 1 vrep {vdd vrep}] \
+            [list mrlc $pfet_lvt 0.925 1.5 1 vctl {vrep vdd}] \
             [list mobp $pfet_lvt 4 2 1 vbp {vdd vbp}] \
             [list mot1 $pfet_lvt 4 2 1 vbp {otail vdd}] \
             [list mot2 $pfet_lvt 4 2 1 vbp {vdd otail}] \
@@ -77,10 +79,10 @@ proc replica_bias {} {
             [list mo2  $pfet_lvt 4 1 1 vctl {vctl otail}] \
             [list mdc  $pfet_lvt 4 4 1 vctl {vdd vdd}]] \
         n [list \
-            [list md   $nfet 4 1 1 vbn {ictl vss}] \
-            [list mrt  $nfet 3 1 1 vbn {vss rtail}] \
+            [list md   $nfet 8 1 1 vbn {ictl vss}] \
+            [list mrt  $nfet 10 1 1 vbn {vss rtail}] \
             [list mrp  $nfet 0.75 0.3 1 vdd {rtail vrep}] \
-            [list mobn $nfet 0.42 1 1 vbn {vss vbp}] \
+            [list mobn $nfet 0.8 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \
             [list mom2 $nfet 2 2 1 omir {vss vctl}] \
             [list mdb  $nfet 5 5 1 vbn {vss vss}]] \

@@ -1,16 +1,33 @@
-* delay_cell: symmetric-load differential delay stage (saccade-ring ring core)
-* inp high -> outn low, outp high (non-inverting from inp to outp)
-* tail = 3 instances of the replica's unit NMOS (3 x I_CTL)
+* delay_cell
 .subckt delay_cell vdd vss inp inn outp outn vbn vctl
+
+* PAIR
+* inp high pulls outn low, so inp to outp is non-inverting
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMT1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMT2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMT3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMLDP outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 as=1.305 ad=1.305 ps=9.58 pd=9.58
-XMLCP outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 as=1.305 ad=1.305 ps=9.58 pd=9.58
-XMLDN outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 as=1.305 ad=1.305 ps=9.58 pd=9.58
-XMLCN outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 as=1.305 ad=1.305 ps=9.58 pd=9.58
-XMCP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=2 as=0.986 ad=0.986 ps=7.38 pd=7.38
-XMCN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=2 as=0.986 ad=0.986 ps=7.38 pd=7.38
+
+* TAIL
+* Five copies of the ictl diode unit, 100 uA at 20 uA of I_CTL. The drawn links and
+* converter taps put about 32 fF of wire on each ring node, and this current carries it
+* at 192 MHz. The 8/1 unit keeps the tail's saturation voltage near 0.15 V, because the
+* node falls to about 0.3 V at ss, 1.62 V.
+XMT1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* SYMMETRIC LOADS
+* L = 1.5 gives the loads an overdrive near half the 1.13 V swing. Its rise with
+* temperature outweighs the fall of |Vt|, which sets the ring's negative coefficient at
+* fixed current (about -420, -350 and -330 ppm/K at tt, slow and fast).
+XMLDP outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=1.5 as=1.073 ad=1.073 ps=7.98 pd=7.98
+XMLCP outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=1.5 as=1.073 ad=1.073 ps=7.98 pd=7.98
+XMLDN outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=1.5 as=1.073 ad=1.073 ps=7.98 pd=7.98
+XMLCN outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=1.5 as=1.073 ad=1.073 ps=7.98 pd=7.98
+
+* NODE CAPACITORS
+* lvt PMOS to VDD; W trims the period to 192 MHz with the drawn wiring
+XMCP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMCN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends delay_cell

@@ -21,14 +21,4 @@ cw_vbp vbp vss 5f
 cw_vbe vbe vss 3f
 cw_vbc vbc vss 5f
 cw_ictl ictl vss 10f
-* The drawn core's ring nodes carry no estimate inside ring_core, which is the LVS reference,
-* so their 3 fF (a link of two cell pitches and the converter taps) is hung on them from here.
-cwa1 xcore.a1 vss 3f
-cwb1 xcore.b1 vss 3f
-cwa2 xcore.a2 vss 3f
-cwb2 xcore.b2 vss 3f
-cwa3 xcore.a3 vss 3f
-cwb3 xcore.b3 vss 3f
-cwa4 xcore.a4 vss 3f
-cwb4 xcore.b4 vss 3f
 .ends saccade_ring
