@@ -23,13 +23,16 @@ class Loop:
     devices: tuple
     deck: str
     parent: str = ""  # cell holding the one instance of cell, which then brings net and the port out
+    extracted: tuple = ()  # (model, gate, other channel node) of each device above, in the parent's flat extraction
 
 
 # OTA output devices (for iref, the reference's switch), moved off the driven net onto the port that the bench probes
 LOOPS = {
     "ptat": Loop("ptat_core", "vbp", ("xpb", "xnb"), "benches/ptat_loop.sp"),
     "ctat": Loop("ctat_gen", "vbc", ("xpb", "xnb"), "benches/ctat_loop.sp"),
-    "replica": Loop("replica_bias", "vctl", ("xmo2", "xmom2"), "benches/replica_loop.sp", parent="ring_core"),
+    "replica": Loop("replica_bias", "vctl", ("xmo2", "xmom2"), "benches/replica_loop.sp", parent="ring_core",
+                    extracted=(("sky130_fd_pr__pfet_01v8_lvt", "vctl", "xbias_otail"),
+                               ("sky130_fd_pr__nfet_01v8", "xbias_omir", "vss"))),
     "iref": Loop("idac_freq", "iref", ("xmsr",), "benches/iref_loop.sp"),
 }
 
@@ -148,8 +151,56 @@ def carry_port(netlist, parent, cell, net, port=PORT):
     return "\n".join(lines)
 
 
+def split_flat(netlist, parent, devices, net, port=PORT):
+    """In a flat extraction of parent, move each matched device's channel node on net onto port.
+
+    Extracted devices have no schematic names, so each is found by its model, its gate and the
+    node at the other end of its channel. Magic writes source and drain in either order. Parent
+    then gets net and port as extra ports, as carry_port gives them.
+    """
+    lines = _lines(netlist)
+    start, end = _subcircuit(lines, parent)
+    if port.lower() in _nodes(lines, start, end):
+        raise BenchError(f"{parent} already has a node {port}")
+
+    for model, gate, other in devices:
+        wanted = {net.lower(), other.lower()}
+        found = []
+        for index in range(start + 1, end):
+            words = _words(lines[index])
+            if len(words) < 6 or not words[0].lower().startswith("x"):
+                continue
+            if words[5].lower() == model.lower() and words[2].lower() == gate.lower() \
+                    and {words[1].lower(), words[3].lower()} == wanted:
+                found.append(index)
+        if len(found) != 1:
+            raise BenchError(f"{parent} holds {len(found)} {model} with gate {gate} between {net} and {other}, not one")
+        words = lines[found[0]].split()
+        channel = 1 if words[1].lower() == net.lower() and words[3].lower() != net.lower() else 3
+        words[channel] = port
+        lines[found[0]] = " ".join(words)
+
+    header = lines[start].split()
+    if net.lower() in [word.lower() for word in header[2:_parameters_at(header, 2)]]:
+        raise BenchError(f"{net} is already a port of {parent}")
+    header[_parameters_at(header, 2):_parameters_at(header, 2)] = [net, port]
+    lines[start] = " ".join(header)
+    return "\n".join(lines)
+
+
+def flat_names(deck):
+    """Probes below the parent's instance, x1.x2.n, renamed as the flat extraction names them, x1.x2_n."""
+    return re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)", r"\1.\2_\3", deck, flags=re.IGNORECASE)
+
+
+def _defines(netlist, cell):
+    return any([word.lower() for word in _words(line)[:2]] == [".subckt", cell.lower()] for line in _lines(netlist))
+
+
 def open_loop(netlist, loop):
     """The netlist with the loop's OTA output on its own port, brought out of the parent if there is one."""
+    if loop.parent and loop.extracted and not _defines(netlist, loop.cell):
+        return split_flat(netlist, loop.parent, loop.extracted, loop.net)
     netlist = split_net(netlist, loop.cell, loop.devices, loop.net)
     return carry_port(netlist, loop.parent, loop.cell, loop.net) if loop.parent else netlist
 
@@ -242,11 +293,14 @@ def run(name):
     folder = Path(_environment("SIGNOFF_DIR"))
 
     # CELLS WITH THE LOOP OPEN
-    cells = open_loop(netlist.read_text(), loop)
+    text = netlist.read_text()
+    cells = open_loop(text, loop)
     (folder / "loop_cells.spice").write_text(cells)
 
     # DECK
     title, body = (ROOT / loop.deck).read_text().split("\n", 1)
+    if loop.parent and not _defines(text, loop.cell):
+        body = flat_names(body)
     deck = folder / f"{name}_loop.sp"
     deck.write_text(f'{title}\n.include "{header.resolve()}"\n.include "loop_cells.spice"\n{body}')
 

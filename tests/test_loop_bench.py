@@ -311,3 +311,42 @@ def test_missing_environment_fails(monkeypatch):
 def test_unknown_loop_fails():
     with pytest.raises(BenchError, match="no loop named"):
         loop_bench.run("bandgap")
+
+
+FLAT_CORE = """.subckt ring_core vdd vss ictl p0 p1 p2 p3 p4 p5 p6 p7
+X25 vdd vctl xbias_vrep vdd sky130_fd_pr__pfet_01v8_lvt ad=0.27 pd=2.44 as=0.27 ps=2.44 w=0.93 l=1.5
+X31 xbias_otail vctl vctl vdd sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=1
+X59 xbias_omir xbias_omir vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X60 vctl xbias_omir vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X63 a2 vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.07 pd=7.98 as=1.07 ps=7.98 w=3.7 l=1.5
+C1 vctl vss 1.2e-15
+.ends
+"""
+
+
+def test_the_replica_loop_opens_in_the_extracted_core():
+    lines = open_loop(FLAT_CORE, loop_bench.LOOPS["replica"]).split("\n")
+    assert lines[0] == ".subckt ring_core vdd vss ictl p0 p1 p2 p3 p4 p5 p6 p7 vctl ota"
+    assert lines[2].startswith("X31 xbias_otail vctl ota vdd ")
+    assert lines[4].startswith("X60 ota xbias_omir vss vss ")
+    assert lines[1].startswith("X25 vdd vctl xbias_vrep ")
+    assert lines[5].startswith("X63 a2 vctl vdd ")
+    assert lines[6] == "C1 vctl vss 1.2e-15"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X60 vctl xbias_omir vss", "X60 vrep xbias_omir vss", "0 sky130_fd_pr__nfet_01v8 with gate xbias_omir"),
+    ("X59 xbias_omir xbias_omir vss", "X59 vctl xbias_omir vss", "2 sky130_fd_pr__nfet_01v8 with gate xbias_omir"),
+    ("X31 xbias_otail vctl vctl vdd sky130_fd_pr__pfet_01v8_lvt", "X31 xbias_otail vctl vctl vdd sky130_fd_pr__nfet_01v8",
+     "0 sky130_fd_pr__pfet_01v8_lvt"),
+    ("ictl p0", "ictl ota p0", "already has a node ota"),
+])
+def test_the_extracted_replica_loop_refuses(old, new, message):
+    assert old in FLAT_CORE
+    with pytest.raises(BenchError, match=message):
+        open_loop(FLAT_CORE.replace(old, new), loop_bench.LOOPS["replica"])
+
+
+def test_flat_names():
+    deck = "let a = v(xring.xbias.vrep)\nlet b = v(xring.vbn)-v(xring.xbias.otail)\n"
+    assert loop_bench.flat_names(deck) == "let a = v(xring.xbias_vrep)\nlet b = v(xring.vbn)-v(xring.xbias_otail)\n"
