@@ -705,47 +705,83 @@ Ring core
 ``benches/conv.sp``, ``benches/replica_loop.sp`` and ``benches/ring.sp``. Every figure below
 names the command that made it, and ``signoff sim`` runs from the project's root.
 
-The circuit holds the first-cut cells. A resized delay cell (larger pair and ``vctl`` loads
-for matching) and an AC-coupled converter were designed and drawn as well, and their figures
-are kept below under Ring-node matching, Supply at fixed current and Converter, second
-round. They are not in the circuit, because together they missed rows that the first cut
-meets. On the schematic, with 3 fF per ring node and the top's estimates, we measured:
+Every whole-circuit bench simulates the drawn core, extracted with its capacitance
+(``ring_core`` has ``layout`` and ``parasitics = "c"`` in ``signoff/saccade_ring.toml``).
+The drawn links and converter taps put 32 fF of wire on each ring node, against the 3 fF that
+the schematic had assumed, and the first-cut cell ran at 123.4 MHz on it at 20 uA. The cell
+was sized again on the extracted core for 192 MHz and a negative coefficient at fixed
+current (Sizing for the drawn wiring, below).
 
-- F = 127 at tt read 229.2 MHz, short of the 240 MHz of span_high
-  (``signoff sim signoff/saccade_ring.toml clock --corner tt``);
-- the ring's own coefficient at fast and 1.8 V came out near -660 ppm/K, so the trim at
-  fast took TN = 28 with F = 5 and read +3.6% at 1.62 V and 0 C, past the 2.5% of
-  trim_full_range (``... trim --corner fast``). Diode loads of 4.8/1 and a 2.1/2
-  capacitor (replica diode 1.2/1) brought the coefficient at 20 uA and 1.8 V to -319,
-  -171 and -394 ppm/K at tt, slow and fast (``... ring --corner C --samples 0 --at
-  temp=20,80 --at vdd=1.8 --at ictl=20u``), and the trim at fast then read 0.23% at
-  1.8 V but 3.19% over the full range, because with the AC-coupled converter the ring at
-  fixed current moves -7.6%/V at fast (-7.3%/V with the earlier sizes too);
-- the four-times larger gate load on ``vctl`` slowed the replica loop to about 5 MHz, and
-  the clock bench's reads after a code step missed 0.2% (+1.7% at tt at F = 0). Tripling the
-  replica OTA's bias (``XMOBN`` 1.26/1) brought every read within 0.07% at tt and fast, with
-  the replica loop at 9.5, 9.5 and 8.6 MHz and 85.3, 82.9 and 86.3 deg at tt, slow and fast.
+Sizing for the drawn wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the AC-coupled converter the phases over 40 tt samples gave a worst spacing error of
-5.13 deg (19 samples outside 3 deg) and duty cycles from 48.6 to 51.4%
-(``signoff sim signoff/saccade_ring.toml phases --corner tt --samples 40``).
+Each variant was drawn by the layout script, extracted and run with ``signoff sim
+signoff/saccade_ring.toml ring --corner tt --samples 0 --at temp=20,80`` (before
+``ring_core`` got its layout key the same runs used ``signoff/ring_core.toml``), at 20 uA,
+every output loaded. The coefficient is (f80 - f20) / f20 / 60 K. Units of the tail are the
+``ictl`` diode's size.
+
+=============================================  ============  =========  =======
+tail units, loads (diode = vctl), capacitor     f at 20 C     ppm/K      swing
+=============================================  ============  =========  =======
+3 x 4/1, 4.5/1, 3.4/2 (first cut)               123.4         n/a        0.87 V
+3 x 4/1, 4.5/1, 1/1                             170.4         +745
+4 x 4/1, 6/1, 3.4/2                             152.4         +225       0.88 V
+4 x 4/1, 6/1, 1/1                               205.5         +625       0.88 V
+4 x 4/1, 3/2, 0.42/0.5                          150.8         -153       1.22 V
+5 x 4/1, 4/2, 1/1                               160.2         -319       1.20 V
+6 x 8/1, 4.4/1.5, 0.42/0.5                      248.6         -401       1.12 V
+5 x 8/1, 3.7/1.5, 1.7/1                         200.8         -418       1.13 V
+5 x 8/1, 3.7/1.5, 2.2/1                         194.3         -463       1.13 V
+=============================================  ============  =========  =======
+
+With 32 fF of wire that does not change with temperature, the lvt capacitor's rise with
+temperature no longer outweighs the fall of the loads' |Vt|, so a smaller capacitor turns the
+coefficient positive. The loads' overdrive is the lever that is left. L = 1.5 to 2 raises it
+to about half of the swing, and more tail current carries the larger swing and the wire. The
+swing reaches about 1.24 V at ss, 1.62 V, where the node falls to about 0.3 V, so the tail
+unit was widened to 8/1 (with the ``ictl`` diode) to keep its saturation voltage low. The
+drawn cell has five 8/1 units, loads 3.7/1.5 and a 2/1 capacitor. At the ring bench's
+current for about 192 MHz at each corner (19.3, 23.3 and 19.2 uA at tt, slow and fast, the
+``ictl`` parameter of ``benches/ring.sp``), ``signoff sim signoff/saccade_ring.toml ring
+--corner tt,slow,fast --samples 0 --at temp=20,80`` (extracted, at 18.9, 22.6 and 18.6 uA)
+gives:
+
+======  =============  =============  ==========  ========
+corner  f at 20 C      f at 80 C      ppm/K       swing
+======  =============  =============  ==========  ========
+tt      190.01 MHz     185.38 MHz     -406        1.12 V
+slow    187.78 MHz     182.49 MHz     -470        1.24 V
+fast    193.67 MHz     189.92 MHz     -323        1.06 V
+======  =============  =============  ==========  ========
+
+All three lie inside the -150 to -500 ppm/K of the architecture's temperature plan. The slow
+corner is near its edge, because its tail is close to the edge of saturation. f rises as
+I_CTL^0.62 at tt, 0.42 at slow and 0.56 at fast between 18 and 22 uA (``... ring --corner
+tt,slow,fast --samples 0 --at ictl=18u,22u``). The low exponent at slow is the same
+headroom.
+
+The larger swing also turns the first-cut converter's lvt inputs on harder. ``signoff sim
+signoff/saccade_ring.toml conv --corner tt,slow,fast --samples 0`` (schematic converter
+driven by a schematic delay cell of the new sizes) gives 343, 436 and 306 ps of delay and
+20.6, 62.0 and 14.2 ps of skew, against 557 ps and 72 ps with the first-cut cell.
 
 Circuit as drawn
 ~~~~~~~~~~~~~~~~
 
-* ``delay_cell``: nfet_01v8 pair 3/0.3; tail = 3 instances of the unit nfet_01v8 4/1
-  (the unit is the ``ictl`` diode, so the tail is 3 x I_CTL = 60 uA); symmetric loads of
-  pfet_01v8_lvt 4.5/1, a diode beside a device at ``vctl``, on each side; one
-  pfet_01v8_lvt 3.4/2 MOS capacitor on each output, gate on the output, source, drain and
-  body at VDD. 11 MOSFETs. ``inp`` high gives ``outp`` high (non-inverting), so four
+* ``delay_cell``: nfet_01v8 pair 3/0.3; tail = 5 instances of the unit nfet_01v8 8/1
+  (the unit is the ``ictl`` diode, so the tail is 5 x I_CTL = 100 uA); symmetric loads of
+  pfet_01v8_lvt 3.7/1.5, a diode beside a device at ``vctl``, on each side; one
+  pfet_01v8_lvt 2/1 MOS capacitor on each output, gate on the output, source, drain and
+  body at VDD. 13 MOSFETs. ``inp`` high gives ``outp`` high (non-inverting), so four
   stages and one crossed return make the inverting loop, T = 8 stage delays.
-* ``replica_bias``: nfet_01v8 4/1 diode at ``ictl`` (drain ``ictl``, gate ``vbn``; the two
+* ``replica_bias``: nfet_01v8 8/1 diode at ``ictl`` (drain ``ictl``, gate ``vbn``; the two
   ports are one net, joined by a 1 um short of met1, ``sky130_fd_pr__res_generic_m1``, about
-  1 Ohm). Half-cell replica at a quarter of the tail current: tail nfet 3/1 (3/4 of the unit,
-  15 uA), pair device 0.75/0.3 with its gate at VDD, loads 1.125/1, all W/4 of the cell's.
-  5-transistor OTA: pfet_01v8_lvt pair 4/1 (+ input ``vrep``, - input ``vctl``), nfet
+  1 Ohm). Half-cell replica at a quarter of the tail current: tail nfet 10/1 (5/4 of the
+  unit, 25 uA), pair device 0.75/0.3 with its gate at VDD, loads 0.925/1.5, all W/4 of the
+  cell's. 5-transistor OTA: pfet_01v8_lvt pair 4/1 (+ input ``vrep``, - input ``vctl``), nfet
   mirror 2/2, lvt tail = 2 instances of the 4/2 bias diode, bias branch from ``vbn``
-  (nfet 0.42/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
+  (nfet 0.8/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
   pfet_01v8_lvt 4x4 MOS capacitor (in inversion), ``vbn`` to VSS with an nfet_01v8 5x5. 15
   MOSFETs.
 * ``diff2cmos``: lvt PMOS inputs 0.84/0.35 with their sources at VDD, a 1:1 nfet mirror
@@ -755,17 +791,20 @@ Circuit as drawn
   (outp, outn), P[k+4] from the same pair swapped) and two static end converters xcd0 and
   xcd5 (inp at VDD, inn at VSS, no current), which give P0 and P6 the same neighbours in
   the layout as the others. ``ring_core`` is the LVS reference of the drawn core, so it holds
-  no estimated wire load. The top ``saccade_ring`` hangs 3 fF to VSS on each ring node
-  (``xcore.a1`` and so on) as the schematic's estimate. The drawn core extracts far more
-  (see Layout).
+  no estimated wire load. The benches simulate its extraction.
 * Output load in the benches (not in ring_core): ``sky130_fd_sc_hd__dfxtp_1`` clock pin and
   50 um of met1 in 3 RC segments. The met1 figure is an estimate: 0.125 Ohm/sq at 0.14 um
   width gives 50/0.14 = 357 squares = 45 Ohm (not 6 Ohm), and ~0.1 fF/um gives 5 fF.
 
+The subsections from One-cell delay to Supply at fixed current hold the figures of the
+first-cut cell (3 x 4/1 tail, 4.5/1 loads, 3.4/2 capacitor) and of the resized cell and
+AC-coupled converter that were tried on the schematic with 3 fF per ring node. Neither is the
+drawn cell. They are kept for their causes and fixes.
+
 One-cell delay (DR1)
 ~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell, which is the one in the circuit.
+These figures were taken with the first-cut cell on the schematic core.
 
 ``signoff sim signoff/saccade_ring.toml cell --corner tt``: delay_ps = 640.4 (rise 641.6,
 fall 639.2), swing 0.880 V, against 651 ps for T/8 at 192 MHz. The cell is driven by a first
@@ -778,7 +817,7 @@ the temperature coefficient (below), and C x Vsw per node is about 45 fC as plan
 Frequency and power at tt, I_CTL = 20 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell, which is the one in the circuit.
+These figures were taken with the first-cut cell on the schematic core.
 
 ``signoff sim signoff/saccade_ring.toml ring --corner tt``:
 freq_mhz = 192.36 (target 192, within 0.2%), power_mw = 0.756, duty_p0_pct = 51.61,
@@ -796,7 +835,7 @@ pins and wires 0.252 mW (about 17.5 uA each) by difference. Device currents from
 f against I_CTL at tt
 ~~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell, which is the one in the circuit.
+These figures were taken with the first-cut cell on the schematic core.
 
 ``signoff sim signoff/saccade_ring.toml ring --corner tt --at ictl=10u,15u,20u,25u,30u``:
 
@@ -816,7 +855,7 @@ f rises as I_CTL^0.65 (10 to 30 uA). 0.75 x and 1.25 x of 192 MHz need about 0.6
 Temperature coefficient at fixed I_CTL = 20 uA (DR4)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures were taken with the first-cut cell, which is the one in the circuit.
+These figures were taken with the first-cut cell on the schematic core.
 
 ``signoff sim signoff/saccade_ring.toml ring --corner tt,slow,fast --at temp=0,27,80,100``
 and ``signoff sim signoff/saccade_ring.toml ring --corner tt --at vdd=1.62,1.98 --at temp=0,100``
@@ -1346,33 +1385,32 @@ its nets) and prints ``node_cap_spread_pct``, (max - min) / mean of the eight ri
 The project row ``node_cap_spread`` holds it to at most 0.9%. That denominator is the
 extracted wiring alone, so the row is stricter than 0.9% of a node's whole 65 fF.
 
-Extracted with the first-cut cells, from the node_caps bench of
+Extracted with the drawn cell, from the node_caps bench of
 ``signoff run signoff/ring_core.toml``:
 
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 a1       b1       a2       b2       a3       b3       a4       b4       spread
 ======== ======== ======== ======== ======== ======== ======== ======== ========
-32.25 fF 32.25 fF 32.27 fF 32.23 fF 32.27 fF 32.25 fF 32.23 fF 32.24 fF 0.13%
+32.44 fF 32.45 fF 32.47 fF 32.42 fF 32.46 fF 32.45 fF 32.43 fF 32.43 fF 0.14%
 ======== ======== ======== ======== ======== ======== ======== ======== ========
 
 The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
 return, one pitch too long, and the faults check of the same run catches it on the
 node_cap_spread row.
 
-The ring bench on the extracted core (the same run, I_CTL 20, 20.8 and 19.6 uA):
+The ring bench on the extracted core (the same run, I_CTL 19.3, 23.3 and 19.2 uA at tt,
+slow and fast):
 
-======= ======= =========== =================== ===========
+======= ======= =========== =================== ===============
 corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
-======= ======= =========== =================== ===========
-tt      20 uA   123.4       0.088               51.0
-slow    20.8 uA 116.5       0.121               52.5
-fast    19.6 uA 131.6       0.082               49.0
-======= ======= =========== =================== ===========
+======= ======= =========== =================== ===============
+tt      19.3 uA 191.84      0.055               51.26 to 51.30
+slow    23.3 uA 191.80      0.236               52.37 to 52.44
+fast    19.2 uA 192.46      0.066               50.00 to 50.03
+======= ======= =========== =================== ===============
 
-The schematic core with its 3 fF estimate runs near 192 MHz at the same currents. The
-extracted ring is 36% slow, so the delay cell must be resized for the drawn load (less
-node capacitor, or more tail current) before the whole circuit can simulate the
-extracted core. The spacing row is met at these frequencies, not at 192 MHz.
+With the first-cut cell the same bench read 123.4, 116.5 and 131.6 MHz at 20, 20.8 and
+19.6 uA, because the cell had been sized for 3 fF of wire (see Sizing for the drawn wiring).
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1411,8 +1449,6 @@ Design failures, causes and fixes
 Open items
 ~~~~~~~~~~
 
-* The extracted ring runs 36% slower than the schematic (123.4 against about 192 MHz at
-  tt and 20 uA), and the delay cell needs new sizes for the drawn load.
 * With the AC-coupled converter drawn (commit 6de2c17) the extracted spacing error at tt
   was 0.63 deg, against 0.088 deg with the first-cut converter. Its cause is not found.
   Candidates are the output stripe, which runs to the core's edge while the twin's ends

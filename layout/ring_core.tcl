@@ -82,7 +82,7 @@ proc replica_bias {} {
             [list md   $nfet 8 1 1 vbn {ictl vss}] \
             [list mrt  $nfet 10 1 1 vbn {vss rtail}] \
             [list mrp  $nfet 0.75 0.3 1 vdd {rtail vrep}] \
-            [list mobn $nfet 0.8 1 1 vbn {vss vbp}] \
+            [list mobn $nfet 2.4 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \
             [list mom2 $nfet 2 2 1 omir {vss vctl}] \
             [list mdb  $nfet 5 5 1 vbn {vss vss}]] \
