@@ -20,7 +20,7 @@ from .noise import NoiseError, Ring
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE_CELLS = ("delay_cell", "replica_bias", "diff2cmos")
 PREFIX = "noise_"
-STEP = "tran 10p 55n 0 20p"
+STEP = "tran 10p 55n 0 40p"
 WINDOW = 3  # periods in each of the two windows that must agree
 SETTLED = 0.002
 CURRENT_STEP = 1.1  # I_CTL ratio of the second transient, for d ln f / d ln I_CTL
@@ -195,16 +195,28 @@ def spectrum(session, output, source, folder, name):
     return noise.read_spectrum(path)
 
 
-def operating_point(session, level):
+def operating_point(session):
+    """Balanced operating point of the ring core, and the cell under test held at it.
+
+    Every ring node of the core sits at one level there, where each differential output
+    crosses zero. The cell's inputs are set to that level, and its outputs must then come
+    to it too, or the cell and its own replica do not stand for the ring.
+    """
+    session.command("op")
+    first, second = (float(session.vector(name)[0]) for name in ("v(xring.a1)", "v(xring.b1)"))
+    session.command("destroy all")
+    if abs(first - second) > 1e-3:
+        raise BenchError(f"the ring core's operating point is not balanced: a1 {first:.4f} V, b1 {second:.4f} V")
+
     for source in ("vinp", "vinn"):
-        session.command(f"alter {source} dc={level:.6g}")
+        session.command(f"alter {source} dc={first:.6g}")
     session.command("op")
     values = {name: float(session.vector(name)[0]) for name in ("v(outp)", "v(outn)", "v(cvctl)")}
     session.command("destroy all")
-    offset = values["v(outp)"] - values["v(outn)"]
-    if abs(offset) > 5e-3:
-        raise BenchError(f"the cell under test is not balanced: outputs {offset * 1e3:.2f} mV apart")
-    return values
+    if abs(values["v(outp)"] - values["v(outn)"]) > 5e-3 or abs(values["v(outp)"] - first) > 0.02:
+        raise BenchError(f"the cell under test does not hold the ring's level {first:.4f} V: outputs "
+                         f"{values['v(outp)']:.4f} and {values['v(outn)']:.4f} V")
+    return first, values["v(cvctl)"]
 
 
 # BENCH
@@ -227,7 +239,7 @@ def run(folder, header, netlist):
         session.command(f"alter iref dc={current:.6g}")
         sensitivity = math.log(period / stepped) / math.log(CURRENT_STEP)
 
-        bias = operating_point(session, level)
+        balanced, vctl = operating_point(session)
         ring_capacitance, cell_capacitance = capacitances(session)
         node_frequency, node_density = spectrum(session, "v(outp,outn)", "iin", folder, "node_noise")
         bias_frequency, bias_density = spectrum(session, "v(cvctl)", "icell", folder, "bias_noise")
@@ -258,8 +270,8 @@ def run(folder, header, netlist):
         "node_flicker_corner_khz": 1e-3 * node.corner_hz,
         "bias_1mhz_pa_rthz": 1e12 * math.sqrt(bias_power),
         "freq_current_sensitivity": sensitivity,
-        "cell_output_v": 0.5 * (bias["v(outp)"] + bias["v(outn)"]),
-        "cell_vctl_v": bias["v(cvctl)"],
+        "balanced_v": balanced,
+        "cell_vctl_v": vctl,
     }
 
 
