@@ -22,6 +22,7 @@ import numpy as np
 STAGES = 4
 OFFSET_HZ = 1e6
 HARMONICS = 24  # of the averaged period kept for the ISF's derivatives
+ISF_RMS_LIMIT = 1.0
 
 
 class NoiseError(ValueError):
@@ -132,7 +133,14 @@ def isf(samples):
     first = np.fft.irfft(1j * harmonic * spectrum, shape.size)
     second = np.fft.irfft(-(harmonic**2) * spectrum, shape.size)
     gamma = first / (first**2 + second**2)
-    return float(np.sqrt(np.mean(gamma**2))), float(np.mean(gamma)), float(amplitude)
+    rms = float(np.sqrt(np.mean(gamma**2)))
+
+    # Where the wave flattens, f' and f'' are both near zero and the closed form spikes.
+    # A sine gives 0.707 and a steeper edge less, so a larger value is refused.
+    if rms > ISF_RMS_LIMIT:
+        raise NoiseError(f"the closed-form ISF gives an RMS of {rms:.3g}, above {ISF_RMS_LIMIT}: "
+                         "the waveform has flat parts that the closed form cannot take")
+    return rms, float(np.mean(gamma)), float(amplitude)
 
 
 # RING

@@ -119,13 +119,7 @@ def ring_waveform(session, log):
     second = result["v(xring.a2)"] - result["v(xring.b2)"]
 
     edges = _rising_zero(time, first)
-    if edges.size < 2 * WINDOW + 1:
-        raise BenchError(f"only {edges.size} rising zero crossings of stage 1 in {STEP}: not oscillating")
-    early = (edges[-WINDOW - 1] - edges[-2 * WINDOW - 1]) / WINDOW
-    late = (edges[-1] - edges[-WINDOW - 1]) / WINDOW
-    if abs(early / late - 1) > SETTLED:
-        raise BenchError(f"the ring has not settled: periods {early * 1e12:.2f} and {late * 1e12:.2f} ps "
-                         f"in two windows of {WINDOW} periods")
+    settled_period(edges, "I_CTL")
 
     samples, period = noise.one_period(time, first, 2 * WINDOW)
     start = edges[-2 * WINDOW - 1]
@@ -140,21 +134,27 @@ def ring_waveform(session, log):
     slope = np.mean(np.abs(first[crossing_index + 1] - first[crossing_index])
                     / (time[crossing_index + 1] - time[crossing_index]))
     swing = np.ptp(result["v(xring.a1)"][later])
-    log.write(f"ring: period {period * 1e12:.2f} ps (windows {early * 1e12:.2f}, {late * 1e12:.2f}), "
-              f"crossing at {level:.4f} V\n")
+    log.write(f"ring: period {period * 1e12:.2f} ps, crossing at {level:.4f} V\n")
     return samples, period, float(np.mean(delays)), float(swing), float(slope), float(level)
 
 
-def settled_period(session):
-    time_wave = session.run(STEP, ["time", "v(xring.a1)", "v(xring.b1)"])
-    edges = _rising_zero(time_wave["time"], time_wave["v(xring.a1)"] - time_wave["v(xring.b1)"])
+def settled_period(edges, what):
+    """Mean period of the last window of rising edges, once it agrees with the window before."""
+    edges = np.asarray(edges, dtype=float)
     if edges.size < 2 * WINDOW + 1:
-        raise BenchError(f"only {edges.size} rising zero crossings at the stepped I_CTL: not oscillating")
+        raise BenchError(f"only {edges.size} rising zero crossings of stage 1 at {what} in {STEP}: not oscillating")
     early = (edges[-WINDOW - 1] - edges[-2 * WINDOW - 1]) / WINDOW
     late = (edges[-1] - edges[-WINDOW - 1]) / WINDOW
-    if abs(early / late - 1) > SETTLED:
-        raise BenchError("the ring has not settled at the stepped I_CTL")
+    if not (early > 0 and late > 0) or abs(early / late - 1) > SETTLED:
+        raise BenchError(f"the ring has not settled at {what}: periods {early * 1e12:.2f} and {late * 1e12:.2f} ps "
+                         f"in two windows of {WINDOW} periods")
     return late
+
+
+def stepped_period(session):
+    result = session.run(STEP, ["time", "v(xring.a1)", "v(xring.b1)"])
+    edges = _rising_zero(result["time"], result["v(xring.a1)"] - result["v(xring.b1)"])
+    return settled_period(edges, f"{CURRENT_STEP:g} x I_CTL")
 
 
 # SMALL SIGNAL
@@ -235,7 +235,7 @@ def run(folder, header, netlist):
         session.command("let ictl_a = @iref[dc]")
         current = float(session.vector("ictl_a")[0])
         session.command(f"alter iref dc={current * CURRENT_STEP:.6g}")
-        stepped = settled_period(session)
+        stepped = stepped_period(session)
         session.command(f"alter iref dc={current:.6g}")
         sensitivity = math.log(period / stepped) / math.log(CURRENT_STEP)
 
