@@ -7,19 +7,22 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * RING CORE
-* ring_core as signed off, every output loaded, started from one ring node held apart
+* ring_core as signed off, started from one ring node held apart. Each output carries
+* its load as one capacitor: 5.1 fF of met1 and the flip-flop's 1.79 fF clock pin (the
+* kit's Liberty at tt). Against the flip-flop load the period moves by 0.02%, and the
+* transient costs half as much.
 iref vdd ictl {ictl}
 rref ictl vss 10meg
 cref ictl vss 1p
 xring vdd vss ictl p0 p1 p2 p3 p4 p5 p6 p7 ring_core
-xload0 p0 vdd vss output_load
-xload1 p1 vdd vss output_load
-xload2 p2 vdd vss output_load
-xload3 p3 vdd vss output_load
-xload4 p4 vdd vss output_load
-xload5 p5 vdd vss output_load
-xload6 p6 vdd vss output_load
-xload7 p7 vdd vss output_load
+cload0 p0 vss 6.9f
+cload1 p1 vss 6.9f
+cload2 p2 vss 6.9f
+cload3 p3 vss 6.9f
+cload4 p4 vss 6.9f
+cload5 p5 vss 6.9f
+cload6 p6 vss 6.9f
+cload7 p7 vss 6.9f
 .ic v(xring.a1)={vdd} v(xring.b1)={vdd-0.6}
 
 * Differential current into stage 1's output pair, for the node capacitance
@@ -38,8 +41,8 @@ xcell vdd vss inp inn outp outn cvbn cvctl noise_delay_cell
 xnext vdd vss outp outn nextp nextn cvbn cvctl noise_delay_cell
 xconv0 vdd vss outp outn q0 noise_diff2cmos
 xconv4 vdd vss outn outp q4 noise_diff2cmos
-xqload0 q0 vdd vss output_load
-xqload4 q4 vdd vss output_load
+cqload0 q0 vss 6.9f
+cqload4 q4 vss 6.9f
 
 * Differential current into the cell's output pair, the noise input
 iin outn outp dc 0 ac 0

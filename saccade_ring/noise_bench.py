@@ -100,8 +100,7 @@ def fixture_cells(netlist_text):
 
 def deck(header, netlist, cells):
     title, body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)
-    return [title, f".include {header}", f".include {netlist}",
-            f".include {ROOT / 'benches' / 'fixture.spice'}", f".include {cells}"] + body.split("\n")
+    return [title, f".include {header}", f".include {netlist}", f".include {cells}"] + body.split("\n")
 
 
 # RING TRANSIENT
