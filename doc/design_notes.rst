@@ -1233,7 +1233,7 @@ Open items (first cut)
 * CPU rate above DR7's figure (see above).
 * The dummies are electrically off; if the layout needs them biased, their tails can take
   vbn at the cost of 120 uA.
-* ``.noise`` of the delay cell (DR8) not yet run.
+* ``.noise`` of the delay cell (DR8): see Noise.
 
 
 Layout
@@ -1418,6 +1418,128 @@ Open items
   Candidates are the output stripe, which runs to the core's edge while the twin's ends
   in its half, and the taps near the converters' edges, next to the neighbouring stage's
   taps.
+
+Noise
+-----
+
+The phase noise and jitter figures are estimates from ``.noise``, because ngspice has no
+periodic noise analysis. The ``noise`` bench (``saccade_ring/noise_bench.py`` with
+``benches/noise.sp``) loads, in one ngspice process per corner, the ring core as signed
+off and a separate copy of one delay cell with its own replica bias at the same I_CTL. The
+cell's outputs carry the next stage and two converter inputs, as a ring node does, and its
+inputs are held at the level where the ring core's operating point puts every node. There
+each differential output is zero, which is where the phase is sensitive. The bench then
+runs, without KLU:
+
+* a 55 ns transient of the ring core from one node held apart, whose last six periods
+  give the frequency, the stage-1 differential waveform, its ISF, the delay, swing and
+  slew. The two windows of three periods must agree within 0.2%;
+* the same transient at 1.1 x I_CTL, for the frequency's sensitivity d ln f / d ln I_CTL;
+* an ``.ac`` at 10 to 20 GHz with a current between the two nodes of stage 1, which gives
+  the node capacitance of the core (extracted once the core is), and the same for the cell;
+* ``.noise`` of the cell's differential output, referred to a current between the two
+  nodes, and ``.noise`` of the replica's vctl, referred to I_CTL.
+
+``saccade_ring/noise.py`` turns these into figures with the ISF model of Hajimiri and Lee
+(cited in the module). The node noise at the ring frequency, the waveform's ISF and the
+charge C x A of the differential node give the 1/f^2 region and the period jitter for the
+four stages. The ISF is taken from the waveform in its closed form f'/(f'^2 + f''^2),
+which is exact for a sine and is refused above an RMS of 1, where a flattened wave makes
+it spike. The differential waveform is half-wave symmetric, so its ISF has no DC part and
+the cells' own flicker noise is not upconverted. The bias noise moves every stage at
+once, so it is added as frequency modulation, L = (s f0 / I_CTL)^2 S_I / (2 df^2), with
+s the measured sensitivity and S_I the vctl noise referred to I_CTL at the offset.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/saccade_ring.toml noise --corner C``, schematic, estimate from
+``.noise``:
+
+==============================  ==========  ==========  ==========
+figure                          tt          slow        fast
+==============================  ==========  ==========  ==========
+pn_1mhz_dbc (total)             -86.8       -86.1       -87.5
+from the ring nodes             -95.2       -93.5       -93.0
+from the bias                   -87.5       -86.9       -88.9
+jitter_rms_ps                   5.97        7.11        7.93
+ring frequency                  203.8 MHz   206.4 MHz   199.2 MHz
+node capacitance                56.3 fF     41.9 fF     67.8 fF
+swing                           0.871 V     0.979 V     0.716 V
+ISF RMS                         0.663       0.707       0.791
+node noise at f0                2.80 pA/rtHz 2.67 pA/rtHz 3.02 pA/rtHz
+bias noise at 1 MHz (on I_CTL)  9.59 pA/rtHz 9.94 pA/rtHz 9.10 pA/rtHz
+d ln f / d ln I_CTL             0.61        0.65        0.55
+==============================  ==========  ==========  ==========
+
+Both stretch rows are missed by far (-105 dBc/Hz and 2.5 ps). What sets them comes from
+the device contributions at tt, printed by a scratch run of the bench's deck (a one-point
+``noise`` at 204 MHz on the node and at 1 MHz on vctl, then ``print all``):
+
+* The bias sets the total at 1 MHz. 66% of the vctl noise at 1 MHz is the flicker noise
+  of the replica's tail (``XMRT``, 3/1) and of the ICTL diode (``XMD``, 4/1), and their
+  thermal noise adds 17%. The offset lies inside the replica loop's bandwidth (near
+  10 MHz), so more decoupling on vctl does not lower it. Larger gate areas for these two
+  devices are the direct fix, since flicker noise falls as 1/(WL).
+* The nodes set the jitter. The pair's channel noise gives 69% of the node noise at the
+  ring frequency and its flicker noise a further 18% (the 3/0.3 pair has 0.9 um^2 of
+  gate), and the vctl loads 11%. The converters and the next stage add nothing
+  measurable. The node part needs about 10 dB, which takes a larger charge C x A per node
+  at the same delay, so more tail current.
+* The node capacitance at slow is a quarter lower than at tt, because the lvt MOS
+  capacitor sits near its threshold there (VSG 0.56 V at a node level of 1.06 V).
+
+The estimate leaves out the flicker noise of the four cells' own tails, which enters as
+common mode and moves a stage's delay only through the tail current at a fixed vctl, and
+the noise of I_CTL itself from the DACs, which the bench's ideal source does not make.
+The ring ran near 204 MHz on this bench, as on the ring bench, because the I_CTL of both
+was picked for an earlier converter.
+
+Resistors in the noise path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck of one kit resistor fed by a current source (``ngspice -b`` with the
+header that ``signoff sim`` writes at tt, then ``noise`` of the resistor's node) gave:
+
+* ``sky130_fd_pr__res_generic_m1`` (the ``RSH`` short between ictl and vbn in
+  ``replica_bias``, 1.23 Ohm): 0.143 nV/rtHz, which is 4kTR. Its contribution to vctl
+  appears in the device list and is negligible.
+* ``sky130_fd_pr__res_high_po`` (w 0.35, l 58, 58.7 kOhm): 31.2 nV/rtHz, which is 4kTR.
+* ``sky130_fd_pr__res_xhigh_po`` (w 0.35, l 11.9, 87.6 kOhm): 1.93 nV/rtHz against
+  38.1 nV/rtHz for 4kTR. Only the two heads make noise, because the body is a behavioural
+  resistor.
+
+No poly resistor lies in this bench's noise path now. The bench adds the missing body
+noise by hand wherever a ``res_xhigh_po`` appears in the delay cell, the replica bias or
+the converter: a plain resistor of the body's nominal value in parallel with a noiseless
+conductance of minus that value, which adds 4kT/R and leaves the operating point as it
+was.
+
+Cost
+~~~~
+
+The bench took 11.7, 14.4 and 14.9 CPU-s at tt, slow and fast (``/usr/bin/time`` around
+``signoff sim``), measured while other simulations shared the 8-core machine, so these
+are upper figures. The two transients take most of it. The ring's outputs are loaded by
+one capacitor each in place of the flip-flop and its wire, which moves the period by
+0.02% and halves the transients. A 40 ps maximum step moves the frequency by 0.07% and the
+phase noise by 0.02 dB against 20 ps.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+* The cell under test was first held at the transient's crossing level (1.21 V at tt,
+  0.97 V at slow), where ``v(a1)`` and ``v(b1)`` meet. The ring falls faster than it
+  rises, so that level lies below the balanced one, and at slow the cell's node
+  capacitance came out 11% below the core's. The inputs now sit at the ring core's
+  balanced operating point (1.248, 1.057 and 1.535 V), and the cell's and the core's node
+  capacitances agree within 0.1% at every corner.
+* The bias noise was first taken at the ring frequency, as the node noise is. Above the
+  replica loop's bandwidth vctl hardly follows I_CTL, so the noise referred to I_CTL
+  grows to 60 pA/rtHz there and the bias term read -71.5 dBc/Hz. Frequency modulation
+  takes the bias noise at the offset itself, which the bench now does.
+* The first sweep settled too late. A 45 ns transient left the two windows 0.2% apart
+  (4893 and 4903 ps at tt), so the run is 55 ns.
 
 Whole circuit
 -------------

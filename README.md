@@ -69,7 +69,7 @@ dc5c694.
 | core_phase_spacing | at most 3 deg | 0.09 / 0.12 / 0.08 deg at 123 / 116 / 132 MHz, not at 192 MHz | extracted core, tt / slow / fast | met at those frequencies |
 | node_cap_spread (project row) | at most 0.9% | 0.13% (32.2 fF a ring node) | extracted core | met |
 | model_agreement | at most 0.5% | no model yet | | open |
-| phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | no noise bench yet | | open |
+| phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -86.1 dBc/Hz, 7.93 ps at worst, estimates from `.noise` (design notes, Noise) | all three, schematic | missed, gates nothing |
 
 Every open row stands in `signoff/pending` with its reason. The design notes keep the
 block-level runs, and the design review table keeps the faults found in the plan and in
@@ -129,9 +129,11 @@ of each bench in the CI run on commit dc5c694, a clean clone with an empty HOME 
 | dac | 3 corners and 40 samples | DC sweep | 7 s | 5 min |
 | conv | 3 corners and 40 samples | one converter, 0.1 us | 6 s | 4.5 min |
 | loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.3 min |
+| noise | 3 corners | two 55 ns ring-core transients, .ac and two .noise of one cell | 12 to 15 s (machine shared) | 0.7 min |
 | ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
 | planted faults | clock at tt, dac at 3 corners, node capacitances | | | about 2.5 min |
 
 The whole of `.ci/run` took 149.1 CPU-minutes and 21.4 minutes of wall time, just inside
 the 150 CPU-minutes that the architecture plans. A 2-core machine would need about
-75 minutes.
+75 minutes. The noise bench came later, and its 0.7 CPU-minutes bring the sum to about
+149.8.
