@@ -4,29 +4,30 @@ source [file join $here route.tcl]
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 
 # DELAY CELL
 # Mirrored about its centre line: the outp half on the left, the outn half on the right,
 # so both outputs and both inputs carry the same wiring. The four ring ports sit on a
 # lattice of a quarter pitch, in the order inn, outp, outn, inp.
 proc delay_cell {} {
-    global pfet_lvt nfet
+    global pfet_lvt nfet nfet_lvt
     set devices [list \
         p [list \
             [list mlcp $pfet_lvt 3.7 1.5 1 vctl {vdd outp}] \
             [list mldp $pfet_lvt 3.7 1.5 1 outp {vdd outp}] \
-            [list mcp  $pfet_lvt 2 1 1 outp {vdd vdd}] \
-            [list mcn  $pfet_lvt 2 1 1 outn {vdd vdd}] \
+            [list mcp  $pfet_lvt 1.6 1 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 1.6 1 1 outn {vdd vdd}] \
             [list mldn $pfet_lvt 3.7 1.5 1 outn {outn vdd}] \
             [list mlcn $pfet_lvt 3.7 1.5 1 vctl {outn vdd}]] \
         n [list \
-            [list m2  $nfet 3 0.3 1 inn {outp tail}] \
+            [list m2  $nfet_lvt 4.5 0.3 1 inn {outp tail}] \
             [list mt1 $nfet 8 1 1 vbn {vss tail}] \
             [list mt2 $nfet 8 1 1 vbn {tail vss}] \
             [list mt3 $nfet 8 1 1 vbn {vss tail}] \
             [list mt4 $nfet 8 1 1 vbn {tail vss}] \
             [list mt5 $nfet 8 1 1 vbn {vss tail}] \
-            [list m1  $nfet 3 0.3 1 inp {tail outn}]]]
+            [list m1  $nfet_lvt 4.5 0.3 1 inp {tail outn}]]]
 
     set spec [dict merge $devices [dict create \
         pgate {{outp outn} vctl} \
@@ -67,7 +68,7 @@ proc diff2cmos {} {
 # REPLICA BIAS
 # The met1 short from ictl to vbn is the kit's metal resistor, drawn across the gate channel.
 proc replica_bias {} {
-    global pfet_lvt nfet layout
+    global pfet_lvt nfet nfet_lvt layout
     set devices [list \
         p [list \
             [list mrld $pfet_lvt 0.925 1.5 1 vrep {vdd vrep}] \
@@ -81,7 +82,7 @@ proc replica_bias {} {
         n [list \
             [list md   $nfet 8 1 1 vbn {ictl vss}] \
             [list mrt  $nfet 10 1 1 vbn {vss rtail}] \
-            [list mrp  $nfet 0.75 0.3 1 vdd {rtail vrep}] \
+            [list mrp  $nfet_lvt 1.125 0.3 1 vdd {rtail vrep}] \
             [list mobn $nfet 2.4 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \
             [list mom2 $nfet 2 2 1 omir {vss vctl}] \
