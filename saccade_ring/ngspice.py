@@ -75,6 +75,10 @@ class Session:
         for setting in _start_up_lines():
             self.command(setting)
 
+        self.load(deck_lines)
+
+    def load(self, deck_lines):
+        """Load a circuit, which replaces the last one for every later analysis."""
         lines = [line.encode() for line in deck_lines] + [b".end", None]
         array = (ctypes.c_char_p * len(lines))(*lines)
         self._lib.ngSpice_Circ(array)

@@ -1,0 +1,265 @@
+"""Frequency of saccade-ring against temperature, supply and codes, fitted to block runs."""
+
+import json
+import math
+import re
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from .trim import Codes
+
+T_REF = 50.0                # centre of 0 to 100 C
+VDD_REF = 1.8
+FORMAT = "saccade-ring model 1"
+
+
+class ModelError(ValueError):
+    """A parameter file or a fit that cannot give a model."""
+
+
+# CURRENTS
+
+@dataclass(frozen=True)
+class Current:
+    """I(T, VDD) = value * exp(t1 dT + t2 dT^2 + v1 dV + v2 dV^2 + tv dT dV)."""
+
+    value: float            # A, at T_REF and VDD_REF
+    t1: float = 0.0         # 1/K
+    t2: float = 0.0         # 1/K^2
+    v1: float = 0.0         # 1/V
+    v2: float = 0.0         # 1/V^2
+    tv: float = 0.0         # 1/(K V)
+
+    def __call__(self, temp, vdd=VDD_REF):
+        dt, dv = temp - T_REF, vdd - VDD_REF
+        return self.value * math.exp(self.t1 * dt + self.t2 * dt ** 2 + self.v1 * dv
+                                     + self.v2 * dv ** 2 + self.tv * dt * dv)
+
+
+def fit_current(temps, vdds, amps):
+    """Least-squares fit of ln I in dT, dT^2, dV, dV^2 and dT dV."""
+    temps, vdds, amps = (np.asarray(x, dtype=float).ravel() for x in (temps, vdds, amps))
+    if not temps.size == vdds.size == amps.size:
+        raise ModelError("temperatures, supplies and currents differ in number")
+    if np.any(~np.isfinite(amps)) or np.any(amps <= 0):
+        raise ModelError(f"a current is not positive: {amps.min():.4g} A")
+    dt, dv = temps - T_REF, vdds - VDD_REF
+    columns = [np.ones_like(dt), dt, dt ** 2]
+    supplies = np.unique(np.round(vdds, 6)).size
+    if supplies >= 2:
+        columns += [dv, dt * dv]
+    if supplies >= 3:
+        columns.append(dv ** 2)
+    if np.unique(np.round(temps, 6)).size < 3:
+        raise ModelError("a current needs at least three temperatures")
+    names = ["value", "t1", "t2", "v1", "tv", "v2"][:len(columns)]
+    solution = np.linalg.lstsq(np.column_stack(columns), np.log(amps), rcond=None)[0]
+    found = dict(zip(names, solution))
+    found["value"] = math.exp(found["value"])
+    return Current(**found)
+
+
+# RING AT A FIXED CURRENT
+
+@dataclass(frozen=True)
+class Ring:
+    """f = f0 * exp(alpha x + beta x^2 + (a1 + b1 x) dT + (a2 + b2 x) dT^2 + s1 dV + s2 dV^2), x = ln(I / i0).
+
+    The ring's own temperature coefficient changes with its current (about -200 ppm/K at
+    0.8 i0 and -540 ppm/K at 1.25 i0 at tt), so the temperature terms carry x.
+    """
+
+    f0: float               # MHz at i0, T_REF and VDD_REF
+    i0: float               # A
+    alpha: float
+    beta: float = 0.0
+    a1: float = 0.0         # 1/K
+    b1: float = 0.0
+    a2: float = 0.0         # 1/K^2
+    b2: float = 0.0
+    s1: float = 0.0         # 1/V
+    s2: float = 0.0         # 1/V^2
+
+    def __call__(self, amps, temp, vdd=VDD_REF):
+        if not amps > 0:
+            raise ModelError(f"control current is not positive: {amps!r}")
+        x = math.log(amps / self.i0)
+        dt, dv = temp - T_REF, vdd - VDD_REF
+        return self.f0 * math.exp(self.alpha * x + self.beta * x ** 2
+                                  + (self.a1 + self.b1 * x) * dt + (self.a2 + self.b2 * x) * dt ** 2
+                                  + self.s1 * dv + self.s2 * dv ** 2)
+
+    def slope_ppm_per_k(self, amps, temp=T_REF, vdd=VDD_REF):
+        x = math.log(amps / self.i0)
+        return 1e6 * (self.a1 + self.b1 * x + 2 * (self.a2 + self.b2 * x) * (temp - T_REF))
+
+
+RING_TERMS = ("f0", "alpha", "beta", "a1", "b1", "a2", "b2", "s1", "s2")
+
+
+def fit_ring(amps, temps, vdds, mhz, i0):
+    """Least-squares fit of ln f; returns the ring and the worst residual in percent."""
+    amps, temps, vdds, mhz = (np.asarray(x, dtype=float).ravel() for x in (amps, temps, vdds, mhz))
+    if not amps.size == temps.size == vdds.size == mhz.size:
+        raise ModelError("currents, temperatures, supplies and frequencies differ in number")
+    if np.any(~np.isfinite(mhz)) or np.any(mhz <= 0) or np.any(amps <= 0):
+        raise ModelError("a ring point is not a positive frequency at a positive current")
+    x = np.log(amps / i0)
+    dt, dv = temps - T_REF, vdds - VDD_REF
+    columns = [np.ones_like(x), x, x ** 2, dt, x * dt, dt ** 2, x * dt ** 2, dv, dv ** 2]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < len(columns):
+        raise ModelError("the ring points do not span current, temperature and supply")
+    solution = np.linalg.lstsq(matrix, np.log(mhz), rcond=None)[0]
+    found = dict(zip(RING_TERMS, solution))
+    found["f0"] = math.exp(found["f0"])
+    ring = Ring(i0=float(i0), **{k: float(v) for k, v in found.items()})
+    residual = max(abs(ring(a, t, v) / f - 1) for a, t, v, f in zip(amps, temps, vdds, mhz))
+    return ring, 100 * residual
+
+
+# SILICON RESISTORS
+
+@dataclass(frozen=True)
+class Resistor:
+    """R(T) / R(tnom) = 1 + tc1 (T - tnom) + tc2 (T - tnom)^2, which ngspice drops for res_xhigh_po."""
+
+    tc1: float
+    tc2: float
+    tnom: float = 25.0
+
+    def ratio(self, temp):
+        dt = temp - self.tnom
+        return 1 + self.tc1 * dt + self.tc2 * dt ** 2
+
+
+def _evaluate(expression, names):
+    text = expression.strip().replace("{", "(").replace("}", ")")
+    if not re.fullmatch(r"[\w\s.+\-*/(),]+", text):
+        raise ModelError(f"cannot evaluate {expression!r}")
+    scope = {key.lower(): value for key, value in names.items()}
+    scope["gauss"] = scope["agauss"] = lambda *args: 0.0
+    try:
+        return float(eval(text.lower(), {"__builtins__": {}}, scope))
+    except Exception as error:
+        raise ModelError(f"cannot evaluate {expression!r}: {error}") from None
+
+
+SHEET_PARAMETER = "sw_sky130_fd_pr__res_xhigh_po_rs"
+
+
+def kit_resistor(header):
+    """res_xhigh_po's body coefficients at the corner of a signoff header, from the kit's model files."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {header}: {error}") from None
+    includes = [Path(path) for path in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+    names = {name: _evaluate(value, {}) for name, value in
+             re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)}
+
+    # sheet resistance of the corner, which the body's tc1 depends on
+    for path in includes:
+        if path.name.startswith("parameters_res"):
+            match = re.search(rf"^\.param\s+{SHEET_PARAMETER}\s*=\s*(.+)$", path.read_text(),
+                              re.MULTILINE | re.IGNORECASE)
+            if match:
+                names[SHEET_PARAMETER] = _evaluate(match.group(1), names)
+    if SHEET_PARAMETER not in names:
+        raise ModelError(f"{header} sets no {SHEET_PARAMETER}")
+
+    models = [path for path in includes if path.name == "models_resistors.spice"]
+    if not models:
+        raise ModelError(f"{header} includes no models_resistors.spice")
+    body = re.search(r"\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends", models[0].read_text(),
+                     re.DOTALL | re.IGNORECASE)
+    match = body and re.search(r"\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+tc2\s*=\s*(\{[^}]*\}|\S+)"
+                               r"\s+tnom\s*=\s*(\S+)", body.group(0), re.IGNORECASE)
+    if not match:
+        raise ModelError(f"{models[0]} holds no temperature coefficients for res_xhigh_po")
+    tc1, tc2, tnom = (_evaluate(group, names) for group in match.groups())
+    return Resistor(tc1, tc2, tnom)
+
+
+# MODEL
+
+@dataclass(frozen=True)
+class Model:
+    """I_CTL = I_Z(T, V) + F I_F(T, V) + TN I_P(T, V) + TP I_C(T, V), f = ring(I_CTL, T, V)."""
+
+    zero: Current           # every DAC at code 0 (F's base mirror and the leakage of the others)
+    freq_step: Current      # per F step
+    ptat_step: Current      # per TN step
+    ctat_step: Current      # per TP step
+    ring: Ring
+    corner: str = ""
+    resistor: Resistor | None = None    # applied to R1 and R2 only on silicon
+
+    def control_current(self, codes, temp, vdd=VDD_REF):
+        ptat, ctat = self.ptat_step(temp, vdd), self.ctat_step(temp, vdd)
+        if self.resistor:
+            ptat /= self.resistor.ratio(temp)
+            ctat /= self.resistor.ratio(temp)
+        return (self.zero(temp, vdd) + codes.f * self.freq_step(temp, vdd)
+                + codes.tn * ptat + codes.tp * ctat)
+
+    def frequency_mhz(self, codes, temp, vdd=VDD_REF):
+        return self.ring(self.control_current(codes, temp, vdd), temp, vdd)
+
+    def on_silicon(self, resistor):
+        return replace(self, resistor=resistor)
+
+    # PARAMETER FILE
+
+    def save(self, path):
+        data = {"format": FORMAT, "corner": self.corner,
+                "zero": asdict(self.zero), "freq_step": asdict(self.freq_step),
+                "ptat_step": asdict(self.ptat_step), "ctat_step": asdict(self.ctat_step),
+                "ring": asdict(self.ring),
+                "resistor": asdict(self.resistor) if self.resistor else None}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except OSError as error:
+            raise ModelError(f"cannot read {path}: {error}") from None
+        except ValueError as error:
+            raise ModelError(f"{path} is not JSON: {error}") from None
+        if not isinstance(data, dict) or data.get("format") != FORMAT:
+            raise ModelError(f"{path} is not a {FORMAT!r} parameter file")
+
+        def part(kind, key, required):
+            values = data.get(key)
+            if not isinstance(values, dict):
+                raise ModelError(f"{path}: no {key}")
+            missing = [name for name in required if name not in values]
+            unknown = [name for name in values if name not in kind.__dataclass_fields__]
+            if missing or unknown:
+                raise ModelError(f"{path}: {key} lacks {missing} or has unknown {unknown}")
+            for name, value in values.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ModelError(f"{path}: {key}.{name} is not a number: {value!r}")
+            return kind(**values)
+
+        currents = {key: part(Current, key, ["value"]) for key in ("zero", "freq_step", "ptat_step", "ctat_step")}
+        for key, current in currents.items():
+            if current.value <= 0 and key != "zero":
+                raise ModelError(f"{path}: {key} is not a positive current")
+        ring = part(Ring, "ring", ["f0", "i0", "alpha"])
+        if ring.f0 <= 0 or ring.i0 <= 0 or ring.alpha <= 0:
+            raise ModelError(f"{path}: the ring's f0, i0 and alpha must be positive")
+        resistor = part(Resistor, "resistor", ["tc1", "tc2"]) if data.get("resistor") is not None else None
+        return cls(ring=ring, corner=str(data.get("corner", "")), resistor=resistor, **currents)
+
+
+def trimmed_errors(model, codes, temps, vdds, target):
+    """Worst |f / target - 1| in percent at the codes, over every temperature and supply."""
+    return 100 * max(abs(model.frequency_mhz(codes, temp, vdd) / target - 1) for temp in temps for vdd in vdds)
+
+
+__all__ = ["Codes", "Current", "Model", "ModelError", "Resistor", "Ring", "fit_current", "fit_ring",
+           "kit_resistor", "trimmed_errors"]

@@ -1,0 +1,205 @@
+"""Model bench: fits the model to block runs, trims on it and checks it against the whole circuit.
+
+Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER.
+"""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, trim_bench
+from .measure import MeasureError
+from .model import Model, ModelError, fit_current, fit_ring, kit_resistor, trimmed_errors
+from .ngspice import Session, SimulationError
+from .trim import TARGET_MHZ, Codes, TrimError, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = (1.62, 1.8, 1.98)
+DAC_SWEEP = "dc temp 0 100 20"
+CHECK_TEMPS = (0, 20, 40, 60, 80, 100)
+TRIM_LIMIT_PCT = 1.0
+
+# Ring points: current as a share of I0, temperature, supply
+RING_POINTS = [(share, temp, 1.8) for share in (0.8, 1.0, 1.25) for temp in (0, 50, 100)]
+RING_POINTS += [(1.0, 50, 1.62), (1.0, 50, 1.98)]
+
+
+def wire_loads(top=ROOT / "spice" / "saccade_ring.spice"):
+    """The top's estimated capacitors on ring_core's own nodes, as (node, value)."""
+    found = []
+    for line in top.read_text().splitlines():
+        match = re.match(r"\s*c\S*\s+xcore\.(\S+)\s+vss\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            found.append(match.groups())
+    return found
+
+
+def _heading(title, header, netlist):
+    return [f"* saccade-ring model: {title}", f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'benches' / 'fixture.spice'}", "vdd vdd 0 dc 1.8"]
+
+
+def dac_deck(header, netlist):
+    """Bias and DACs summed into ring_core's ictl, each DAC through its own ammeter."""
+    lines = _heading("bias and current DACs", header, netlist) + ["xref iref 0 reference"]
+    for pin in trim_bench.PINS:
+        lines += [f"v{pin} d{pin} 0 dc 0", f"r{pin} d{pin} {pin} 1k"]
+    lines += ["xptat vdd 0 vbp vbe ptat_core",
+              "xctat vdd 0 vbp vbe vbc ctat_gen",
+              "xdacn vdd 0 vbp tn4 tn3 tn2 tn1 tn0 outn idac_ptat",
+              "xdacp vdd 0 vbc tp4 tp3 tp2 tp1 tp0 outp idac_ctat",
+              "xdacf vdd 0 iref f6 f5 f4 f3 f2 f1 f0 outf idac_freq",
+              "vmn outn ictl 0", "vmp outp ictl 0", "vmf outf ictl 0",
+              "xcore vdd 0 ictl " + " ".join(f"p{k}" for k in range(8)) + " ring_core",
+              ".nodeset v(xptat.e2)=0.7 v(xptat.q2e)=0.65 v(vbe)=0.7 v(xctat.r)=0.7",
+              trim_bench.OPERATING_POINT]
+    return lines
+
+
+def ring_deck(header, netlist):
+    """ring_core at a bench current, every output loaded and the top's wire loads on its nodes."""
+    lines = _heading("ring core at a fixed current", header, netlist) + ["ibias vdd ictl dc 20u"]
+    lines.append("xring vdd 0 ictl " + " ".join(f"p{k}" for k in range(8)) + " ring_core")
+    lines += [f"xload{k} p{k} vdd 0 output_load" for k in range(8)]
+    lines += [f"cwire{k} xring.{node} 0 {value}" for k, (node, value) in enumerate(wire_loads())]
+    lines += [".ic v(xring.a1)=1.5 v(xring.b1)=1.0", ".save v(p0)", ".options method=gear klu"]
+    return lines
+
+
+class Blocks:
+    def __init__(self, session, log):
+        self.session = session
+        self.log = log
+
+    def _start(self, vdd, temp=None):
+        self.session.command("reset")
+        self.session.command(f"alter vdd dc={vdd}")
+        if temp is not None:
+            self.session.command(f"option temp={temp}")
+
+    def dac_currents(self, codes, vdd):
+        """Temperatures and the three DAC currents (A) of one sweep of 0 to 100 C."""
+        self._start(vdd)
+        levels = {f"f{k}": (codes.f >> k) & 1 for k in range(7)}
+        levels |= {f"tn{k}": (codes.tn >> k) & 1 for k in range(5)}
+        levels |= {f"tp{k}": (codes.tp >> k) & 1 for k in range(5)}
+        for pin, level in levels.items():
+            self.session.command(f"alter v{pin} dc={level * vdd}")
+        names = ["temp-sweep", "i(vmf)", "i(vmn)", "i(vmp)", "v(vbe)", "v(xctat.r)"]
+        result = self.session.run(DAC_SWEEP, names)
+
+        # same false-root guard as the trim bench, here at every point of the sweep
+        held = np.max(np.abs(result["v(xctat.r)"] - result["v(vbe)"]))
+        if held > 0.05:
+            raise SimulationError(f"ctat_gen is off its loop at {codes} {vdd} V: R2 node {held:.3g} V from VEB")
+        temps = result["temp-sweep"]
+        if temps.size != 6:
+            raise SimulationError(f"the DAC sweep gave {temps.size} points, not 6")
+        currents = [result[name] for name in ("i(vmf)", "i(vmn)", "i(vmp)")]
+        for temp, values in zip(temps, zip(*currents)):
+            self.log.write(f"dac {codes} {vdd} V {temp:.0f} C: " + " ".join(f"{1e6 * v:.5f}" for v in values) + " uA\n")
+        return temps, currents
+
+    def ring_mhz(self, amps, temp, vdd):
+        self._start(vdd, temp)
+        self.session.command(f"alter ibias dc={amps}")
+        result = self.session.run(f"tran 10p {trim_bench.STOP} 0 25p", ["time", "v(p0)"])
+        mhz = measure.frequency_mhz(result["time"], result["v(p0)"], vdd, trim_bench.PERIODS)
+        self.log.write(f"ring {1e6 * amps:.4f} uA {temp} C {vdd} V: {mhz:.4f} MHz\n")
+        self.log.flush()
+        return mhz
+
+
+def dac_currents(blocks):
+    """Per-step and zero-code currents, each fitted over temperature and supply."""
+    full, empty = Codes(127, 31, 31), Codes(0, 0, 0)
+    temps, vdds = [], []
+    zero, freq, ptat, ctat = [], [], [], []
+    for vdd in SUPPLIES:
+        sweep_temps, (f_full, n_full, p_full) = blocks.dac_currents(full, vdd)
+        _, (f_empty, n_empty, p_empty) = blocks.dac_currents(empty, vdd)
+        temps += list(sweep_temps)
+        vdds += [vdd] * len(sweep_temps)
+        zero += list(f_empty + n_empty + p_empty)
+        freq += list((f_full - f_empty) / 127)
+        ptat += list((n_full - n_empty) / 31)
+        ctat += list((p_full - p_empty) / 31)
+    return {name: fit_current(temps, vdds, values) for name, values in
+            (("zero", zero), ("freq_step", freq), ("ptat_step", ptat), ("ctat_step", ctat))}
+
+
+def ring_fit(blocks, currents):
+    """The ring around I0, the control current at the centre code, 27 C and 1.8 V."""
+    i0 = currents["zero"](27) + 64 * currents["freq_step"](27)
+    points = [(share * i0, temp, vdd) for share, temp, vdd in RING_POINTS]
+    mhz = [blocks.ring_mhz(*point) for point in points]
+    return fit_ring(*zip(*points), mhz, i0)
+
+
+def main():
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"model bench: {missing} is not set")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    with open(folder / "model.log", "w") as log:
+        try:
+            # BLOCK RUNS AND FIT
+            session = Session(dac_deck(header, netlist), log)
+            blocks = Blocks(session, log)
+            currents = dac_currents(blocks)
+            session.load(ring_deck(header, netlist))
+            ring, residual = ring_fit(blocks, currents)
+            model = Model(ring=ring, corner=corner, **currents)
+            model.save(folder / "model.json")
+            silicon = model.on_silicon(kit_resistor(header))
+
+            # TRIM ON THE MODEL
+            result = trim(lambda codes, temp: model.frequency_mhz(codes, temp))
+            silicon_result = trim(lambda codes, temp: silicon.frequency_mhz(codes, temp))
+
+            # WHOLE CIRCUIT AT THE MODEL'S CODES
+            session.load(trim_bench.deck(header, netlist))
+            circuit = trim_bench.Bench(session, log)
+            measured = {temp: circuit.frequency(result.codes, temp) for temp in CHECK_TEMPS}
+        except (SimulationError, MeasureError, ModelError, TrimError) as error:
+            sys.exit(f"model bench: {error}")
+
+    codes = result.codes
+    predicted = {temp: model.frequency_mhz(codes, temp) for temp in CHECK_TEMPS}
+    silicon_error = trimmed_errors(silicon, silicon_result.codes, CHECK_TEMPS, [1.8], TARGET_MHZ)
+    figures = {
+        "trim_agreement_pct": 100 * max(abs(predicted[t] / measured[t] - 1) for t in CHECK_TEMPS),
+        "model_error_1v8_pct": trimmed_errors(model, codes, CHECK_TEMPS, [1.8], TARGET_MHZ),
+        "model_error_full_pct": trimmed_errors(model, codes, CHECK_TEMPS, SUPPLIES, TARGET_MHZ),
+        "transistor_error_1v8_pct": 100 * max(abs(mhz / TARGET_MHZ - 1) for mhz in measured.values()),
+        "silicon_error_1v8_pct": silicon_error,
+        "silicon_trim_closes": int(silicon_error <= TRIM_LIMIT_PCT),
+        "f_code": codes.f,
+        "tn_code": codes.tn,
+        "tp_code": codes.tp,
+        "silicon_f_code": silicon_result.codes.f,
+        "silicon_tn_code": silicon_result.codes.tn,
+        "silicon_tp_code": silicon_result.codes.tp,
+        "ring_fit_residual_pct": residual,
+        "ring_slope_ppm_per_k": ring.slope_ppm_per_k(ring.i0),
+        "model_cpu_s": time.process_time(),
+    }
+    for temp in CHECK_TEMPS:
+        print(f"check {temp:3d} C: model {predicted[temp]:.4f} MHz, transistors {measured[temp]:.4f} MHz "
+              f"({100 * (predicted[temp] / measured[temp] - 1):+.3f}%)")
+    verdict = "closes" if figures["silicon_trim_closes"] else "does not close"
+    print(f"silicon case: tc1 {silicon.resistor.tc1:.4g} /K, tc2 {silicon.resistor.tc2:.3g} /K^2, "
+          f"the trim {verdict} within {TRIM_LIMIT_PCT}% at 1.8 V")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
