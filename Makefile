@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 MAIN := build/main
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all clock unit signoff test trim-mismatch crossings layout layout-png
+.PHONY: all clock unit signoff test trim-mismatch crossings layout layout-png model-records
 
 # Whole circuit at tt without mismatch: frequency, phases and duty cycles
 all:
@@ -35,6 +35,15 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passi
 crossings:
 	signoff sim tools/crossings.toml startup ptat_loop ctat_loop replica_loop iref_loop dac conv ring \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Recorded outside CI on the model: the whole F curve, and f(T) in 5 C steps before and after
+# trim at three supplies, from the parameters that the model bench fits at each corner
+MODEL_PARAMS := $(foreach corner,tt slow fast,build/model/spec/model/$(corner)/model.json)
+model-records: $(MODEL_PARAMS)
+	$(PYTHON) tools/model_records.py $(MODEL_PARAMS) --out build/model_records
+
+$(MODEL_PARAMS) &:
+	$(SIM) model --corner tt,slow,fast -j 2 --out build/model
 
 # ring_core drawn from its script; the GDS and Magic's cells stay in build/layout
 layout: build/layout/ring_core.gds

@@ -8,8 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .trim import Codes
-
 T_REF = 50.0                # centre of 0 to 100 C
 VDD_REF = 1.8
 FORMAT = "saccade-ring model 1"
@@ -56,7 +54,7 @@ def fit_current(temps, vdds, amps):
         raise ModelError("a current needs at least three temperatures")
     names = ["value", "t1", "t2", "v1", "tv", "v2"][:len(columns)]
     solution = np.linalg.lstsq(np.column_stack(columns), np.log(amps), rcond=None)[0]
-    found = dict(zip(names, solution))
+    found = {name: float(value) for name, value in zip(names, solution)}
     found["value"] = math.exp(found["value"])
     return Current(**found)
 
@@ -195,11 +193,14 @@ class Model:
     ctat_step: Current      # per TP step
     ring: Ring
     corner: str = ""
-    resistor: Resistor | None = None    # applied to R1 and R2 only on silicon
+    resistor: Resistor | None = None    # the kit's res_xhigh_po coefficients
+    silicon: bool = False               # R1 and R2 follow the resistor, as ngspice's do not
 
     def control_current(self, codes, temp, vdd=VDD_REF):
         ptat, ctat = self.ptat_step(temp, vdd), self.ctat_step(temp, vdd)
-        if self.resistor:
+        if self.silicon:
+            if self.resistor is None:
+                raise ModelError("the silicon case needs the resistor's coefficients")
             ptat /= self.resistor.ratio(temp)
             ctat /= self.resistor.ratio(temp)
         return (self.zero(temp, vdd) + codes.f * self.freq_step(temp, vdd)
@@ -208,8 +209,8 @@ class Model:
     def frequency_mhz(self, codes, temp, vdd=VDD_REF):
         return self.ring(self.control_current(codes, temp, vdd), temp, vdd)
 
-    def on_silicon(self, resistor):
-        return replace(self, resistor=resistor)
+    def on_silicon(self, resistor=None):
+        return replace(self, resistor=resistor or self.resistor, silicon=True)
 
     # PARAMETER FILE
 
@@ -218,7 +219,8 @@ class Model:
                 "zero": asdict(self.zero), "freq_step": asdict(self.freq_step),
                 "ptat_step": asdict(self.ptat_step), "ctat_step": asdict(self.ctat_step),
                 "ring": asdict(self.ring),
-                "resistor": asdict(self.resistor) if self.resistor else None}
+                "resistor": asdict(self.resistor) if self.resistor else None,
+                "silicon": self.silicon}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
     @classmethod
@@ -253,7 +255,10 @@ class Model:
         if ring.f0 <= 0 or ring.i0 <= 0 or ring.alpha <= 0:
             raise ModelError(f"{path}: the ring's f0, i0 and alpha must be positive")
         resistor = part(Resistor, "resistor", ["tc1", "tc2"]) if data.get("resistor") is not None else None
-        return cls(ring=ring, corner=str(data.get("corner", "")), resistor=resistor, **currents)
+        silicon = data.get("silicon", False)
+        if not isinstance(silicon, bool) or (silicon and resistor is None):
+            raise ModelError(f"{path}: silicon must be true or false, and true only with a resistor")
+        return cls(ring=ring, corner=str(data.get("corner", "")), resistor=resistor, silicon=silicon, **currents)
 
 
 def trimmed_errors(model, codes, temps, vdds, target):
@@ -261,5 +266,12 @@ def trimmed_errors(model, codes, temps, vdds, target):
     return 100 * max(abs(model.frequency_mhz(codes, temp, vdd) / target - 1) for temp in temps for vdd in vdds)
 
 
-__all__ = ["Codes", "Current", "Model", "ModelError", "Resistor", "Ring", "fit_current", "fit_ring",
-           "kit_resistor", "trimmed_errors"]
+def agreement_pct(predicted, measured):
+    """Worst |f_model / f_transistors - 1| in percent over the points that both hold."""
+    if not predicted or set(predicted) != set(measured):
+        raise ModelError(f"model points {sorted(predicted)} and transistor points {sorted(measured)} differ")
+    for point, mhz in list(predicted.items()) + list(measured.items()):
+        if isinstance(mhz, bool) or not isinstance(mhz, (int, float)) or not math.isfinite(mhz) or mhz <= 0:
+            raise ModelError(f"the frequency at {point} is not a frequency: {mhz!r}")
+    return 100 * max(abs(predicted[point] / measured[point] - 1) for point in measured)
+

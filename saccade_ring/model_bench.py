@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure, trim_bench
 from .measure import MeasureError
-from .model import Model, ModelError, fit_current, fit_ring, kit_resistor, trimmed_errors
+from .model import Model, ModelError, agreement_pct, fit_current, fit_ring, kit_resistor, trimmed_errors
 from .ngspice import Session, SimulationError
 from .trim import TARGET_MHZ, Codes, TrimError, trim
 
@@ -22,6 +22,12 @@ SUPPLIES = (1.62, 1.8, 1.98)
 DAC_SWEEP = "dc temp 0 100 20"
 CHECK_TEMPS = (0, 20, 40, 60, 80, 100)
 TRIM_LIMIT_PCT = 1.0
+
+# Two codes well inside every DAC. With every bit off at slow, some points of the sweep end on
+# false operating points (an F DAC current of 5.8 uA and negative TN and TP currents).
+HIGH_CODES = Codes(127, 31, 31)
+LOW_CODES = Codes(64, 16, 16)
+DAC_RESIDUAL = 0.005
 
 # Ring points: current as a share of I0, temperature, supply
 RING_POINTS = [(share, temp, 1.8) for share in (0.8, 1.0, 1.25) for temp in (0, 50, 100)]
@@ -89,13 +95,17 @@ class Blocks:
         levels |= {f"tp{k}": (codes.tp >> k) & 1 for k in range(5)}
         for pin, level in levels.items():
             self.session.command(f"alter v{pin} dc={level * vdd}")
-        names = ["temp-sweep", "i(vmf)", "i(vmn)", "i(vmp)", "v(vbe)", "v(xctat.r)"]
+        names = ["temp-sweep", "i(vmf)", "i(vmn)", "i(vmp)", "v(vbe)", "v(xctat.r)", "v(xptat.e2)"]
         result = self.session.run(DAC_SWEEP, names)
 
-        # same false-root guard as the trim bench, here at every point of the sweep
+        # the trim bench's false-root guard, at every point of the sweep; it matters only
+        # with TP on, because nothing else draws on ctat_gen
         held = np.max(np.abs(result["v(xctat.r)"] - result["v(vbe)"]))
-        if held > 0.05:
+        if codes.tp and held > 0.05:
             raise SimulationError(f"ctat_gen is off its loop at {codes} {vdd} V: R2 node {held:.3g} V from VEB")
+        held = np.max(np.abs(result["v(xptat.e2)"] - result["v(vbe)"]))
+        if held > 0.02:
+            raise SimulationError(f"ptat_core is off its loop at {codes} {vdd} V: R1's top {held:.3g} V from VEB")
         temps = result["temp-sweep"]
         if temps.size != 6:
             raise SimulationError(f"the DAC sweep gave {temps.size} points, not 6")
@@ -116,20 +126,30 @@ class Blocks:
 
 def dac_currents(blocks):
     """Per-step and zero-code currents, each fitted over temperature and supply."""
-    full, empty = Codes(127, 31, 31), Codes(0, 0, 0)
     temps, vdds = [], []
-    zero, freq, ptat, ctat = [], [], [], []
+    found = {"zero": [], "freq_step": [], "ptat_step": [], "ctat_step": []}
     for vdd in SUPPLIES:
-        sweep_temps, (f_full, n_full, p_full) = blocks.dac_currents(full, vdd)
-        _, (f_empty, n_empty, p_empty) = blocks.dac_currents(empty, vdd)
+        sweep_temps, high = blocks.dac_currents(HIGH_CODES, vdd)
+        _, low = blocks.dac_currents(LOW_CODES, vdd)
         temps += list(sweep_temps)
         vdds += [vdd] * len(sweep_temps)
-        zero += list(f_empty + n_empty + p_empty)
-        freq += list((f_full - f_empty) / 127)
-        ptat += list((n_full - n_empty) / 31)
-        ctat += list((p_full - p_empty) / 31)
-    return {name: fit_current(temps, vdds, values) for name, values in
-            (("zero", zero), ("freq_step", freq), ("ptat_step", ptat), ("ctat_step", ctat))}
+        zero = 0
+        for name, code_high, code_low, amps_high, amps_low in zip(
+                ("freq_step", "ptat_step", "ctat_step"), (HIGH_CODES.f, HIGH_CODES.tn, HIGH_CODES.tp),
+                (LOW_CODES.f, LOW_CODES.tn, LOW_CODES.tp), high, low):
+            step = (amps_high - amps_low) / (code_high - code_low)
+            found[name] += list(step)
+            zero = zero + amps_low - code_low * step
+        found["zero"] += list(zero)
+
+    currents = {}
+    for name, amps in found.items():
+        currents[name] = fit_current(temps, vdds, amps)
+        worst = max(abs(currents[name](t, v) / a - 1) for t, v, a in zip(temps, vdds, amps))
+        blocks.log.write(f"{name}: {currents[name]}, worst residual {100 * worst:.4f}%\n")
+        if worst > DAC_RESIDUAL:
+            raise ModelError(f"{name} is {100 * worst:.2f}% off its fit at a point; an operating point is false")
+    return currents
 
 
 def ring_fit(blocks, currents):
@@ -156,13 +176,15 @@ def main():
             currents = dac_currents(blocks)
             session.load(ring_deck(header, netlist))
             ring, residual = ring_fit(blocks, currents)
-            model = Model(ring=ring, corner=corner, **currents)
+            block_seconds = time.process_time()
+            model = Model(ring=ring, corner=corner, resistor=kit_resistor(header), **currents)
             model.save(folder / "model.json")
-            silicon = model.on_silicon(kit_resistor(header))
+            silicon = model.on_silicon()
 
             # TRIM ON THE MODEL
             result = trim(lambda codes, temp: model.frequency_mhz(codes, temp))
             silicon_result = trim(lambda codes, temp: silicon.frequency_mhz(codes, temp))
+            log.write(f"model trim {result.codes}, silicon trim {silicon_result.codes}\n")
 
             # WHOLE CIRCUIT AT THE MODEL'S CODES
             session.load(trim_bench.deck(header, netlist))
@@ -175,7 +197,7 @@ def main():
     predicted = {temp: model.frequency_mhz(codes, temp) for temp in CHECK_TEMPS}
     silicon_error = trimmed_errors(silicon, silicon_result.codes, CHECK_TEMPS, [1.8], TARGET_MHZ)
     figures = {
-        "trim_agreement_pct": 100 * max(abs(predicted[t] / measured[t] - 1) for t in CHECK_TEMPS),
+        "trim_agreement_pct": agreement_pct(predicted, measured),
         "model_error_1v8_pct": trimmed_errors(model, codes, CHECK_TEMPS, [1.8], TARGET_MHZ),
         "model_error_full_pct": trimmed_errors(model, codes, CHECK_TEMPS, SUPPLIES, TARGET_MHZ),
         "transistor_error_1v8_pct": 100 * max(abs(mhz / TARGET_MHZ - 1) for mhz in measured.values()),
@@ -189,6 +211,7 @@ def main():
         "silicon_tp_code": silicon_result.codes.tp,
         "ring_fit_residual_pct": residual,
         "ring_slope_ppm_per_k": ring.slope_ppm_per_k(ring.i0),
+        "block_cpu_s": block_seconds,
         "model_cpu_s": time.process_time(),
     }
     for temp in CHECK_TEMPS:

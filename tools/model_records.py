@@ -1,0 +1,107 @@
+"""Records on the model from saved parameter files: the whole f(F) curve and f(T) before and after trim.
+
+Too long for CI on the transistors. Every point is written, the ones outside a limit too.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from saccade_ring.model import Model, ModelError  # noqa: E402
+from saccade_ring.trim import F_MAX, TARGET_MHZ, Codes, TrimError, trim  # noqa: E402
+
+LIMITS = "signoff/saccade_ring.limits.toml"
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPS = range(0, 101, 5)
+CURVE_TEMP = 27
+UNTRIMMED = Codes(64)
+
+
+def limits():
+    rows = tomllib.loads(Path(LIMITS).read_text())["spec"]
+    found = {row["figure"]: row["max"] for row in rows if "max" in row}
+    return found["trim.error_1v8_pct"], found["trim.error_full_pct"]
+
+
+def cases(paths):
+    for path in paths:
+        model = Model.load(path)
+        corner = model.corner or Path(path).parent.name
+        yield corner, "simulation", model
+        if model.resistor is not None:
+            yield corner, "silicon", model.on_silicon()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("parameters", nargs="+", help="model.json files written by the model bench")
+    parser.add_argument("--out", default="build/model_records")
+    args = parser.parse_args()
+
+    nominal_limit, full_limit = limits()
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    curve_rows, temperature_rows, summary_rows = [], [], []
+    try:
+        found = list(cases(args.parameters))
+    except ModelError as error:
+        sys.exit(f"model records: {error}")
+
+    for corner, case, model in found:
+        # F CURVE
+        previous = None
+        for f in range(F_MAX + 1):
+            codes = Codes(f)
+            mhz = model.frequency_mhz(codes, CURVE_TEMP)
+            step = "" if previous is None else f"{100 * (mhz / previous - 1):.4f}"
+            curve_rows.append([corner, case, f, f"{1e6 * model.control_current(codes, CURVE_TEMP):.5f}",
+                               f"{mhz:.4f}", step])
+            previous = mhz
+
+        # TRIM, THEN f(T)
+        try:
+            codes = trim(lambda codes, temp: model.frequency_mhz(codes, temp)).codes
+        except TrimError as error:
+            summary_rows.append([corner, case, "", "", "", "", "", "", f"trim failed: {error}"])
+            continue
+        worst = {1.8: 0.0, "full": 0.0}
+        outside = 0
+        for vdd in SUPPLIES:
+            limit = nominal_limit if vdd == 1.8 else full_limit
+            for temp in TEMPS:
+                before = model.frequency_mhz(UNTRIMMED, temp, vdd)
+                after = model.frequency_mhz(codes, temp, vdd)
+                error = 100 * (after / TARGET_MHZ - 1)
+                met = abs(error) <= limit
+                outside += not met
+                worst["full"] = max(worst["full"], abs(error))
+                if vdd == 1.8:
+                    worst[1.8] = max(worst[1.8], abs(error))
+                temperature_rows.append([corner, case, vdd, temp, codes.f, codes.tn, codes.tp,
+                                         f"{before:.4f}", f"{after:.4f}", f"{error:+.4f}", limit, int(met)])
+        summary_rows.append([corner, case, codes.f, codes.tn, codes.tp, f"{worst[1.8]:.4f}",
+                             f"{worst['full']:.4f}", outside, ""])
+
+    tables = {
+        "f_curve.csv": (["corner", "case", "f_code", "control_ua", "mhz", "step_pct"], curve_rows),
+        "f_temperature.csv": (["corner", "case", "vdd", "temp", "f_code", "tn_code", "tp_code",
+                               "untrimmed_mhz", "trimmed_mhz", "error_pct", "limit_pct", "met"], temperature_rows),
+        "trim_summary.csv": (["corner", "case", "f_code", "tn_code", "tp_code", "error_1v8_pct",
+                              "error_full_pct", "points_outside", "note"], summary_rows),
+    }
+    for name, (header, rows) in tables.items():
+        with open(folder / name, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(header)
+            writer.writerows(rows)
+    for row in summary_rows:
+        print(" ".join(str(value) for value in row))
+    print(f"written to {folder}")
+
+
+if __name__ == "__main__":
+    main()
