@@ -1562,3 +1562,145 @@ Figures
 
 The whole-circuit figures of every row stand in the README's results table, with the
 run that made them.
+
+Model
+-----
+
+The model gives the frequency against the codes, the temperature and the supply. It
+sums the DAC currents into I_CTL and passes I_CTL through a fit of the ring core at a
+fixed current:
+
+.. code-block:: text
+
+   I_CTL(T, V) = I_Z(T, V) + F I_F(T, V) + TN I_P(T, V) + TP I_C(T, V)
+   I_X(T, V)   = I_X0 exp(t1 dT + t2 dT^2 + v1 dV + v2 dV^2 + tv dT dV)
+   f           = f0 exp(alpha x + beta x^2 + (a1 + b1 x) dT + (a2 + b2 x) dT^2 + s1 dV + s2 dV^2)
+
+with x = ln(I_CTL / I0), dT = T - 50 C and dV = VDD - 1.8 V. I_Z holds the F DAC's base
+mirror and whatever the temperature DACs leak at code 0. The ring's terms carry x because
+its own coefficient moves with its current (at tt about -200 ppm/K at 0.8 I0 and
+-540 ppm/K at 1.25 I0, with a curvature that changes sign over the same range), so a
+product of f(I) and g(T) would misplace the slope that TN must cancel.
+
+``saccade_ring/model.py`` holds the equations, the fits and the parameter file.
+``saccade_ring/model_bench.py`` is the ``model`` bench, which fits the parameters, trims
+the model and checks it against the whole circuit. Its tests are in
+``tests/test_model.py``.
+
+Parameters
+~~~~~~~~~~
+
+Every parameter comes from block runs at the corner being judged, in one ngspice process:
+
+===================  ===================================================================
+Parameters           Block run
+===================  ===================================================================
+I_Z, I_F, I_P, I_C   ``ptat_core``, ``ctat_gen`` and the three DACs, with each DAC's output
+                     reaching the ``ictl`` port of a ``ring_core`` through its own 0 V
+                     ammeter, so ``ictl`` sits at the replica diode's voltage as in the
+                     circuit. ``.dc temp 0 100 20`` at codes (F, TN, TP) = (127, 31, 31)
+                     and (64, 16, 16), at 1.62, 1.8 and 1.98 V. A step is the difference
+                     of the two codes over their code difference.
+I0                   I_Z + 64 I_F at 27 C and 1.8 V, from the fit above
+ring terms           ``ring_core`` fed by a bench current source, every output on
+                     ``output_load`` and the top's estimated wire capacitors on the same
+                     nodes: 0.8, 1 and 1.25 I0 at 0, 50 and 100 C at 1.8 V, and I0 at
+                     50 C at 1.62 and 1.98 V. Each point runs 100 ns from its operating
+                     point and is read over the last 10 periods of P0, as the trim bench
+                     reads the whole circuit.
+tc1, tc2             ``.model resbody`` of ``sky130_fd_pr__res_xhigh_po`` in the kit's
+                     ``models_resistors.spice``, with the corner's sheet resistance from
+                     the header's ``parameters_res_*.spice``
+===================  ===================================================================
+
+The fits are least squares on the logarithms. The bench fails when a DAC current lies
+more than 0.5% off its fit, which is how a false operating point shows, and when either
+bias loop is off (R2's node more than 50 mV from VEB with TP on, or R1's top more than
+20 mV from VEB). The ring is not sized in the bench, and I0 follows the DACs, so the
+same bench serves a resized or extracted core. The parameters are written as
+``model.json`` in the run folder.
+
+Silicon case
+~~~~~~~~~~~~
+
+ngspice drops res_xhigh_po's temperature coefficient, so the model carries it as a
+separate case. I_P is divided by R1(T) / R1(25 C) and I_C by R2(T) / R2(25 C), with
+R(T) / R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)^2. The kit gives tc1 = -1.47e-3 - 5e-7
+R_sheet /K and tc2 = 2.7e-6 /K^2, so tc1 is -2.47e-3 /K at tt, -2.62e-3 /K at slow and
+-2.32e-3 /K at fast. The heads' own coefficients are left out, because the heads carry
+under 1% of R1 and R2. The product trim is then run again on the silicon case.
+
+Bench
+~~~~~
+
+The bench trims the model with ``saccade_ring.trim.trim``, then simulates the whole
+circuit (the trim bench's deck) at the model's codes at 0, 20, 40, 60, 80 and 100 C and
+1.8 V. Each point runs 100 ns from its operating point and is read as the trim bench
+reads it. The figures are:
+
+===========================  ==================================================================
+Figure                       Meaning
+===========================  ==================================================================
+trim_agreement_pct           worst abs(f_model / f_transistors - 1) over the six points, held
+                             by the row model_agreement
+model_error_1v8_pct          the model's own worst error from 192 MHz at its codes, six points
+                             at 1.8 V
+model_error_full_pct         the same at 1.62, 1.8 and 1.98 V
+transistor_error_1v8_pct     the whole circuit's worst error at the model's codes, six points
+silicon_error_1v8_pct        the silicon case's worst error after its own trim, six points
+silicon_trim_closes          1 when that error is within 1.0%
+===========================  ==================================================================
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/saccade_ring.toml model --corner CORNER`` (model against schematic):
+
+===========================  ==========  ==========  ==========
+Figure                       tt          slow        fast
+===========================  ==========  ==========  ==========
+trim_agreement_pct           0.030       0.016       0.034
+model_error_1v8_pct          0.29        0.27        0.24
+model_error_full_pct         1.58        1.74        1.64
+transistor_error_1v8_pct     0.28        0.28        0.25
+codes (F, TN, TP)            38, 19, 0   47, 19, 0   38, 14, 0
+silicon_error_1v8_pct        0.22        0.37        0.21
+silicon codes (F, TN, TP)    50, 10, 0   56, 10, 0   47, 8, 0
+ring slope at I0, 50 C       -388 ppm/K  -306 ppm/K  -364 ppm/K
+ring fit residual            0.009%      0.010%      0.017%
+CPU                          286 s       273 s       284 s
+===========================  ==========  ==========  ==========
+
+The model row is met at every corner with more than ten times margin. The silicon case
+closes at every corner with about half the TN code, because the PTAT current rises faster
+on silicon. The CPU times were taken while other simulations shared the machine (load
+average 5 to 10 on 8 cores), so they are upper figures. About 60% of each run is the
+block runs, and the six whole-circuit transients take the rest.
+
+Records
+~~~~~~~
+
+``make model-records`` runs the bench at the three corners into ``build/model`` (unless
+its parameter files are already there) and then ``tools/model_records.py`` on the saved
+parameters. It writes three CSV files into ``build/model_records``:
+
+* ``f_curve.csv`` holds the whole 7-bit f(F) curve at 27 C and 1.8 V with TN = TP = 0,
+  and the step of each code in percent.
+* ``f_temperature.csv`` holds f(T) in 5 C steps from 0 to 100 C at 1.62, 1.8 and 1.98 V,
+  before trim (F = 64, TN = TP = 0) and at the trimmed codes, with each point's error and
+  whether it meets the specification's limit (1.0% at 1.8 V, 2.5% otherwise).
+* ``trim_summary.csv`` holds the codes and worst errors of each corner and case, with the
+  reason where a trim fails.
+
+Every point is written, the ones outside a limit too. Each corner appears twice, as
+simulated and as the silicon case.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+* DAC currents at slow came from false operating points. With every bit off (F = 0,
+  TN = TP = 0) source stepping failed at some temperatures and the transient operating
+  point ended on states with an F DAC current of 5.8 uA and negative TN and TP currents.
+  The model then trimmed to a TP gain of the wrong sign and stopped. We take each step
+  from two codes well inside every DAC, (127, 31, 31) and (64, 16, 16), and fail the run
+  when a point lies more than 0.5% off its fit.

@@ -1,7 +1,4 @@
-"""Model bench: fits the model to block runs, trims on it and checks it against the whole circuit.
-
-Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER.
-"""
+"""Model bench: the model fitted to block runs, trimmed, and checked against the whole circuit."""
 
 import os
 import re
@@ -67,7 +64,11 @@ def dac_deck(header, netlist):
 
 
 def ring_deck(header, netlist):
-    """ring_core at a bench current, every output loaded and the top's wire loads on its nodes."""
+    """ring_core at a bench current, every output loaded.
+
+    The top hangs its estimated wire capacitors on ring_core's nodes from outside the block,
+    so they are copied here to keep the ring at the load it has in the circuit.
+    """
     lines = _heading("ring core at a fixed current", header, netlist) + ["ibias vdd ictl dc 20u"]
     lines.append("xring vdd 0 ictl " + " ".join(f"p{k}" for k in range(8)) + " ring_core")
     lines += [f"xload{k} p{k} vdd 0 output_load" for k in range(8)]

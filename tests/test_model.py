@@ -81,6 +81,14 @@ def test_positive_slope_is_trimmed_with_tp():
     assert trimmed_errors(model, result.codes, range(0, 101, 5), [1.8], TARGET_MHZ) < 1.0
 
 
+@pytest.mark.parametrize("temps", [[0, 100], [100, 0]])
+def test_trimmed_error_takes_the_worst_point(temps):
+    model = typical(a1=-388e-6)
+    errors = [abs(model.frequency_mhz(Codes(64), temp) / TARGET_MHZ - 1) * 100 for temp in (0, 100)]
+    assert errors[0] != pytest.approx(errors[1], rel=0.01)
+    assert trimmed_errors(model, Codes(64), temps, [1.8], TARGET_MHZ) == pytest.approx(max(errors))
+
+
 def test_untrimmed_codes_miss():
     model = typical(a1=-388e-6)
     assert trimmed_errors(model, Codes(64), range(0, 101, 5), [1.8], TARGET_MHZ) > 1.0

@@ -1,7 +1,4 @@
-"""Records on the model from saved parameter files: the whole f(F) curve and f(T) before and after trim.
-
-Too long for CI on the transistors. Every point is written, the ones outside a limit too.
-"""
+"""Records on the model from saved parameter files: the whole f(F) curve and f(T) before and after trim."""
 
 import argparse
 import csv
