@@ -1654,28 +1654,31 @@ silicon_trim_closes          1 when that error is within 1.0%
 Figures
 ~~~~~~~
 
-``signoff sim signoff/saccade_ring.toml model --corner CORNER`` (model against schematic):
+``signoff sim signoff/saccade_ring.toml model --corner tt,fast -j 1`` and ``--corner slow``
+(model against schematic):
 
 ===========================  ==========  ==========  ==========
 Figure                       tt          slow        fast
 ===========================  ==========  ==========  ==========
-trim_agreement_pct           0.030       0.016       0.034
-model_error_1v8_pct          0.29        0.27        0.24
-model_error_full_pct         1.58        1.74        1.64
+trim_agreement_pct           0.032       0.016       0.037
+model_error_1v8_pct          0.30        0.27        0.24
+model_error_full_pct         1.59        1.74        1.65
 transistor_error_1v8_pct     0.28        0.28        0.25
 codes (F, TN, TP)            38, 19, 0   47, 19, 0   38, 14, 0
-silicon_error_1v8_pct        0.22        0.37        0.21
+silicon_error_1v8_pct        0.21        0.37        0.21
 silicon codes (F, TN, TP)    50, 10, 0   56, 10, 0   47, 8, 0
 ring slope at I0, 50 C       -388 ppm/K  -306 ppm/K  -364 ppm/K
-ring fit residual            0.009%      0.010%      0.017%
-CPU                          286 s       273 s       284 s
+ring fit residual            0.010%      0.010%      0.017%
+CPU in all                   223 s       273 s       246 s
+CPU of the block runs        124 s       162 s       131 s
 ===========================  ==========  ==========  ==========
 
 The model row is met at every corner with more than ten times margin. The silicon case
 closes at every corner with about half the TN code, because the PTAT current rises faster
 on silicon. The CPU times were taken while other simulations shared the machine (load
-average 5 to 10 on 8 cores), so they are upper figures. About 60% of each run is the
-block runs, and the six whole-circuit transients take the rest.
+average 5 to 10 on 8 cores), so they are upper figures. The block runs take a little more
+than half of each run, and the six whole-circuit transients the rest. At slow the DAC
+sweeps cost more, because most of their points need source stepping.
 
 Records
 ~~~~~~~
@@ -1694,6 +1697,23 @@ parameters. It writes three CSV files into ``build/model_records``:
 
 Every point is written, the ones outside a limit too. Each corner appears twice, as
 simulated and as the silicon case.
+
+From the parameter files of the runs above (model):
+
+======  ==========  =====  ===== ===== =============  ==============  ==============
+corner  case        F      TN    TP    error at 1.8 V  error, full     points outside
+======  ==========  =====  ===== ===== =============  ==============  ==============
+tt      simulation  38     19    0     0.30%          1.59%           0 of 63
+tt      silicon     50     10    0     0.21%          1.58%           0 of 63
+slow    simulation  47     19    0     0.28%          1.75%           0 of 63
+slow    silicon     56     10    0     0.37%          1.35%           0 of 63
+fast    simulation  38     14    0     0.25%          1.65%           0 of 63
+fast    silicon     47     8     0     0.21%          1.55%           0 of 63
+======  ==========  =====  ===== ===== =============  ==============  ==============
+
+Outside the ring points' range of currents the model extrapolates. At tt, 27 C and 1.8 V
+it gives 123.4 MHz at F = 0 and 246.7 MHz at F = 127, against 123.24 MHz and 246.21 MHz
+from the clock bench (schematic), so the ends of the F curve are good to about 0.2%.
 
 Design failures
 ~~~~~~~~~~~~~~~

@@ -68,7 +68,7 @@ dc5c694.
 | ring_spacing, ring_duty_min, ring_duty_max (project rows) | 3 deg, 46%, 54% | 11.8 deg, 45.0%, 55.6% | core alone, slow and fast, 10 samples each | open |
 | core_phase_spacing | at most 3 deg | 0.09 / 0.12 / 0.08 deg at 123 / 116 / 132 MHz, not at 192 MHz | extracted core, tt / slow / fast | met at those frequencies |
 | node_cap_spread (project row) | at most 0.9% | 0.13% (32.2 fF a ring node) | extracted core | met |
-| model_agreement | at most 0.5% | 0.030 / 0.016 / 0.034% (model against schematic, `signoff sim signoff/saccade_ring.toml model`) | tt / slow / fast | met |
+| model_agreement | at most 0.5% | 0.032 / 0.016 / 0.037% (model against schematic, `signoff sim signoff/saccade_ring.toml model`) | tt / slow / fast | met |
 | phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | no noise bench yet | | open |
 
 Every open row stands in `signoff/pending` with its reason. The design notes keep the
@@ -127,7 +127,7 @@ of each bench in the CI run on commit dc5c694, a clean clone with an empty HOME 
 | phases | 40 samples at tt | 0.1 us from the operating point | 28 s | 18 min |
 | ring (core alone) | 10 samples at slow and 10 at fast | 0.12 us from the operating point | 25 s | 8 min |
 | clock | 3 corners | 0.935 us from a ramp, then 0.3 us of references | 158 s | 8 min |
-| model | 3 corners | DAC sweeps, 11 ring-core points of 0.1 us, then 6 whole-circuit points of 0.1 us, each from its operating point | 270 to 290 s, measured on a shared machine | 14 min |
+| model | 3 corners | DAC sweeps, 11 ring-core points of 0.1 us, then 6 whole-circuit points of 0.1 us, each from its operating point | 223 to 273 s, measured on a shared machine | 12.4 min |
 | dac | 3 corners and 40 samples | DC sweep | 7 s | 5 min |
 | conv | 3 corners and 40 samples | one converter, 0.1 us | 6 s | 4.5 min |
 | loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.3 min |
@@ -136,6 +136,6 @@ of each bench in the CI run on commit dc5c694, a clean clone with an empty HOME 
 
 The whole of `.ci/run` took 149.1 CPU-minutes and 21.4 minutes of wall time, just inside
 the 150 CPU-minutes that the architecture plans. A 2-core machine would need about
-75 minutes. The model bench was added after that run. At up to 14 CPU-minutes it takes the
-sum to about 163 CPU-minutes, past the 150 that the architecture plans, so another bench
+75 minutes. The model bench was added after that run. At up to 12.4 CPU-minutes it takes the
+sum to about 162 CPU-minutes, past the 150 that the architecture plans, so another bench
 must give up time before the next clean-clone run.
