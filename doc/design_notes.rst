@@ -1698,18 +1698,25 @@ parameters. It writes three CSV files into ``build/model_records``:
 Every point is written, the ones outside a limit too. Each corner appears twice, as
 simulated and as the silicon case.
 
-From the parameter files of the runs above (model):
+From the parameter files of the runs above (``make model-records``, model). The TN and TP
+steps are the slope gains per code that the trim learns, in ppm/K of 192 MHz:
 
-======  ==========  =====  ===== ===== =============  ==============  ==============
-corner  case        F      TN    TP    error at 1.8 V  error, full     points outside
-======  ==========  =====  ===== ===== =============  ==============  ==============
-tt      simulation  38     19    0     0.30%          1.59%           0 of 63
-tt      silicon     50     10    0     0.21%          1.58%           0 of 63
-slow    simulation  47     19    0     0.28%          1.75%           0 of 63
-slow    silicon     56     10    0     0.37%          1.35%           0 of 63
-fast    simulation  38     14    0     0.25%          1.65%           0 of 63
-fast    silicon     47     8     0     0.21%          1.55%           0 of 63
-======  ==========  =====  ===== ===== =============  ==============  ==============
+======  ==========  ===  ==  ==  =======  =======  ==========  ===========  ========
+corner  case        F    TN  TP  TN step  TP step  error 1.8V  error, full  outside
+======  ==========  ===  ==  ==  =======  =======  ==========  ===========  ========
+tt      simulation  38   19  0   19.5     -14.9    0.30%       1.59%        0 of 63
+tt      silicon     50   10  0   36.9     -1.5     0.21%       1.58%        0 of 63
+slow    simulation  47   19  0   17.1     -13.1    0.28%       1.75%        0 of 63
+slow    silicon     56   10  0   32.7     -0.6     0.37%       1.35%        0 of 63
+fast    simulation  38   14  0   22.7     -17.5    0.25%       1.65%        0 of 63
+fast    silicon     47   8   0   41.5     -2.9     0.21%       1.55%        0 of 63
+======  ==========  ===  ==  ==  =======  =======  ==========  ===========  ========
+
+Note that on silicon TP is almost without effect. At slow the CTAT step falls only
+65 ppm/K against 2500 ppm/K in ngspice, so full-scale TP moves the slope by about 20 ppm/K.
+A part whose ring comes out positive on silicon cannot be corrected. The product trim also
+stops with an error when the TP gain it learns is not negative, even where only TN is
+needed, and at slow on silicon that gain is -0.6 ppm/K per step, close to zero.
 
 Outside the ring points' range of currents the model extrapolates. At tt, 27 C and 1.8 V
 it gives 123.4 MHz at F = 0 and 246.7 MHz at F = 127, against 123.24 MHz and 246.21 MHz

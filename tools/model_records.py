@@ -61,10 +61,12 @@ def main():
 
         # TRIM, THEN f(T)
         try:
-            codes = trim(lambda codes, temp: model.frequency_mhz(codes, temp)).codes
+            result = trim(lambda codes, temp: model.frequency_mhz(codes, temp))
         except TrimError as error:
-            summary_rows.append([corner, case, "", "", "", "", "", "", f"trim failed: {error}"])
+            summary_rows.append([corner, case] + [""] * 8 + [f"trim failed: {error}"])
             continue
+        codes = result.codes
+        steps = [f"{1e6 * gain / TARGET_MHZ:.2f}" for gain in (result.tn_slope_gain, result.tp_slope_gain)]
         worst = {1.8: 0.0, "full": 0.0}
         outside = 0
         for vdd in SUPPLIES:
@@ -80,14 +82,15 @@ def main():
                     worst[1.8] = max(worst[1.8], abs(error))
                 temperature_rows.append([corner, case, vdd, temp, codes.f, codes.tn, codes.tp,
                                          f"{before:.4f}", f"{after:.4f}", f"{error:+.4f}", limit, int(met)])
-        summary_rows.append([corner, case, codes.f, codes.tn, codes.tp, f"{worst[1.8]:.4f}",
+        summary_rows.append([corner, case, codes.f, codes.tn, codes.tp, *steps, f"{worst[1.8]:.4f}",
                              f"{worst['full']:.4f}", outside, ""])
 
     tables = {
         "f_curve.csv": (["corner", "case", "f_code", "control_ua", "mhz", "step_pct"], curve_rows),
         "f_temperature.csv": (["corner", "case", "vdd", "temp", "f_code", "tn_code", "tp_code",
                                "untrimmed_mhz", "trimmed_mhz", "error_pct", "limit_pct", "met"], temperature_rows),
-        "trim_summary.csv": (["corner", "case", "f_code", "tn_code", "tp_code", "error_1v8_pct",
+        "trim_summary.csv": (["corner", "case", "f_code", "tn_code", "tp_code", "tn_step_ppm_per_k",
+                              "tp_step_ppm_per_k", "error_1v8_pct",
                               "error_full_pct", "points_outside", "note"], summary_rows),
     }
     for name, (header, rows) in tables.items():
