@@ -1,7 +1,6 @@
 """Model bench: the model fitted to block runs, trimmed, and checked against the whole circuit."""
 
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -31,16 +30,6 @@ RING_POINTS = [(share, temp, 1.8) for share in (0.8, 1.0, 1.25) for temp in (0, 
 RING_POINTS += [(1.0, 50, 1.62), (1.0, 50, 1.98)]
 
 
-def wire_loads(top=ROOT / "spice" / "saccade_ring.spice"):
-    """The top's estimated capacitors on ring_core's own nodes, as (node, value)."""
-    found = []
-    for line in top.read_text().splitlines():
-        match = re.match(r"\s*c\S*\s+xcore\.(\S+)\s+vss\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            found.append(match.groups())
-    return found
-
-
 def _heading(title, header, netlist):
     return [f"* saccade-ring model: {title}", f".include {header}", f".include {netlist}",
             f".include {ROOT / 'benches' / 'fixture.spice'}", "vdd vdd 0 dc 1.8"]
@@ -64,15 +53,10 @@ def dac_deck(header, netlist):
 
 
 def ring_deck(header, netlist):
-    """ring_core at a bench current, every output loaded.
-
-    The top hangs its estimated wire capacitors on ring_core's nodes from outside the block,
-    so they are copied here to keep the ring at the load it has in the circuit.
-    """
+    """ring_core at a bench current, every output loaded."""
     lines = _heading("ring core at a fixed current", header, netlist) + ["ibias vdd ictl dc 20u"]
     lines.append("xring vdd 0 ictl " + " ".join(f"p{k}" for k in range(8)) + " ring_core")
     lines += [f"xload{k} p{k} vdd 0 output_load" for k in range(8)]
-    lines += [f"cwire{k} xring.{node} 0 {value}" for k, (node, value) in enumerate(wire_loads())]
     lines += [".ic v(xring.a1)=1.5 v(xring.b1)=1.0", ".save v(p0)", ".options method=gear klu"]
     return lines
 

@@ -7,7 +7,7 @@ import pytest
 
 from saccade_ring.model import (Current, Model, ModelError, Resistor, Ring, agreement_pct, fit_current,
                                 fit_ring, kit_resistor, trimmed_errors)
-from saccade_ring.model_bench import RING_POINTS, wire_loads
+from saccade_ring.model_bench import RING_POINTS
 from saccade_ring.trim import TARGET_MHZ, Codes, trim
 
 CASES = Path(__file__).parent / "cases"
@@ -218,7 +218,3 @@ def test_kit_resistor_reads_the_body_coefficients(tmp_path):
 def test_kit_resistor_fails_without_its_files(tmp_path, includes):
     with pytest.raises(ModelError):
         kit_resistor(_header(tmp_path, *includes))
-
-
-def test_wire_loads_of_the_top():
-    assert wire_loads(CASES / "top_wire_loads.spice") == [("a1", "3f"), ("b1", "2.5f")]
