@@ -103,7 +103,7 @@ class Blocks:
         self._start(vdd, temp)
         self.session.command(f"alter ibias dc={amps}")
         result = self.session.run(f"tran 10p {trim_bench.STOP} 0 25p", ["time", "v(p0)"])
-        mhz = measure.frequency_mhz(result["time"], result["v(p0)"], vdd, trim_bench.PERIODS)
+        mhz = measure.frequency_after_mhz(result["time"], result["v(p0)"], vdd, trim_bench.PERIODS, trim_bench.EARLIEST)
         self.log.write(f"ring {1e6 * amps:.4f} uA {temp} C {vdd} V: {mhz:.4f} MHz\n")
         self.log.flush()
         return mhz

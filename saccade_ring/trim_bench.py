@@ -16,8 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_VDD = 1.8
 SWEEP_TEMPS = (0, 20, 40, 60, 80, 100)
 SWEEP_VDDS = (1.62, 1.8, 1.98)
-PERIODS = 10
-STOP = "100n"
+# From its operating point the ring's period settles within 0.005% by 45 ns at every corner,
+# so five periods after that give the frequency and the run stops at 80 ns.
+PERIODS = 5
+EARLIEST = 45e-9
+STOP = "80n"
 PINS = [f"f{k}" for k in range(7)] + [f"tn{k}" for k in range(5)] + [f"tp{k}" for k in range(5)]
 RING_START = ".ic v(xdut.xcore.a1)=1.5 v(xdut.xcore.b1)=1.0"
 # res_xhigh_po has false operating points at kilovolts, which gmin stepping lands on and
@@ -65,7 +68,7 @@ class Bench:
         if codes.tp and abs(held) > 0.05:
             raise SimulationError(f"ctat_gen is off its loop at F={codes.f} TN={codes.tn} TP={codes.tp} "
                                   f"{temp} C: R2 node {held:+.3g} V from VEB")
-        mhz = measure.frequency_mhz(result["time"], result["v(p0)"], vdd, PERIODS)
+        mhz = measure.frequency_after_mhz(result["time"], result["v(p0)"], vdd, PERIODS, EARLIEST)
         self.log.write(f"measured F={codes.f} TN={codes.tn} TP={codes.tp} {temp} C {vdd} V: {mhz:.4f} MHz\n")
         self.log.flush()
         return mhz
