@@ -1,6 +1,6 @@
 * idac_ctat: 5-bit binary current DAC mirrored from vbc, the gate of the CTAT generator branch
 * (10 unit devices of sky130_fd_pr__pfet_01v8 w=1 l=8 carrying 2 uA at tt, 27 C: 0.2 uA each).
-* Bit k is 2^k unit devices with their own mismatch draws (each instance written out, no m=).
+* Bit k is one kit device with m = mult = 2^k, which draws the mismatch of 2^k separate units.
 * Each bit's drain node sK feeds a PMOS switch pair: to out when the pin is high, else to dump.
 * Switches: pfet_01v8 l=1, w = 1 um per unit (bit k: w = 2^k), all at the same current density;
 * each sits in saturation as a cascode, so the units' drain voltage is set by the switch's own
