@@ -1599,6 +1599,16 @@ changes the period by 0.15% against 50 ps and by 0.03% against 25 ps, so the tri
 phases benches use 25 ps and the ramp benches 50 ps. The README keeps the cost of every
 bench.
 
+From its operating point the ring's period settles within 0.005% of its last value by
+about 45 ns at every corner (period by period over the phases bench's 100 ns, ``signoff
+sim signoff/saccade_ring.toml phases --corner tt,slow,fast --samples 0``, extracted core).
+The trim bench therefore reads five periods after 45 ns and stops at 80 ns, not ten
+periods in 100 ns. On the same circuit the trim at tt gave 0.30042% and 1.6636% (F = 46,
+TN = 8) against 0.30095% and 1.6633% with the longer read, and at fast 0.42952% and
+2.0642% against 0.42915% and 2.0641% (``signoff sim signoff/saccade_ring.toml trim
+--corner tt,fast``), with the same codes. The model bench's whole-circuit points use the
+same read.
+
 Collapsing the DACs' parallel unit instances into one kit device with ``m=N mult=N``
 took the circuit from 517 to 166 transistors of our own. The kit's mismatch terms are
 divided by ``sqrt(mult)``, so one such device draws the same spread as N separate
