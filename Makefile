@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 MAIN := build/main
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all clock unit signoff test trim-mismatch crossings layout layout-png
+.PHONY: all clock unit signoff test trim-mismatch crossings layout layout-png plots
 
 # Whole circuit at tt without mismatch: frequency, phases and duty cycles
 all:
@@ -35,6 +35,19 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passi
 crossings:
 	signoff sim tools/crossings.toml startup ptat_loop ctat_loop replica_loop iref_loop dac conv ring \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Datasheet plots from named runs. RUN holds the spec/ folder of a whole-circuit run (trim at every
+# corner, phases over 40 samples), RECORDS the model's CSV files; SOURCE and LABEL go into the captions.
+RUN ?= build/signoff/saccade_ring
+RECORDS ?= build/model_records
+SOURCE ?= schematic
+LABEL ?= $(RUN)
+PLOTS := $(PYTHON) doc/plots.py
+plots:
+	$(PLOTS) temperature $(RUN) --untrimmed $(RECORDS)/f_vs_temperature.csv --source $(SOURCE) \
+		--label "$(LABEL)" --out doc/f_temperature.png
+	$(PLOTS) code $(RECORDS)/f_vs_code.csv --source model --label "$(RECORDS)/f_vs_code.csv" --out doc/f_code.png
+	$(PLOTS) phases $(RUN) --source $(SOURCE) --label "$(LABEL)" --out doc/phases.png
 
 # ring_core drawn from its script; the GDS and Magic's cells stay in build/layout
 layout: build/layout/ring_core.gds
