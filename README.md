@@ -95,6 +95,9 @@ Two commands do all the set-up on a fresh machine:
     make test     # unit tests, the drawn core from its script, then signoff run on every configuration in signoff/
 
 `.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
+`make plots` draws the datasheet's plots from a named run (`RUN`, by default the last
+`signoff run` in `build/signoff/saccade_ring`) and the model's records (`RECORDS`), with
+`SOURCE` (model, schematic or extracted) and `LABEL` written into each caption.
 Three targets record runs that are too long for CI: `make trim-mismatch` (the full trim
 on ten fixed-seed mismatch samples, each trimmed on its own), `make crossings` (each
 block's shortest bench at the crossings of the ranges) and `make layout-png` (the
@@ -110,7 +113,7 @@ picture of the drawn core in the design notes).
 | `saccade_ring/` | trim procedure, measurement code, and the trim, loop and node-capacitance benches |
 | `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `tools/` | the trim-mismatch recorder and the configuration of the range crossings |
-| `doc/` | design notes, the design review table and the layout picture |
+| `doc/` | design notes, the design review table, the layout picture, the datasheet draft and its plot script |
 
 ## Simulation cost
 
