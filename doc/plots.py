@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -24,7 +25,7 @@ SWEEP_LINE = re.compile(r"^sweep\s+(\S+)\s+V\s+(\S+)\s+C:\s+(\S+)\s+MHz$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
 
-# values.csv names the netlist of a row; anything else than the schematic is the layout
+# signoff's values.csv says configured (kind models) or layout for a row run on the extracted netlist
 NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
 
 
@@ -37,8 +38,8 @@ def _number(text, what):
         value = float(text)
     except (TypeError, ValueError):
         raise PlotError(f"{what}: {text!r} is not a number") from None
-    if value != value:
-        raise PlotError(f"{what}: not a number")
+    if not math.isfinite(value):
+        raise PlotError(f"{what}: {text!r} is not a finite number")
     return value
 
 
@@ -70,7 +71,7 @@ def limits():
 
 # READERS
 def read_sweep(log):
-    """Sweep points and codes that the trim bench printed: ({(vdd, temp): MHz}, {figure: value})."""
+    """Sweep points and trimmed codes that the trim bench printed: ({(vdd, temp): MHz}, {name: code})."""
     try:
         text = Path(log).read_text()
     except OSError as error:

@@ -108,6 +108,7 @@ def test_code_records_known_answer():
     ("tt,127,246.21", "tt,64,246.21", "given twice"),
     ("tt,127,246.21", "tt,127,-246.21", "frequency"),
     ("tt,127,246.21", "tt,127,2x6", "not a number"),
+    ("tt,127,246.21", "tt,127,nan", "not a finite number"),
 ])
 def test_code_records_garbled(tmp_path, old, new, message):
     path = tmp_path / "f_vs_code.csv"
