@@ -37,7 +37,7 @@ crossings:
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # Datasheet plots from named runs. RUN holds the spec/ folder of a whole-circuit run (trim at every
-# corner, phases over 40 samples), RECORDS the model's CSV files; SOURCE and LABEL go into the captions.
+# corner, phases over 40 samples) and RECORDS the model's CSV files. SOURCE and LABEL go into the captions.
 RUN ?= build/signoff/saccade_ring
 RECORDS ?= build/model_records
 SOURCE ?= schematic

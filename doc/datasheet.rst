@@ -15,7 +15,7 @@ Features
 --------
 
 * 192 MHz, eight phases 45 degrees apart (P[k] leads P[k+1], P7 leads P0)
-* No crystal and no logic in the IP; the trim codes are static pins
+* No crystal and no logic in the IP, with the trim codes on static pins
 * Two-point trim at 20 and 80 C and 1.8 V, done by Python product code on the tester
 * 7-bit frequency code spanning at least 25% either side of 192 MHz at tt
 * 5-bit PTAT and CTAT weights for a temperature coefficient of either sign

@@ -349,7 +349,7 @@ def main(argv=None):
     phases.add_argument("--samples", type=int, default=40)
     for command in (temperature, code, phases):
         command.add_argument("--source", choices=SOURCES, required=True)
-        command.add_argument("--label", help="the run as the caption names it; the folder by default")
+        command.add_argument("--label", help="the run as the caption names it (by default the folder)")
         command.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
 
