@@ -6,6 +6,7 @@ import math
 import re
 import sys
 import tomllib
+from itertools import zip_longest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,17 +214,34 @@ def _figure(height_in, panels=1):
     return figure, list(axes[0])
 
 
-def _save(figure, caption, out):
-    figure.text(0.01, 0.01, caption, fontsize=7, ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.04 + 0.04 * caption.count("\n") + 0.03, 1, 1))
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=DPI)
+def _save(figure, caption, out, legend=()):
+    from io import BytesIO
+
     import matplotlib.pyplot as plt
+    from PIL import Image
+
+    lines = caption.count("\n") + 1
+    bottom = 0.03 + 0.04 * lines
+    figure.text(0.01, 0.01, caption, fontsize=7, ha="left", va="bottom")
+    if legend:
+        columns = (len(legend) + 1) // 2
+        figure.legend(handles=list(legend), loc="lower center", ncol=columns, frameon=False,
+                      bbox_to_anchor=(0.5, bottom), handlelength=2.5)
+        bottom += 0.12
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    buffer = BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+
+    # Saved with a 64-colour palette, because the temperature plot in RGBA came near 80 kB
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Image.open(buffer).convert("RGB").quantize(64).save(out, optimize=True)
 
 
 def plot_temperature(run, records, source, label, out, corners=CORNERS):
     """Before trim from the model records, after trim from the trim bench's sweeps of the run."""
+    from matplotlib.lines import Line2D
+
     sweeps = {}
     for corner in corners:
         sweeps[corner] = read_sweep(Path(run) / "spec" / "trim" / corner / "command.log")
@@ -240,7 +258,8 @@ def plot_temperature(run, records, source, label, out, corners=CORNERS):
     rows = limits()
     nominal = rows["trim_nominal_supply"]["max"] / 100
     full = rows["trim_full_range"]["max"] / 100
-    figure, (before, after) = _figure(3.4, 2)
+    figure, (before, after) = _figure(3.8, 2)
+    legend = []
     for corner in corners:
         for vdd, points in sorted(untrimmed[corner].items()):
             temps, mhz = zip(*points)
@@ -249,9 +268,9 @@ def plot_temperature(run, records, source, label, out, corners=CORNERS):
         for vdd in SWEEP_VDDS:
             temps = [float(temp) for temp in SWEEP_TEMPS]
             after.plot(temps, [points[vdd, temp] for temp in temps], STYLES[vdd], color=COLOURS.get(corner),
-                       lw=1, marker=".", ms=3,
-                       label=f"{corner}: F = {codes['f_code']}, TN = {codes['tn_code']}, TP = {codes['tp_code']}"
-                       if vdd == 1.8 else None)
+                       lw=1, marker=".", ms=3)
+        legend.append(Line2D([], [], color=COLOURS.get(corner), lw=1,
+                             label=f"{corner}: F = {codes['f_code']}, TN = {codes['tn_code']}, TP = {codes['tp_code']}"))
 
     after.axhspan(TARGET_MHZ * (1 - nominal), TARGET_MHZ * (1 + nominal), color="0.9", zorder=0)
     for sign in (-1, 1):
@@ -262,12 +281,12 @@ def plot_temperature(run, records, source, label, out, corners=CORNERS):
         axis.set_xlabel("temperature (C)")
         axis.set_ylabel("f (MHz)")
         axis.grid(True, lw=0.3)
-    for vdd, style in STYLES.items():
-        before.plot([], [], style, color="0.3", lw=1, label=f"{vdd:.2f} V")
-    before.legend(loc="best")
-    after.legend(loc="best")
+    supplies = [Line2D([], [], ls=style, color="0.3", lw=1, label=f"{vdd:.2f} V") for vdd, style in STYLES.items()]
+
+    # corners on the first row of the legend, supplies on the second
+    legend = [handle for pair in zip_longest(legend, supplies) for handle in pair if handle]
     _save(figure, f"After trim: trim bench sweeps, {label} ({source}). Shaded {100 * nominal:g}% at 1.8 V, "
-          f"dash-dot {100 * full:g}%.\nBefore trim: model records {records} (model).", out)
+          f"dash-dot {100 * full:g}%.\nBefore trim: model records {records} (model).", out, legend)
 
 
 def plot_code(records, source, label, out):
