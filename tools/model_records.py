@@ -24,6 +24,9 @@ def limits():
     return found["trim.error_1v8_pct"], found["trim.error_full_pct"]
 
 
+PLOTTED_CASE = "simulation"
+
+
 def cases(paths):
     for path in paths:
         model = Model.load(path)
@@ -89,6 +92,13 @@ def main():
         "f_curve.csv": (["corner", "case", "f_code", "control_ua", "mhz", "step_pct"], curve_rows),
         "f_temperature.csv": (["corner", "case", "vdd", "temp", "f_code", "tn_code", "tp_code",
                                "untrimmed_mhz", "trimmed_mhz", "error_pct", "limit_pct", "met"], temperature_rows),
+        # the datasheet plots' inputs (doc/plots.py), the simulation case alone
+        "f_vs_code.csv": (["corner", "f_code", "f_mhz"],
+                          [[row[0], row[2], row[4]] for row in curve_rows if row[1] == PLOTTED_CASE]),
+        "f_vs_temperature.csv": (["corner", "vdd", "temp_c", "state", "f_mhz"],
+                                 [[row[0], row[2], row[3], state, row[index]] for row in temperature_rows
+                                  if row[1] == PLOTTED_CASE
+                                  for state, index in (("untrimmed", 7), ("trimmed", 8))]),
         "trim_summary.csv": (["corner", "case", "f_code", "tn_code", "tp_code", "tn_step_ppm_per_k",
                               "tp_step_ppm_per_k", "error_1v8_pct",
                               "error_full_pct", "points_outside", "note"], summary_rows),
