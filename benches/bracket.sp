@@ -2,9 +2,9 @@
 .include ../spice/saccade_ring.spice
 .include fixture.spice
 
-* Each read starts 0.3 us after the ramp or 0.1 us after the code step and takes 10 periods.
+* Each read starts 0.3 us after the ramp or 0.1 us after the code step and takes 5 periods.
 * ramp=0 with code=N runs the same sample from its operating point at F = N.
-.param t_ramp=200n t_high=610n t_stop=765n
+.param t_ramp=200n t_high=560n t_stop=690n
 .param ramp=1 code=0
 
 * SUPPLY AND REFERENCE
@@ -39,7 +39,7 @@ ikick 0 xdut.xcore.a1 pulse(0 2u {ramp ? 150n : 1n} 100p 100p 1n 1)
 .control
 * uic: the ramp starts unpowered. The operating point at VDD = 0 can land on a false
 * root of res_xhigh_po, with R1's top at kilovolts, which no powered-down part holds.
-tran 10p 765n 0 50p uic
+tran 10p 690n 0 50p uic
 set wr_singlescale
 set wr_vecnames
 wrdata bracket.data v(vdd) v(p0) v(f6) v(f0)
@@ -49,12 +49,12 @@ destroy all
 alterparam ramp=0
 alterparam code=0
 reset
-tran 10p 130n 0 50p
+tran 10p 100n 0 50p
 wrdata bracket_ref0.data v(p0)
 destroy all
 alterparam code=127
 reset
-tran 10p 80n 0 50p
+tran 10p 65n 0 50p
 wrdata bracket_ref127.data v(p0)
 .endc
 .end

@@ -14,6 +14,8 @@ from .measure import MeasureError
 OUTPUTS = [f"v(p{k})" for k in range(8)]
 PERIODS = 10
 LEAST_PERIODS = 3
+# The bracket reads five periods, which halves its windows in each of its 40 samples
+BRACKET_PERIODS = 5
 
 # Waits before a read: after the end of the supply ramp, and after a code step
 AFTER_RAMP = 0.3e-6
@@ -54,23 +56,23 @@ def _cut(time, waves, start, stop, names=OUTPUTS):
     return time[inside], [waves[name][inside] for name in names]
 
 
-def _reference(folder, bench, code, vdd):
+def _reference(folder, bench, code, vdd, periods=PERIODS):
     time, waves = measure.read_wrdata(folder / f"{bench}_ref{code}.data", ["v(p0)"])
-    return measure.frequency_mhz(time, waves["v(p0)"], vdd, PERIODS)
+    return measure.frequency_mhz(time, waves["v(p0)"], vdd, periods)
 
 
-def _settled_read(folder, bench, time, waves, windows, code, vdd):
+def _settled_read(folder, bench, time, waves, windows, code, vdd, periods=PERIODS):
     """Frequency at a code after the ramp or a step, refused unless it agrees with the operating point's.
 
-    A ring too slow for PERIODS periods in its window is read over what the window holds, down to
+    A ring too slow for its periods in the window is read over what the window holds, down to
     LEAST_PERIODS, so a ring far off its code's frequency still gives a figure for its row to judge.
     """
     start, stop = _window(windows, code)
     t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
     earliest = _earliest(time, waves, start)
     held = int(np.sum(measure.crossings(t, wave, vdd / 2) >= earliest)) - 1
-    read = measure.frequency_after_mhz(t, wave, vdd, max(min(PERIODS, held), LEAST_PERIODS), earliest)
-    error = measure.settling_error(read, _reference(folder, bench, code, vdd))
+    read = measure.frequency_after_mhz(t, wave, vdd, max(min(periods, held), LEAST_PERIODS), earliest)
+    error = measure.settling_error(read, _reference(folder, bench, code, vdd, periods))
     return read, error
 
 
@@ -100,7 +102,7 @@ def bracket(folder, vdd, target=192.0):
             # a sample that never started does not bracket; there is no read to settle
             figures[name] = 0.0
             continue
-        figures[name], error = _settled_read(folder, "bracket", time, waves, windows, code, vdd)
+        figures[name], error = _settled_read(folder, "bracket", time, waves, windows, code, vdd, BRACKET_PERIODS)
         figures[f"settle_error_f{code}_pct"] = 100 * error
     figures["bracketed"] = float(0 < figures["f_low_mhz"] < target < figures["f_high_mhz"])
     return figures
