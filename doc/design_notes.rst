@@ -740,48 +740,81 @@ temperature no longer outweighs the fall of the loads' |Vt|, so a smaller capaci
 coefficient positive. The loads' overdrive is the lever that is left. L = 1.5 to 2 raises it
 to about half of the swing, and more tail current carries the larger swing and the wire. The
 swing reaches about 1.24 V at ss, 1.62 V, where the node falls to about 0.3 V, so the tail
-unit was widened to 8/1 (with the ``ictl`` diode) to keep its saturation voltage low. The
-drawn cell has five 8/1 units, loads 3.7/1.5 and a 2/1 capacitor. At the ring bench's
-current for about 192 MHz at each corner (19.3, 23.3 and 19.2 uA at tt, slow and fast, the
-``ictl`` parameter of ``benches/ring.sp``), ``signoff sim signoff/saccade_ring.toml ring
---corner tt,slow,fast --samples 0 --at temp=20,80`` (extracted, at 18.9, 22.6 and 18.6 uA)
-gives:
+unit was widened to 8/1 (with the ``ictl`` diode) to keep its saturation voltage low.
 
-======  =============  =============  ==========  ========
-corner  f at 20 C      f at 80 C      ppm/K       swing
-======  =============  =============  ==========  ========
-tt      190.01 MHz     185.38 MHz     -406        1.12 V
-slow    187.78 MHz     182.49 MHz     -470        1.24 V
-fast    193.67 MHz     189.92 MHz     -323        1.06 V
-======  =============  =============  ==========  ========
+That cell (regular nfet_01v8 pair 3/0.3, 2/1 capacitor) met the coefficient window, but the
+trim at slow read 7.04% over the full range (179.3 MHz at 1.62 V, ``signoff sim
+signoff/saccade_ring.toml trim --corner tt,slow,fast``), and 2.96% at tt. At ss and fixed
+current the ring ran 187.2 MHz at 1.62 V and 207.3 MHz at 1.8 V (22 uA, ``... ring --corner
+slow --samples 0 --at vdd=1.62,1.8 --at ictl=22u``), about 60%/V. The ring's common mode
+sits about 0.6 V below VDD, and the pair's VGS at ss and 0 C left the tail node at 0.06 V
+at each crossing (scratch copy of the ring deck with the tail node saved), so the tails
+left saturation twice a period. An nfet_01v8_lvt pair gains about 0.2 V there. Its wider
+choices trade the supply share against the coefficient, which came partly from the same
+starved tails:
 
-All three lie inside the -150 to -500 ppm/K of the architecture's temperature plan. The slow
-corner is near its edge, because its tail is close to the edge of saturation. f rises as
-I_CTL^0.62 at tt, 0.42 at slow and 0.56 at fast between 18 and 22 uA (``... ring --corner
-tt,slow,fast --samples 0 --at ictl=18u,22u``). The low exponent at slow is the same
-headroom.
+=====================================  ============  ============================
+lvt pair, capacitor                    ss, %/V       ppm/K tt / slow / fast
+=====================================  ============  ============================
+regular 3/0.3, 2/1 (above)             +60           -406 / -470 / -323
+lvt 3/0.3, 2/1                         +21.5         -322 / n/a / -258
+lvt 6/0.3, 1.2/1                       +8.9          -59 / -179 / -23
+lvt 4.5/0.3, 1.6/1 (drawn)             +11.3         -178 / -297 / -125
+=====================================  ============  ============================
+
+(%/V at ss, 0 C, 22 uA between 1.62 and 1.8 V; ppm/K between 20 and 80 C at 19.3 uA at tt
+and fast and 22 uA at slow, the same commands.) The drawn cell has five 8/1 tail units, an
+nfet_01v8_lvt pair 4.5/0.3, loads 3.7/1.5 and a 1.6/1 capacitor, with the replica's pair
+device lvt 1.125/0.3. The coefficient at fast is short of the -150 ppm/K that the
+architecture's temperature plan asks for, and the trim then needs only TN = 2 there.
+
+The trim gives both rows at every corner with these sizes (``signoff sim
+signoff/saccade_ring.toml trim --corner tt,slow,fast``, extracted core):
+
+======  ==============  ==============  ==================  ======================
+corner  error at 1.8 V  full range      F, TN, TP           untrimmed slope
+======  ==============  ==============  ==================  ======================
+tt      0.30%           1.66%           46, 8, 0            -178 ppm/K
+slow    0.08%           1.84%           46, 13, 0           -241 ppm/K
+fast    0.43%           2.06%           50, 2, 0            -62 ppm/K
+======  ==============  ==============  ==================  ======================
+
+The ring bench's current for about 192 MHz at each corner is 19.1, 19.8 and 18.2 uA at tt,
+slow and fast (the ``ictl`` parameter of ``benches/ring.sp``), where ``signoff sim
+signoff/saccade_ring.toml ring --corner tt,slow,fast --samples 0`` reads 192.17, 192.17 and
+191.93 MHz with swings of 1.09, 1.17 and 0.96 V.
 
 The larger swing also turns the first-cut converter's lvt inputs on harder. ``signoff sim
 signoff/saccade_ring.toml conv --corner tt,slow,fast --samples 0`` (schematic converter
-driven by a schematic delay cell of the new sizes) gives 343, 436 and 306 ps of delay and
-20.6, 62.0 and 14.2 ps of skew, against 557 ps and 72 ps with the first-cut cell.
+driven by a schematic delay cell of the drawn sizes) gives 337, 413 and 301 ps of delay and
+12.9, 41.0 and 17.2 ps of skew, against 557 ps and 72 ps with the first-cut cell.
+
+A stuck state was found at ss, 1.62 V, 0 C and 30 uA (F = 127 with TN = TP = 0). Started
+from its operating point with 10 mV between a1 and b1, the core alone holds a1 at 1.59 V
+and does not oscillate (scratch copy of the ring deck, ``.ic`` of 0.975 and 0.965 V). The
+swing there is 1.32 V, so a stage whose inputs both sit at the low level, about 0.3 V, has
+its lvt pair below threshold and its outputs at VDD, and the next stage is held in turn.
+At 15, 19.8 and 25 uA the same start oscillates. The bracket bench's F = 127 reference,
+which starts from the operating point with a 2 uA kick, stays in this state in sample 1.
+This is open: the swing at high current must stay below about VDD minus the pair's
+threshold, or the ring needs a start that leaves this state.
 
 Circuit as drawn
 ~~~~~~~~~~~~~~~~
 
-* ``delay_cell``: nfet_01v8 pair 3/0.3; tail = 5 instances of the unit nfet_01v8 8/1
+* ``delay_cell``: nfet_01v8_lvt pair 4.5/0.3; tail = 5 instances of the unit nfet_01v8 8/1
   (the unit is the ``ictl`` diode, so the tail is 5 x I_CTL = 100 uA); symmetric loads of
   pfet_01v8_lvt 3.7/1.5, a diode beside a device at ``vctl``, on each side; one
-  pfet_01v8_lvt 2/1 MOS capacitor on each output, gate on the output, source, drain and
+  pfet_01v8_lvt 1.6/1 MOS capacitor on each output, gate on the output, source, drain and
   body at VDD. 13 MOSFETs. ``inp`` high gives ``outp`` high (non-inverting), so four
   stages and one crossed return make the inverting loop, T = 8 stage delays.
 * ``replica_bias``: nfet_01v8 8/1 diode at ``ictl`` (drain ``ictl``, gate ``vbn``; the two
   ports are one net, joined by a 1 um short of met1, ``sky130_fd_pr__res_generic_m1``, about
   1 Ohm). Half-cell replica at a quarter of the tail current: tail nfet 10/1 (5/4 of the
-  unit, 25 uA), pair device 0.75/0.3 with its gate at VDD, loads 0.925/1.5, all W/4 of the
-  cell's. 5-transistor OTA: pfet_01v8_lvt pair 4/1 (+ input ``vrep``, - input ``vctl``), nfet
+  unit, 25 uA), nfet_01v8_lvt pair device 1.125/0.3 with its gate at VDD, loads
+  0.925/1.5, all W/4 of the cell's. 5-transistor OTA: pfet_01v8_lvt pair 4/1 (+ input ``vrep``, - input ``vctl``), nfet
   mirror 2/2, lvt tail = 2 instances of the 4/2 bias diode, bias branch from ``vbn``
-  (nfet 0.8/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
+  (nfet 2.4/1, 3/10 of the unit, about 6 uA, for the slew of vctl after a ramp). Decoupling: ``vctl`` to VDD with a
   pfet_01v8_lvt 4x4 MOS capacitor (in inversion), ``vbn`` to VSS with an nfet_01v8 5x5. 15
   MOSFETs.
 * ``diff2cmos``: lvt PMOS inputs 0.84/0.35 with their sources at VDD, a 1:1 nfet mirror
@@ -1492,21 +1525,21 @@ Figures
 ``signoff sim signoff/saccade_ring.toml noise --corner C``, schematic, estimate from
 ``.noise``:
 
-==============================  ==========  ==========  ==========
-figure                          tt          slow        fast
-==============================  ==========  ==========  ==========
-pn_1mhz_dbc (total)             -86.8       -86.1       -87.5
-from the ring nodes             -95.2       -93.5       -93.0
-from the bias                   -87.5       -86.9       -88.9
-jitter_rms_ps                   5.97        7.11        7.93
-ring frequency                  203.8 MHz   206.4 MHz   199.2 MHz
-node capacitance                56.3 fF     41.9 fF     67.8 fF
-swing                           0.871 V     0.979 V     0.716 V
-ISF RMS                         0.663       0.707       0.791
-node noise at f0                2.80 pA/rtHz 2.67 pA/rtHz 3.02 pA/rtHz
-bias noise at 1 MHz (on I_CTL)  9.59 pA/rtHz 9.94 pA/rtHz 9.10 pA/rtHz
-d ln f / d ln I_CTL             0.61        0.65        0.55
-==============================  ==========  ==========  ==========
+================================ ============== ============== ==============
+figure                           tt             slow           fast
+================================ ============== ============== ==============
+pn_1mhz_dbc (total)              -86.8          -86.1          -87.5
+from the ring nodes              -95.2          -93.5          -93.0
+from the bias                    -87.5          -86.9          -88.9
+jitter_rms_ps                    5.97           7.11           7.93
+ring frequency                   203.8 MHz      206.4 MHz      199.2 MHz
+node capacitance                 56.3 fF        41.9 fF        67.8 fF
+swing                            0.871 V        0.979 V        0.716 V
+ISF RMS                          0.663          0.707          0.791
+node noise at f0                 2.80 pA/rtHz 2.67 pA/rtHz 3.02 pA/rtHz
+bias noise at 1 MHz (on I_CTL)   9.59 pA/rtHz 9.94 pA/rtHz 9.10 pA/rtHz
+d ln f / d ln I_CTL              0.61           0.65           0.55
+================================ ============== ============== ==============
 
 Both stretch rows are missed by far (-105 dBc/Hz and 2.5 ps). What sets them comes from
 the device contributions at tt, printed by a scratch run of the bench's deck (a one-point
