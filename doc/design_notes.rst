@@ -1536,8 +1536,8 @@ ring frequency                   203.8 MHz      206.4 MHz      199.2 MHz
 node capacitance                 56.3 fF        41.9 fF        67.8 fF
 swing                            0.871 V        0.979 V        0.716 V
 ISF RMS                          0.663          0.707          0.791
-node noise at f0                 2.80 pA/rtHz 2.67 pA/rtHz 3.02 pA/rtHz
-bias noise at 1 MHz (on I_CTL)   9.59 pA/rtHz 9.94 pA/rtHz 9.10 pA/rtHz
+node noise at f0                 2.80 pA/rtHz   2.67 pA/rtHz   3.02 pA/rtHz
+bias noise at 1 MHz (on I_CTL)   9.59 pA/rtHz   9.94 pA/rtHz   9.10 pA/rtHz
 d ln f / d ln I_CTL              0.61           0.65           0.55
 ================================ ============== ============== ==============
 
