@@ -736,7 +736,7 @@ tail units, loads (diode = vctl), capacitor     f at 20 C     ppm/K      swing
 =============================================  ============  =========  =======
 
 With 32 fF of wire that does not change with temperature, the lvt capacitor's rise with
-temperature no longer outweighs the fall of the loads' |Vt|, so a smaller capacitor turns the
+temperature no longer outweighs the fall of the loads' ``|Vt|``, so a smaller capacitor turns the
 coefficient positive. The loads' overdrive is the lever that is left. L = 1.5 to 2 raises it
 to about half of the swing, and more tail current carries the larger swing and the wire. The
 swing reaches about 1.24 V at ss, 1.62 V, where the node falls to about 0.3 V, so the tail
