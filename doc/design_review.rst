@@ -25,7 +25,7 @@ pending list.
        identical MOS capacitor in each cell, sized from a one-cell transient.
      - ``clock`` at tt (function_typical, span_low, span_high); the one-cell
        delay in the design notes
-     - Met on the schematic: 185.0 MHz at F = 64 at tt (CI run on 133f6f6); one-cell delay 640 ps.
+     - Met. With the drawn core's 32 fF of wire a node the cell was sized again (five 8/1 tail units, 100 uA, a 1.6/1 capacitor): function_typical, span_low and span_high are met at tt on the whole circuit with the extracted core (design notes, Sizing for the drawn wiring).
    * - DR2
      - Extracted core with the cells in the order dummy, 1, 2, 3, 4, dummy: the
        crossed return spans three pitches and loads stage 4 about 8% more, so
@@ -34,7 +34,7 @@ pending list.
      - Place the cells dummy, 1, 2, 4, 3, dummy and route every link on one
        layer at the length of two pitches; ring-node capacitances within 1%.
      - ``phases`` on the extracted core, 40 samples
-     - Partly met. The core is drawn in the order dummy, 1, 2, 4, 3, dummy with every link one met4 segment of 2.52 pitches (the port order does not allow two). The eight extracted ring-node capacitances agree within 0.13%, and the extracted core alone holds its spacing within 0.12 deg, but it runs near 123 MHz at 20 uA, so the phases bench still simulates the schematic (open).
+     - Met on the drawn core: the cells sit in the order dummy, 1, 2, 4, 3, dummy with every link one met4 segment of 2.52 pitches (the port order does not allow two). The eight extracted ring-node capacitances agree within 0.15% and core_phase_spacing is at most 0.09 deg at the three corners near 192 MHz. Every whole-circuit bench simulates the extracted core. phase_spacing over 40 samples is still missed, from the converters (DR9).
    * - DR3
      - Fast corner reading +12% at F = 64 with -500 ppm/K: a TN gain learnt at
        F = 64 is applied near 0.82 of that current and over-corrects to 1.2%.
@@ -55,7 +55,7 @@ pending list.
        carries tc1 and tc2 as a silicon case.
      - Uncompensated f(T) at three corners in the design notes; the model's
        silicon case
-     - Met on the schematic at fixed 20 uA: -290, -263 and -320 ppm/K at tt, slow and fast, -339 and -311 at tt with 1.62 and 1.98 V (ring bench, first converter). The model's silicon case is open.
+     - Partly met. At fixed current the ring moves -178, -297 and -125 ppm/K at tt, slow and fast with the drawn cell, so the fast corner is short of -150 ppm/K (pending, temperature_window). The model carries res_xhigh_po's tc1 and tc2 as a silicon case, and its trim closes within 1.0% at the corners run (model bench, silicon_trim_closes).
    * - DR5
      - At ss, 1.62 V, 0 C an OTA input at VEB near 0.75 V leaves 0.87 V, where
        a pfet_01v8 pair with ``|Vt|`` near 1.1 V cannot conduct, so the loops open
@@ -93,7 +93,7 @@ pending list.
      - Raise the characteristic voltage with the pair and load overdrive; run
        the delay cell's .noise before layout.
      - ``noise`` (stretch rows)
-     - Open: the noise bench is not built yet.
+     - Open, stretch. The noise bench estimates -86 to -88 dBc/Hz at 1 MHz and 6 to 8 ps of period jitter from .noise (design notes, Noise). The bias (flicker noise of the replica's tail and the ICTL diode) sets the phase noise at 1 MHz and the pair sets the jitter. The stretch rows gate nothing.
    * - R1
      - ctat_gen biased its OTA tail from its own vbc. With vbc following VDD at
        power-up the PMOS source and the tail are both off and the CTAT current
@@ -142,7 +142,7 @@ pending list.
        0.45 deg.
      - ``phases`` over 40 samples; ``conv`` over 40 samples (project rows
        conv_delay, conv_delay_sigma, conv_skew)
-     - Open. The first-cut converter stays in the circuit: conv_delay 557 ps, conv_delay_sigma 38.0 ps, conv_skew up to 72 ps, phase_spacing 12.3 deg worst of 40 tt samples. Three redesigns are recorded in the design notes. The AC-coupled one gave 309 ps, 21.2 ps, 25 ps at worst and 5.13 deg, but is not in the circuit. The resized delay cell reached a ring-node spacing sigma of 0.41 deg (20 tt samples) and is not in the circuit either (design notes, Ring core).
+     - Open. The first-cut converter stays in the circuit and is faster on the resized ring's larger swing: conv_delay 337 ps, conv_delay_sigma 17 ps, conv_skew up to 41 ps, phase_spacing 14.2 deg worst of 40 tt samples. Four designs are recorded in the design notes.
    * - DR10
      - Reads before the circuit settles: at tt the clock bench read 185.0 MHz
        at F = 64 against 193.8 MHz from the operating point, and F = 127 was
@@ -171,7 +171,7 @@ pending list.
        share recorded.
      - ``trim`` at three corners (error_full_pct); the block shares in the
        design notes
-     - Open. At the trimmed codes the frequency moves 6.5 to 8.1%/V over the corners, against 4%/V. The ring alone moves 6.3%/V at tt at fixed current. Longer tail units cut the ring's share but pushed its coefficient past -500 ppm/K (design notes, Supply at fixed current).
+     - Open. At the trimmed codes the frequency moves about 7.5 to 7.9%/V over the corners, against 4%/V, though trim_full_range is met at every corner. At ss the ring alone moves 11.3%/V at fixed current with the lvt pair, against about 60%/V with the regular pair that starved its tails (design notes, Sizing for the drawn wiring).
    * - DR13
      - Bracket at slow, sample 35 stopped with "timestep too small" at a Q2
        base, so the row could not be judged.
@@ -204,7 +204,7 @@ pending list.
      - An NMOS pair with its tail from vbn and an lvt PMOS mirror, or an
        AC-coupled self-biased inverter.
      - ``conv`` at three corners; ``phases``
-     - Open with the first-cut converter. The AC-coupled inverter was built (see DR9).
+     - Partly fixed by the ring: its swing is now about 1.1 V, so the first-cut converter's lvt inputs turn on harder (337 ps against 557 ps at tt). The converter rows are still missed (DR9).
    * - DR17
      - Duty budget: 50 ps of skew and 1% sigma put the worst of 320 outputs
        on the 54% limit.
@@ -212,7 +212,7 @@ pending list.
      - Skew at most 25 ps at every corner, ring and converter duty sigma at
        most 0.8%.
      - ``conv``; ``phases`` over 40 samples; ``ring`` at slow and fast
-     - Open. With the first-cut converter the duty over 40 tt samples reaches 45.85% and 55.19%, and the core alone 45.0% and 56.7% at fast and slow. The AC-coupled converter held 48.6 to 51.4% at tt and 47.4 to 51.4% at slow and fast.
+     - Open. Over 40 tt samples the duty ranges from 47.15% to 55.01% (duty_cycle_min met, duty_cycle_max missed in one sample), and the core alone from 45.77% to 54.73% at slow and fast.
    * - DR18
      - Two adjacent 52 ns windows differ by only 12% of the remaining error at
        a 0.4 us time constant, so a read 1.6% low passes a 0.2% check.
@@ -239,4 +239,4 @@ pending list.
        capacitances, at most 0.9% of a node's total.
      - The node-capacitance bench on the extracted core; the planted layout
        fault
-     - Met on the drawn core. The eight ring nodes extract 32.23 to 32.27 fF, a spread of 0.13% against 0.9%, and the planted fault (a4's link one pitch too long) fails the row.
+     - Met on the drawn core. The eight ring nodes extract 32.69 to 32.74 fF, a spread of 0.15% against 0.9%, and the planted fault (a4's link one pitch too long) fails the row.
