@@ -153,7 +153,7 @@ pending list.
        after a 0.2 us ramp and 0.1 us after a code step at every corner; the
        w=1 l=20 unit returns for the DNL.
      - ``clock`` and ``bracket`` settling checks; ``dac`` (freq_dac_dnl)
-     - Partly fixed. The w=1 l=20 unit is back with a driven line, freq_dac_dnl is 0.231 LSB (3-sigma, 40 tt samples), and every read at tt and fast settles within 0.03%. At slow the read after the ramp is still off (about -1.6%), so function_corners at slow and slow_start_bracket have no figure (open).
+     - Partly fixed. The w=1 l=20 unit is back with a driven line, and freq_dac_dnl is 0.231 LSB (3-sigma, 40 tt samples). Every read at F = 64 and every read after a code step settles at tt and fast. At slow the read after the ramp is still off (-23.1% at F = 64 on the clock bench), and at tt the F = 0 current read after a ramp is -0.58% off (pending, settling_slow).
    * - DR11
      - Trim at slow: gmin stepping put ctat_gen's R2 node at -11.5 kV at
        F = 68, TP = 16, 20 C, so both trim rows had no slow figure.
@@ -162,7 +162,7 @@ pending list.
        that direct iteration cannot solve goes to source stepping, which rises
        from zero; the refusal of a false root stays.
      - ``trim`` at slow
-     - Fixed. The trim deck turns gmin stepping off. Both trim rows are met at all three corners (0.28, 0.28 and 0.30% at 1.8 V, 1.63, 1.75 and 1.68% over the full range at tt, slow and fast).
+     - Fixed. The trim deck turns gmin stepping off. Both trim rows are met at all three corners on the extracted core (0.30, 0.08 and 0.43% at 1.8 V, 1.66, 1.84 and 2.06% over the full range at tt, slow and fast).
    * - DR12
      - Supply at tt after trim: 7.5%/V, 4.8%/V of it in the ring at fixed
        current.
