@@ -1513,8 +1513,9 @@ runs, without KLU:
 (cited in the module). The node noise at the ring frequency, the waveform's ISF and the
 charge C x A of the differential node give the 1/f^2 region and the period jitter for the
 four stages. The ISF is taken from the waveform in its closed form f'/(f'^2 + f''^2),
-which is exact for a sine and is refused above an RMS of 1, where a flattened wave makes
-it spike. The differential waveform is half-wave symmetric, so its ISF has no DC part and
+which is exact for a sine. Above an RMS of 1 the wave has flat parts, where f' and f''
+are both near zero and the closed form spikes. The bench then prints ``isf_flat_parts =
+1``, and its figures are upper estimates, because the spikes only add to the RMS. The differential waveform is half-wave symmetric, so its ISF has no DC part and
 the cells' own flicker noise is not upconverted. The bias noise moves every stage at
 once, so it is added as frequency modulation, L = (s f0 / I_CTL)^2 S_I / (2 df^2), with
 s the measured sensitivity and S_I the vctl noise referred to I_CTL at the offset.
@@ -1522,24 +1523,28 @@ s the measured sensitivity and S_I the vctl noise referred to I_CTL at the offse
 Figures
 ~~~~~~~
 
-``signoff sim signoff/saccade_ring.toml noise --corner C``, schematic, estimate from
-``.noise``:
+``signoff sim signoff/saccade_ring.toml noise --corner tt,slow,fast``, extracted core with
+the drawn cell, estimate from ``.noise``:
 
 ================================ ============== ============== ==============
 figure                           tt             slow           fast
 ================================ ============== ============== ==============
-pn_1mhz_dbc (total)              -86.8          -86.1          -87.5
-from the ring nodes              -95.2          -93.5          -93.0
-from the bias                    -87.5          -86.9          -88.9
-jitter_rms_ps                    5.97           7.11           7.93
-ring frequency                   203.8 MHz      206.4 MHz      199.2 MHz
-node capacitance                 56.3 fF        41.9 fF        67.8 fF
-swing                            0.871 V        0.979 V        0.716 V
-ISF RMS                          0.663          0.707          0.791
-node noise at f0                 2.80 pA/rtHz   2.67 pA/rtHz   3.02 pA/rtHz
-bias noise at 1 MHz (on I_CTL)   9.59 pA/rtHz   9.94 pA/rtHz   9.10 pA/rtHz
-d ln f / d ln I_CTL              0.61           0.65           0.55
+pn_1mhz_dbc (total)              -88.1          -89.1          -88.3
+from the ring nodes              -94.8          -94.7          -93.6
+from the bias                    -89.2          -90.5          -89.9
+jitter_rms_ps                    6.54           6.64           7.40
+ring frequency                   197.6 MHz      197.7 MHz      200.2 MHz
+node capacitance                 83.6 fF        76.9 fF        86.1 fF
+swing                            1.10 V         1.19 V         0.98 V
+ISF RMS (closed form)            1.21           1.29           1.17
 ================================ ============== ============== ==============
+
+The drawn cell's wave is flat for about a fifth of its period, so every figure in this
+table is an upper estimate (``isf_flat_parts = 1``). Masking the flat parts before the RMS
+moves the ISF from 1.21 to between 0.39 and 0.74 at tt, depending on the threshold
+(scratch script on the ring bench's stage-1 wave), so the estimate is not sharper than
+that. The first-cut cell on the schematic core gave -86.8, -86.1 and -87.5 dBc/Hz and 5.97,
+7.11 and 7.93 ps with a closed-form ISF of 0.66 to 0.79.
 
 Both stretch rows are missed by far (-105 dBc/Hz and 2.5 ps). What sets them comes from
 the device contributions at tt, printed by a scratch run of the bench's deck (a one-point

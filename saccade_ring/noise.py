@@ -113,7 +113,7 @@ def one_period(time, wave, periods):
 
 
 def isf(samples):
-    """RMS and DC value of the ISF of one period of a waveform, and its amplitude.
+    """RMS and DC value of the ISF of one period of a waveform, its amplitude, and whether it has flat parts.
 
     The waveform is normalised to f between -1 and 1, and Gamma(x) = f'(x) / (f'(x)^2 + f''(x)^2)
     with x the phase in radians.
@@ -135,12 +135,10 @@ def isf(samples):
     gamma = first / (first**2 + second**2)
     rms = float(np.sqrt(np.mean(gamma**2)))
 
-    # Where the wave flattens, f' and f'' are both near zero and the closed form spikes.
-    # A sine gives 0.707 and a steeper edge less, so a larger value is refused.
-    if rms > ISF_RMS_LIMIT:
-        raise NoiseError(f"the closed-form ISF gives an RMS of {rms:.3g}, above {ISF_RMS_LIMIT}: "
-                         "the waveform has flat parts that the closed form cannot take")
-    return rms, float(np.mean(gamma)), float(amplitude)
+    # Where the wave flattens, f' and f'' are both near zero and the closed form spikes. A sine
+    # gives 0.707 and a steeper edge less, so a larger value marks flat parts, on which the
+    # closed form overstates the ISF. The estimate is then an upper one, and says so.
+    return rms, float(np.mean(gamma)), float(amplitude), rms > ISF_RMS_LIMIT
 
 
 # RING

@@ -244,7 +244,7 @@ def run(folder, header, netlist):
         bias_frequency, bias_density = spectrum(session, "v(cvctl)", "icell", folder, "bias_noise")
         log.write(f"CPU time of the bench: {time.process_time():.1f} s\n")
 
-    isf_rms, isf_dc, amplitude = noise.isf(samples)
+    isf_rms, isf_dc, amplitude, flat = noise.isf(samples)
     ring = Ring(1 / period, amplitude, ring_capacitance, isf_rms, isf_dc)
     node = noise.split_density(node_frequency, node_density, ring.frequency_hz)
     bias_power = noise.density_at(bias_frequency, bias_density, noise.OFFSET_HZ)
@@ -265,6 +265,7 @@ def run(folder, header, netlist):
         "cell_node_cap_ff": 2e15 * cell_capacitance,
         "isf_rms": isf_rms,
         "isf_dc": isf_dc,
+        "isf_flat_parts": float(flat),
         "node_white_pa_rthz": 1e12 * math.sqrt(node.white),
         "node_flicker_corner_khz": 1e-3 * node.corner_hz,
         "bias_1mhz_pa_rthz": 1e12 * math.sqrt(bias_power),
@@ -285,7 +286,7 @@ def main():
     except (SimulationError, NoiseError, BenchError, OSError) as error:
         sys.exit(f"noise bench: {error}")
 
-    print("estimate from .noise of one delay cell at the ring's crossing (no periodic noise analysis)")
+    print("estimate from .noise of one delay cell at the ring's crossing (no periodic noise analysis), an upper one where isf_flat_parts = 1")
     for name, value in figures.items():
         if not math.isfinite(value):
             sys.exit(f"noise bench: {name} is {value}")

@@ -21,7 +21,8 @@ def slope_per_decade(function, offset):
 # ANALYTIC CASE
 
 def test_sine_isf():
-    rms, dc, amplitude = noise.isf(1.3 + 0.8 * np.cos(PHASE))
+    rms, dc, amplitude, flat = noise.isf(1.3 + 0.8 * np.cos(PHASE))
+    assert not flat
     assert rms == pytest.approx(math.sqrt(0.5), rel=1e-6)
     assert dc == pytest.approx(0, abs=1e-9)
     assert amplitude == pytest.approx(0.8)
@@ -29,13 +30,13 @@ def test_sine_isf():
 
 def test_isf_of_a_faster_edge_is_smaller():
     # tanh(2 cos x) crosses zero about twice as steeply as a sine of the same amplitude
-    rms, _, _ = noise.isf(np.tanh(2 * np.cos(PHASE)))
-    assert 0.4 < rms < 0.6
+    rms, _, _, flat = noise.isf(np.tanh(2 * np.cos(PHASE)))
+    assert 0.4 < rms < 0.6 and not flat
 
 
-def test_isf_of_a_clipped_wave_fails():
-    with pytest.raises(NoiseError):
-        noise.isf(np.clip(3 * np.cos(PHASE), -1, 1))
+def test_isf_of_a_clipped_wave_is_marked_flat():
+    rms, _, _, flat = noise.isf(np.clip(3 * np.cos(PHASE), -1, 1))
+    assert flat and rms > noise.ISF_RMS_LIMIT
 
 
 def test_white_noise_by_hand():
