@@ -1546,7 +1546,7 @@ moves the ISF from 1.21 to between 0.39 and 0.74 at tt, depending on the thresho
 that. The first-cut cell on the schematic core gave -86.8, -86.1 and -87.5 dBc/Hz and 5.97,
 7.11 and 7.93 ps with a closed-form ISF of 0.66 to 0.79.
 
-Both stretch rows are missed by far (-105 dBc/Hz and 2.5 ps). What sets them comes from
+Both stretch rows are missed by far (-105 dBc/Hz and 2.5 ps). What set them with the first-cut cell came from
 the device contributions at tt, printed by a scratch run of the bench's deck (a one-point
 ``noise`` at 204 MHz on the node and at 1 MHz on vctl, then ``print all``):
 
