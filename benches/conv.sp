@@ -4,9 +4,9 @@
 .include ../spice/diff2cmos.spice
 .include fixture.spice
 
-* The drive's swing is the ring's own at each corner (0.97, 0.87 and 0.72 V at slow, tt
+* The drive's swing is the ring's own at each corner (1.17, 1.09 and 0.96 V at slow, tt
 * and fast), so the first cell switches as a ring stage does.
-.param sw = {vdd < 1.7 ? 0.97 : (vdd > 1.9 ? 0.72 : 0.87)}
+.param sw = {vdd < 1.7 ? 1.17 : (vdd > 1.9 ? 0.96 : 1.09)}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -32,10 +32,13 @@ xconv vconv vss bp bn out diff2cmos
 xswap vdd vss bn bp outs diff2cmos
 xload out vdd vss output_load
 xloads outs vdd vss output_load
-cwp bp vss 3f
-cwn bn vss 3f
-cwap ap vss 3f
-cwan an vss 3f
+
+* WIRING
+* 32 fF a node, the drawn core's links and converter taps
+cwp bp vss 32f
+cwn bn vss 32f
+cwap ap vss 32f
+cwan an vss 32f
 
 .options method=gear
 .control

@@ -16,8 +16,8 @@ proc delay_cell {} {
         p [list \
             [list mlcp $pfet_lvt 3.7 1.5 1 vctl {vdd outp}] \
             [list mldp $pfet_lvt 3.7 1.5 1 outp {vdd outp}] \
-            [list mcp  $pfet_lvt 1.6 1 1 outp {vdd vdd}] \
-            [list mcn  $pfet_lvt 1.6 1 1 outn {vdd vdd}] \
+            [list mcp  $pfet_lvt 1.3 1 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 1.3 1 1 outn {vdd vdd}] \
             [list mldn $pfet_lvt 3.7 1.5 1 outn {outn vdd}] \
             [list mlcn $pfet_lvt 3.7 1.5 1 vctl {outn vdd}]] \
         n [list \
@@ -44,8 +44,8 @@ proc diff2cmos {} {
     global pfet pfet_lvt nfet
     set devices [list \
         p [list \
-            [list mpa  $pfet_lvt 0.84 0.35 1 inn {vdd ca}] \
-            [list mpb  $pfet_lvt 0.84 0.35 1 inp {cm vdd}] \
+            [list mpa  $pfet_lvt 1.2 0.35 1 inn {vdd ca}] \
+            [list mpb  $pfet_lvt 1.2 0.35 1 inp {cm vdd}] \
             [list mi1p $pfet 0.84 0.15 1 ca {vdd cb}] \
             [list mi2p $pfet 1 0.15 1 cb {out vdd}]] \
         n [list \

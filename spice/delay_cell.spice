@@ -30,6 +30,6 @@ XMLCN outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.7 l=1.5 as=1.073 ad=1.07
 
 * NODE CAPACITORS
 * lvt PMOS to VDD; W trims the period to 192 MHz with the drawn wiring
-XMCP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
-XMCN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMCP vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XMCN vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends delay_cell
