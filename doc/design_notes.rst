@@ -741,7 +741,7 @@ coefficient positive. The loads' overdrive is the lever that is left. L = 1.5 to
 to about half of the swing, and more tail current carries the larger swing and the wire. The
 swing reaches about 1.24 V at ss, 1.62 V, where the node falls to about 0.3 V, so the tail
 unit was widened to 8/1 (with the ``ictl`` diode) to keep its saturation voltage low. The
-drawn cell has five 8/1 units, loads 3.7/1.5 and a 2/1 capacitor. At the ring bench's
+cell of these runs has five 8/1 units, loads 3.7/1.5 and a 2/1 capacitor. At the ring bench's
 current for about 192 MHz at each corner (19.3, 23.3 and 19.2 uA at tt, slow and fast, the
 ``ictl`` parameter of ``benches/ring.sp``), ``signoff sim signoff/saccade_ring.toml ring
 --corner tt,slow,fast --samples 0 --at temp=20,80`` (extracted, at 18.9, 22.6 and 18.6 uA)
@@ -769,10 +769,10 @@ driven by a schematic delay cell of the new sizes) gives 343, 436 and 306 ps of 
 Circuit as drawn
 ~~~~~~~~~~~~~~~~
 
-* ``delay_cell``: nfet_01v8 pair 3/0.3; tail = 5 instances of the unit nfet_01v8 8/1
+* ``delay_cell``: nfet_01v8_lvt pair 4.5/0.3; tail = 5 instances of the unit nfet_01v8 8/1
   (the unit is the ``ictl`` diode, so the tail is 5 x I_CTL = 100 uA); symmetric loads of
   pfet_01v8_lvt 3.7/1.5, a diode beside a device at ``vctl``, on each side; one
-  pfet_01v8_lvt 2/1 MOS capacitor on each output, gate on the output, source, drain and
+  pfet_01v8_lvt 1.3/1 MOS capacitor on each output, gate on the output, source, drain and
   body at VDD. 13 MOSFETs. ``inp`` high gives ``outp`` high (non-inverting), so four
   stages and one crossed return make the inverting loop, T = 8 stage delays.
 * ``replica_bias``: nfet_01v8 8/1 diode at ``ictl`` (drain ``ictl``, gate ``vbn``; the two
@@ -784,8 +784,8 @@ Circuit as drawn
   (nfet 0.8/1, 1/10 of the unit, about 2 uA). Decoupling: ``vctl`` to VDD with a
   pfet_01v8_lvt 4x4 MOS capacitor (in inversion), ``vbn`` to VSS with an nfet_01v8 5x5. 15
   MOSFETs.
-* ``diff2cmos``: lvt PMOS inputs 0.84/0.35 with their sources at VDD, a 1:1 nfet mirror
-  1/0.5 and two inverters (see Converter below). 8 MOSFETs.
+* ``diff2cmos``: lvt PMOS inputs 1.2/0.35 with their sources at VDD, a 1:1 nfet mirror
+  1/0.5 and two inverters (see Converter, fourth design). 8 MOSFETs.
 * ``ring_core``: replica_bias, stages xs1..xs4, dummies xd0 and xd5 (tail gate, inputs at
   VSS and ``vctl`` at VDD: off, on no ring node), eight converters (P[k] from stage k+1's
   (outp, outn), P[k+4] from the same pair swapped) and two static end converters xcd0 and
@@ -944,6 +944,9 @@ show the operating point converged (by gmin stepping at some corners).
 
 Converter
 ~~~~~~~~~
+
+This AC-coupled design was tried on the schematic core. The drawn converter is the
+PMOS-input design of Converter, fourth design.
 
 Each ring node drives a MIM coupling capacitor into a CMOS inverter whose input is held
 at its own trip point by a poly resistor from its output. At DC the capacitor blocks the
@@ -1121,7 +1124,8 @@ at the corner, so the cell under test gives the converter the ring's own edge. T
 drive starts balanced and opens to the full swing over 1 ns, so the converters' bias
 starts where the ring's does, and the figures are read on edges after 55 ns. The
 converter hangs on that cell's outputs beside the next cell, a second converter with
-swapped inputs and the 3 fF wire estimate, and drives ``output_load``. It prints
+swapped inputs and a wire capacitor on each node, and drives ``output_load``. The wire was
+3 fF in this round and is 32 fF since the core was drawn. It prints
 ``delay_ps`` (mean of rise and fall), ``delay_rise_ps``, ``delay_fall_ps``, ``skew_ps``
 (their difference) and ``current_ua`` (its own supply, load charging included). The
 sigma row is on the rising delay, because the phase spacing is taken on rising edges
@@ -1156,7 +1160,147 @@ In every variant the lvt PMOS mirror sets the matching: its Vt coefficient is
 20 to 30 mV of offset at the ring's slope of about 1 mV/ps (differential, at the
 crossing), which is 20 ps and more. The converter needs gain ahead of any lvt mirror,
 or a structure without one. An AC-coupled inverter with resistive self-bias cancels its
-own trip-point offset. It is the present design (Converter, above).
+own trip-point offset. It was the next design (Converter, above).
+
+Converter, fourth design
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fourth design keeps the first cut's topology and widens its inputs. Two lvt PMOS
+(1.2/0.35) have their sources at VDD and their gates on the ring nodes. ``inn`` pulls
+``ca`` up directly, and ``inp`` pulls it down through a 1:1 nfet mirror (1/0.5). Two
+inverters (0.42/0.84 and 0.8/1 at L = 0.15) drive ``out``. The ring nodes swing from
+about 0.6 V to 1.72 V at tt, so each input turns fully on at its low level and needs no
+bias, and ``diff2cmos`` keeps its five ports. Both inputs see one 1.2/0.35 gate.
+
+The converter bench (``benches/conv.sp``) now carries 32 fF on each node of the driven
+cell, as the drawn core does, and drives that cell with the ring's present swing (1.17,
+1.09 and 0.96 V at slow, tt and fast). With 3 fF the cell under test crossed at
+2.39 mV/ps (differential), against 1.36 mV/ps with 32 fF, so the bench read the first cut
+as faster and better matched than it is in the core. The figures below are all taken
+with 32 fF.
+
+Converter figures, ``signoff sim signoff/saccade_ring.toml conv --corner tt,slow,fast
+--samples 0`` (schematic converter and delay cell):
+
+===========================  ======  =========  =========  =========  ==========
+converter                    corner  delay ps   rise ps    fall ps    current uA
+===========================  ======  =========  =========  =========  ==========
+first cut (inputs 0.84)      tt      395.7      396.6      394.8      25.0
+first cut (inputs 0.84)      slow    503.4      487.6      519.2      17.6
+first cut (inputs 0.84)      fast    337.6      356.1      319.2      37.6
+fourth design (inputs 1.2)   tt      349.4      348.0      350.7      32.4
+fourth design (inputs 1.2)   slow    443.5      430.4      456.6      22.9
+fourth design (inputs 1.2)   fast    298.8      310.0      287.6      47.6
+===========================  ======  =========  =========  =========  ==========
+
+The skew is 1.8, 31.6 and 36.9 ps for the first cut and 2.6, 26.2 and 22.4 ps for the
+fourth design at tt, slow and fast. The first cut's row was taken with the 1.6/1 delay
+cell capacitor.
+
+Over 40 tt samples, ``signoff sim signoff/saccade_ring.toml conv --corner tt --samples
+40 -j 2`` (schematic, the same seeds for both):
+
+===========================  ===========  ===========  ===========  ==========
+converter                    rise sigma   fall sigma   mean sigma   worst skew
+===========================  ===========  ===========  ===========  ==========
+first cut (inputs 0.84)      25.96 ps     28.18 ps     10.19 ps     165.6 ps
+fourth design (inputs 1.2)   21.91 ps     23.18 ps     8.56 ps      142.5 ps
+===========================  ===========  ===========  ===========  ==========
+
+Rise and fall move in opposite directions in each sample, so the spread is an input
+offset. A 10 mV source in series with ``inp`` (scratch copy of the bench, tt) moves the
+rising delay by -5.6 ps and the falling delay by +10.4 ps in the first cut. The inputs'
+Vt mismatch (10.9 mV um for pfet_01v8_lvt) gives 28 mV of pair offset at 0.84/0.35 and
+24 mV at 1.2/0.35, which accounts for most of the measured sigma. Halving it needs four
+times the gate area on the ring nodes, which the delay cell's capacitor cannot give
+back.
+
+Sizing runs on a scratch copy of the bench (tt, no mismatch, schematic, current over
+50 to 60 ns; the last column is the shift of the rising and falling delays for 10 mV on
+``inp``):
+
+===================================================================  =============  ==========  ================
+variant                                                              rise / fall    current     10 mV on inp
+===================================================================  =============  ==========  ================
+first cut: lvt inputs 0.84/0.35, mirror 1/0.5                        397 / 395 ps   24.3 uA     -5.6 / +10.4 ps
+lvt inputs 1.2/0.35 (drawn)                                          350 / 352 ps   31.6 uA     -5.9 / +10.1 ps
+lvt inputs 1.5/0.5                                                   428 / 440 ps   24.6 uA
+mirror 2/0.5                                                         463 / 456 ps   25.4 uA
+first inverter 0.84/1.68                                             446 / 448 ps   24.9 uA
+nfet_01v8 inputs 0.42/1 at VSS, lvt PMOS mirror 0.84/0.5             461 / 422 ps   23.5 uA     -11.4 / +5.6 ps
+nfet_01v8 inputs 0.84/1, lvt mirror 1.68/0.5                         408 / 378 ps   41.7 uA
+nfet_01v8_lvt inputs 0.42/0.5, lvt mirror 0.84/0.5                   334 / 276 ps   41.8 uA
+nfet_01v8 inputs 0.84/1, pfet_01v8 mirror 1.68/0.5                   478 / 381 ps   30.9 uA
+nfet_01v8_lvt pair 2/0.5, tail 8/1 from ``vbn``, lvt mirror 1/0.5    305 / 400 ps   22.1 uA     -9.3 / +8.9 ps
+===================================================================  =============  ==========  ================
+
+Every variant slews its high-impedance node (``ca``, or the pair's output) over most of
+the supply with 10 to 40 uA into a few fF, and that takes 300 ps or more. The NMOS pair
+with its tail from ``vbn`` has the better matching (5.46 mV um and a pair in moderate
+inversion). Its output falls to near VSS, because once the mirror is off nothing holds
+the output and the tail node up against the tail device, and it showed 95 ps of skew. It
+needs a ``vbn`` port and was not drawn.
+
+Ring retune
+^^^^^^^^^^^
+
+The wider inputs add about 0.25 um2 of lvt gate to each ring node, which took the ring
+from 192.49 to 188.46 MHz at tt, 20 C. The delay cell's capacitor (``XMCP``, ``XMCN``)
+went from 1.6/1 to 1.3/1 (192.27 MHz). The coefficient at fixed current, ``signoff sim
+signoff/saccade_ring.toml ring --corner tt,slow,fast --samples 0 --at temp=20,80``
+(extracted core, at 19.1, 19.8 and 18.2 uA), is (f80 - f20) / f20 / 60 K:
+
+======  ==================================  ==================================
+corner  first cut, capacitor 1.6/1          fourth design, capacitor 1.3/1
+======  ==================================  ==================================
+tt      192.49 / 190.50 MHz, -172 ppm/K     192.27 / 190.54 MHz, -150 ppm/K
+slow    191.05 / 188.40 MHz, -231 ppm/K     190.81 / 188.35 MHz, -215 ppm/K
+fast    193.14 / 192.06 MHz, -93 ppm/K      192.96 / 192.17 MHz, -68 ppm/K
+======  ==================================  ==================================
+
+The smaller capacitor is the cell's temperature lever, so the coefficient moves toward
+zero. The fast corner was already outside the -150 to -500 ppm/K of the temperature plan
+with the first cut, and tt now sits on its edge.
+
+Layout and whole-circuit figures
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Only the device table of the layout script changed (``mpa`` and ``mpb`` at 1.2/0.35,
+``mcp`` and ``mcn`` at 1.3/1), so the converter row and its equal-length taps are as
+before. ``signoff run signoff/ring_core.toml`` passes DRC, LVS and the node capacitance
+row (spread 0.147%, mean 32.7 fF of wire a node).
+
+``signoff sim signoff/saccade_ring.toml ring --corner slow,fast --samples 10 -j 2``
+(extracted core) gives a worst spacing of 11.97 deg (18 of 20 samples over 3 deg), and
+duty from 47.63 to 54.03% (one sample over 54%, at slow).
+
+``signoff sim signoff/saccade_ring.toml phases --corner tt --samples 40 -j 2`` (whole
+circuit, extracted core) gives:
+
+===========================  ========================  ==================
+converter                    worst spacing error       duty
+===========================  ========================  ==================
+first cut (inputs 0.84)      14.2 deg, 38 of 40 over   47.2 to 55.0%
+fourth design (inputs 1.2)   9.66 deg, 37 of 40 over   47.87 to 53.72%
+===========================  ========================  ==================
+
+The spacing error over the 40 samples has a sigma of 1.99 deg. The fourth design meets
+both duty rows and misses the spacing row. It is better than the first cut on both
+figures, and it is the design in ``spice/diff2cmos.spice``.
+
+Design failures
+^^^^^^^^^^^^^^^
+
+1. The converter bench read 337 ps and 17.2 ps of rising-delay sigma for the first cut,
+   while the whole circuit showed about four times that spread. Cause: the bench put
+   3 fF on each ring node against the drawn core's 32 fF, so its crossing was nearly
+   twice as steep. Fix: 32 fF on every node and the ring's present swing in the drive.
+2. Wider inputs (1.2/0.35) lowered the ring to 188.46 MHz at tt. Fix: delay cell
+   capacitor 1.6/1 to 1.3/1.
+3. The fourth design draws 47.6 uA at the fast corner, over the 40 uA of the
+   architecture, and its skew at slow is 26.2 ps. Open.
+4. No variant of this round reaches 150 ps or 6 ps of sigma. Cause: a rail-to-rail
+   high-impedance node slewed by tens of uA, and the lvt PMOS inputs' Vt mismatch. Open.
 
 Ring bench
 ~~~~~~~~~~

@@ -5,9 +5,9 @@
 * INPUT STAGE
 * The ring swings down from VDD by the replica's swing, so lvt PMOS with their
 * sources at VDD switch on that swing with no tail and no bias. Their on-current
-* follows the ring's own load devices from corner to corner. W = 1.2 is the widest
-* that the delay cell's capacitor can give back at its 0.42 um floor, and the inputs'
-* Vt mismatch sets the converter's timing spread.
+* follows the ring's own load devices from corner to corner. Vt mismatch of this pair sets
+* most of the timing spread, so W is 1.2 rather than 0.84. The extra gate on each
+* ring node is given back by the delay cell's capacitor.
 XMPA ca inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
 XMPB cm inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 as=0.348 ad=0.348 ps=2.98 pd=2.98
 
