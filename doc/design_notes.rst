@@ -781,6 +781,20 @@ slow    0.08%           1.84%           46, 13, 0           -241 ppm/K
 fast    0.43%           2.06%           50, 2, 0            -62 ppm/K
 ======  ==============  ==============  ==================  ======================
 
+With the fourth converter and the 1.3/1 capacitor the same command gives:
+
+======  ==============  ==============  ==================  ======================
+corner  error at 1.8 V  full range      F, TN, TP           untrimmed slope
+======  ==============  ==============  ==================  ======================
+tt      0.26%           1.97%           48, 7, 0            -155 ppm/K
+slow    0.17%           1.69%           47, 12, 0           -224 ppm/K
+fast    0.30%           1.71%           51, 1, 0            -37 ppm/K
+======  ==============  ==============  ==================  ======================
+
+At fast the ring is nearly flat at the trimmed current, so TN = 1 is enough. A sample whose
+ring comes out positive there needs TP, which the silicon case of the model shows to be
+weak (DR4).
+
 The ring bench's current for about 192 MHz at each corner is 19.1, 19.8 and 18.2 uA at tt,
 slow and fast (the ``ictl`` parameter of ``benches/ring.sp``), where ``signoff sim
 signoff/saccade_ring.toml ring --corner tt,slow,fast --samples 0`` reads 192.17, 192.17 and
