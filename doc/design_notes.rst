@@ -1888,27 +1888,33 @@ to 206.3 MHz at 20 uA (no wire estimate in that bench) with its spacing within 0
 Trim on mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make trim-mismatch`` (``tools/trim_mismatch.py --samples 10 --jobs 8``) trims each of ten
-fixed-seed tt samples on its own and sweeps it, on commit dc5c694 and the schematic. Every
-sample met both trim rows:
+``make trim-mismatch`` (``tools/trim_mismatch.py --samples 10 --jobs 8``, here with
+``--jobs 4``) trims each of ten fixed-seed tt samples on its own and sweeps it, on commit
+e5bc13a with the extracted core. Every sample met both trim rows, at worst 0.58% at 1.8 V
+and 2.26% over the full range:
 
 ====== =========== ============ ===== ===== ===== ====================
 sample error 1.8 V error full   F     TN    TP    untrimmed ppm/K
 ====== =========== ============ ===== ===== ===== ====================
-1      0.37%       1.59%        43    18    0     -344
-2      0.28%       1.54%        46    18    0     -347
-3      0.19%       1.45%        39    19    0     -370
-4      0.26%       1.63%        41    18    0     -356
-5      0.19%       1.55%        42    19    0     -370
-6      0.14%       1.62%        45    18    0     -346
-7      0.23%       1.51%        44    18    0     -343
-8      0.16%       1.64%        44    18    0     -362
-9      0.08%       1.52%        46    18    0     -340
-10     0.11%       1.50%        43    17    0     -351
+1      0.16%       1.79%        49    7     0     -145
+2      0.17%       1.83%        52    5     0     -116
+3      0.24%       2.03%        38    11    0     -238
+4      0.58%       2.24%        57    4     0     -89
+5      0.27%       2.04%        47    8     0     -184
+6      0.48%       2.26%        40    10    0     -231
+7      0.47%       2.16%        50    6     0     -141
+8      0.52%       2.17%        53    5     0     -126
+9      0.30%       2.04%        45    8     0     -174
+10     0.17%       1.72%        54    5     0     -106
 ====== =========== ============ ===== ===== ===== ====================
 
-A sample's trim takes about 11 CPU-minutes. Sample 3 took about 36 minutes, because one
-of its sweep points at 1.98 V stepped slowly; it was not traced.
+The full-range figures sit closer to the 2.5% limit than at the corners, because the
+supply moves the trimmed frequency about 7.5%/V (pending, supply). The first run of this
+record on the same sizes with the first-cut converter (commit 2fdc16e) met both rows in 9
+samples and gave no figure in sample 9, where the trim's TP probe at F = 36, TP = 16 and
+20 C landed on a false operating point of ctat_gen (R2's node -13.8 kV from VEB), which
+the trim bench refuses. With the present converter sample 9 trims to F = 45 and meets both
+rows. The false root itself is still reachable at TP = 16 (pending, trim_false_root).
 
 Reads after a ramp or a code step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1916,8 +1922,8 @@ Reads after a ramp or a code step
 The clock and bracket benches run the circuit once from a supply ramp and then, in the
 same deck and sample, once more from the operating point at each code (``alterparam
 ramp=0`` and ``reset``). ``saccade_ring/figures.py`` takes each read over the last 10
-periods of its window, starting no earlier than 0.3 us after the end of the ramp or
-0.1 us after the code step, and refuses the run when the read differs from the same code
+periods of its window (5 in the bracket bench, whose 40 samples are most of CI's cost),
+starting no earlier than 0.3 us after the end of the ramp or 0.1 us after the code step, and refuses the run when the read differs from the same code
 started from its operating point by more than 0.2%. A ring too slow for 10 periods in its
 window is read over what the window holds, down to 3 periods, so a wrong code still gives
 a figure for its row to judge. With the first cut the clock bench read 185.0 MHz at
