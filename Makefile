@@ -8,12 +8,12 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all clock unit signoff test trim-mismatch crossings layout layout-png model-records plots
 
-# Whole circuit at tt without mismatch: frequency, phases and duty cycles
-all:
+# Whole circuit at tt without mismatch, with the drawn core extracted: frequency, phases and duty cycles
+all: layout
 	$(SIM) phases --corner tt --samples 0 --out $(MAIN)
 	@$(PYTHON) -m saccade_ring.figures table $(MAIN)/spec/phases/tt 1.8
 
-clock:
+clock: layout
 	$(SIM) clock --corner tt
 
 test: unit signoff
@@ -27,7 +27,7 @@ signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Recorded outside CI: the full trim on the fixed-seed mismatch set, at each corner
-trim-mismatch:
+trim-mismatch: layout
 	$(PYTHON) tools/trim_mismatch.py --samples 10 --jobs 8 --out build/trim_mismatch.csv
 
 # Recorded outside CI: each block's shortest bench at the crossings of the ranges
@@ -42,7 +42,7 @@ MODEL_PARAMS := $(foreach corner,tt slow fast,build/model/spec/model/$(corner)/m
 model-records: $(MODEL_PARAMS)
 	$(PYTHON) tools/model_records.py $(MODEL_PARAMS) --out build/model_records
 
-$(MODEL_PARAMS) &:
+$(MODEL_PARAMS) &: build/layout/ring_core.gds
 	$(SIM) model --corner tt,slow,fast -j 2 --out build/model
 
 # Datasheet plots from named runs. RUN holds the spec/ folder of a whole-circuit run (trim at every
