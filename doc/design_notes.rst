@@ -1864,26 +1864,27 @@ Range crossings
 replica_loop, iref_loop, dac, conv and ring) once at four crossings of the ranges, which
 ``tools/crossings.toml`` adds to the locked corners: ss at 1.98 V and 0 C, ff at 1.62 V and
 100 C with low passives, ss at 1.62 V and 0 C with low passives, and ff at 1.98 V and
-100 C with high passives. Every block worked at every crossing. The worst figures were:
+100 C with high passives. Every block worked at every crossing. The worst figures, run again
+on commit b70b3f5 with the drawn cell and the fourth converter, were:
 
 ====================== ================= =====================
 figure                 worst             crossing
 ====================== ================= =====================
 PTAT loop margin       88.2 deg          ff, 1.62 V, 100 C
 CTAT loop margin       62.6 deg          ss, 1.98 V, 0 C
-replica loop margin    78.2 deg          ss, low passives
+replica loop margin    76.9 deg          ss, low passives
 reference loop margin  52.0 deg          ss, low passives
 PTAT start-up          3.96 us           ss, low passives
 CTAT start-up          1.86 us           ss, low passives
 DAC bit error          0.087%            ss, low passives
-converter delay        710 ps            ss, low passives
-converter skew         72 ps             ff, high passives
+converter delay        443 ps            ss, low passives
+converter skew         26.2 ps           ss, low passives
 ====================== ================= =====================
 
 The reference loop has its least margin where the pin's MIM capacitor and the
 res_high_po bias are both low, and keeps 7 deg above its row. The converter misses its
-rows at every crossing, as at the corners, and stays listed. The ring alone ran at 199.5
-to 206.3 MHz at 20 uA (no wire estimate in that bench) with its spacing within 0.001 deg.
+rows at every crossing, as at the corners, and stays listed. The ring alone ran at 186.4
+to 197.8 MHz at the ring bench's currents (extracted core), with its spacing within 0.064 deg.
 
 Trim on mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~
