@@ -53,10 +53,10 @@ SOURCE ?= schematic
 LABEL ?= $(RUN)
 PLOTS := $(PYTHON) doc/plots.py
 plots:
-	$(PLOTS) temperature $(RUN) --untrimmed $(RECORDS)/f_vs_temperature.csv --source $(SOURCE) \
+	$(PLOTS) temperature $(RUN) --untrimmed $(RECORDS)/f_vs_temperature.csv --source "$(SOURCE)" \
 		--label "$(LABEL)" --out doc/f_temperature.png
 	$(PLOTS) code $(RECORDS)/f_vs_code.csv --source model --label "$(RECORDS)/f_vs_code.csv" --out doc/f_code.png
-	$(PLOTS) phases $(RUN) --source $(SOURCE) --label "$(LABEL)" --out doc/phases.png
+	$(PLOTS) phases $(RUN) --source "$(SOURCE)" --label "$(LABEL)" --out doc/phases.png
 
 # ring_core drawn from its script; the GDS and Magic's cells stay in build/layout
 layout: build/layout/ring_core.gds

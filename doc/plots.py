@@ -16,7 +16,8 @@ from saccade_ring.trim import F_MAX, TARGET_MHZ  # noqa: E402
 from saccade_ring.trim_bench import SWEEP_TEMPS, SWEEP_VDDS  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "saccade_ring.limits.toml"
-SOURCES = ("model", "schematic", "extracted")
+SOURCES = ("model", "schematic", "extracted", "extracted core")
+CONFIG = ROOT / "signoff" / "saccade_ring.toml"
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 STYLES = {1.62: ":", 1.8: "-", 1.98: "--"}
@@ -192,7 +193,21 @@ def read_run_values(run, rows, corner=None, samples=None):
     return found, netlists
 
 
-def check_source(netlists, source, run):
+def core_is_extracted(config=CONFIG):
+    """Whether the configuration simulates ring_core from its layout, extracted with its capacitance."""
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return any(cell.get("name") == "ring_core" and cell.get("layout") and cell.get("parasitics") == "c"
+               for cell in cells)
+
+
+def check_source(netlists, source, run, config=CONFIG):
+    # signoff calls a whole-circuit row schematic while any block in it is, so the extracted
+    # core beside schematic blocks is told by the configuration
+    if source == "extracted core":
+        if netlists != {"schematic"} or not core_is_extracted(config):
+            raise PlotError(f"{run} ran on {', '.join(sorted(netlists))}, and {config} does not extract "
+                            "ring_core in a whole-circuit run, so it is not the extracted core")
+        return
     named = {NETLISTS.get(netlist, netlist) for netlist in netlists}
     if named != {source}:
         raise PlotError(f"{run} ran on {', '.join(sorted(netlists))}, not on the {source}")

@@ -220,3 +220,14 @@ def test_plot_refuses_records_without_a_corner(tmp_path):
     with pytest.raises(SystemExit, match="no untrimmed records at slow"):
         plots.main(["temperature", str(RUN), "--untrimmed", str(records), "--corners", "tt,slow",
                     "--source", "schematic", "--out", str(tmp_path / "temperature.png")])
+
+
+def test_extracted_core_needs_the_core_layout_key(tmp_path):
+    config = tmp_path / "models.toml"
+    config.write_text('[[cell]]\nname = "ring_core"\nlayout = "build/layout/ring_core.gds"\nparasitics = "c"\n')
+    plots.check_source({"schematic"}, "extracted core", "run", config)
+    config.write_text('[[cell]]\nname = "ring_core"\n')
+    with pytest.raises(plots.PlotError, match="not the extracted core"):
+        plots.check_source({"schematic"}, "extracted core", "run", config)
+    with pytest.raises(plots.PlotError):
+        plots.check_source({"layout"}, "extracted core", "run", config)
