@@ -34,7 +34,7 @@ pending list.
      - Place the cells dummy, 1, 2, 4, 3, dummy and route every link on one
        layer at the length of two pitches; ring-node capacitances within 1%.
      - ``phases`` on the extracted core, 40 samples
-     - Met on the drawn core: the cells sit in the order dummy, 1, 2, 4, 3, dummy with every link one met4 segment of 2.52 pitches (the port order does not allow two). The eight extracted ring-node capacitances agree within 0.15% and core_phase_spacing is at most 0.09 deg at the three corners near 192 MHz. Every whole-circuit bench simulates the extracted core. phase_spacing over 40 samples is still missed, from the converters (DR9).
+     - Met on the drawn core: the cells sit in the order dummy, 1, 2, 4, 3, dummy with every link one met4 segment of 2.52 pitches (the port order does not allow two). The eight extracted ring-node capacitances agree within 0.15% and core_phase_spacing is at most 0.058 deg at the three corners near 192 MHz. Every whole-circuit bench simulates the extracted core. phase_spacing over 40 samples is still missed, from the converters (DR9).
    * - DR3
      - Fast corner reading +12% at F = 64 with -500 ppm/K: a TN gain learnt at
        F = 64 is applied near 0.82 of that current and over-corrects to 1.2%.
@@ -55,7 +55,7 @@ pending list.
        carries tc1 and tc2 as a silicon case.
      - Uncompensated f(T) at three corners in the design notes; the model's
        silicon case
-     - Partly met. At fixed current the ring moves -178, -297 and -125 ppm/K at tt, slow and fast with the drawn cell, so the fast corner is short of -150 ppm/K (pending, temperature_window). The model carries res_xhigh_po's tc1 and tc2 as a silicon case, and its trim closes within 1.0% at the corners run (model bench, silicon_trim_closes).
+     - Partly met. At fixed current the ring moves -150, -215 and -68 ppm/K at tt, slow and fast with the drawn cell and the fourth converter, so tt sits on the -150 ppm/K edge and fast is outside the window (pending, temperature_window). The model carries res_xhigh_po's tc1 and tc2 as a silicon case, in which the trim closes within 0.46% at 1.8 V at every corner (CI on 577c05c).
    * - DR5
      - At ss, 1.62 V, 0 C an OTA input at VEB near 0.75 V leaves 0.87 V, where
        a pfet_01v8 pair with ``|Vt|`` near 1.1 V cannot conduct, so the loops open
@@ -85,7 +85,7 @@ pending list.
        0.15 us transients from the operating point, faults on short rows, and a
        measured cost table.
      - The cost table in the README; CI's time on a clean clone
-     - See DR14 and DR19. The 194 CPU-minutes were measured while other simulations shared the machine; the README's cost table is measured with nothing else running.
+     - See DR14 and DR19. The CI run on commit 577c05c took 117.7 CPU-minutes with nothing else running, 46 of them in the bracket bench.
    * - DR8
      - 4 x 60 uA in the ring gives about -103 dBc/Hz at 1 MHz, short of the
        -105 dBc/Hz stretch row.
@@ -93,7 +93,7 @@ pending list.
      - Raise the characteristic voltage with the pair and load overdrive; run
        the delay cell's .noise before layout.
      - ``noise`` (stretch rows)
-     - Open, stretch. The noise bench estimates -86 to -88 dBc/Hz at 1 MHz and 6 to 8 ps of period jitter from .noise (design notes, Noise). The bias (flicker noise of the replica's tail and the ICTL diode) sets the phase noise at 1 MHz and the pair sets the jitter. The stretch rows gate nothing.
+     - Open, stretch. The noise bench gives -88.1 to -89.1 dBc/Hz at 1 MHz and 6.5 to 7.4 ps of period jitter (CI on 577c05c). They are upper estimates from .noise, because the drawn cell's flat-topped wave makes the closed-form ISF spike (design notes, Noise). The bias sets the phase noise at 1 MHz and the pair the jitter. The stretch rows gate nothing.
    * - R1
      - ctat_gen biased its OTA tail from its own vbc. With vbc following VDD at
        power-up the PMOS source and the tail are both off and the CTAT current
@@ -142,7 +142,7 @@ pending list.
        0.45 deg.
      - ``phases`` over 40 samples; ``conv`` over 40 samples (project rows
        conv_delay, conv_delay_sigma, conv_skew)
-     - Open. The first-cut converter stays in the circuit and is faster on the resized ring's larger swing: conv_delay 337 ps, conv_delay_sigma 17 ps, conv_skew up to 41 ps, phase_spacing 14.2 deg worst of 40 tt samples. Four designs are recorded in the design notes.
+     - Open. The fourth converter design (lvt PMOS inputs 1.2/0.35) stays in the circuit: conv_delay 349 ps, conv_delay_sigma 21.9 ps, conv_skew up to 26.2 ps, phase_spacing 9.66 deg worst of 40 tt samples (CI on 577c05c). Four designs are recorded in the design notes.
    * - DR10
      - Reads before the circuit settles: at tt the clock bench read 185.0 MHz
        at F = 64 against 193.8 MHz from the operating point, and F = 127 was
@@ -153,7 +153,7 @@ pending list.
        after a 0.2 us ramp and 0.1 us after a code step at every corner; the
        w=1 l=20 unit returns for the DNL.
      - ``clock`` and ``bracket`` settling checks; ``dac`` (freq_dac_dnl)
-     - Partly fixed. The w=1 l=20 unit is back with a driven line, and freq_dac_dnl is 0.231 LSB (3-sigma, 40 tt samples). Every read at F = 64 and every read after a code step settles at tt and fast. At slow the read after the ramp is still off (-23.1% at F = 64 on the clock bench), and at tt the F = 0 current read after a ramp is -0.58% off (pending, settling_slow).
+     - Partly fixed. The w=1 l=20 unit is back with a driven line, and freq_dac_dnl is 0.231 LSB (3-sigma, 40 tt samples). Every read at F = 64 and every read after a code step settles at tt and fast. At slow the read after the ramp is still off (-23.0% at F = 64 on the clock bench), and at tt the F = 0 current read after a ramp is -0.59% off (pending, settling_slow).
    * - DR11
      - Trim at slow: gmin stepping put ctat_gen's R2 node at -11.5 kV at
        F = 68, TP = 16, 20 C, so both trim rows had no slow figure.
@@ -162,7 +162,7 @@ pending list.
        that direct iteration cannot solve goes to source stepping, which rises
        from zero; the refusal of a false root stays.
      - ``trim`` at slow
-     - Fixed. The trim deck turns gmin stepping off. Both trim rows are met at all three corners on the extracted core (0.30, 0.08 and 0.43% at 1.8 V, 1.66, 1.84 and 2.06% over the full range at tt, slow and fast).
+     - Fixed at the corners. The trim deck turns gmin stepping off, and both trim rows are met at all three corners on the extracted core (0.26, 0.17 and 0.30% at 1.8 V, 1.97, 1.69 and 1.71% over the full range at tt, slow and fast). In one earlier trim-mismatch sample the TP probe still landed on a false root and was refused (pending, trim_false_root).
    * - DR12
      - Supply at tt after trim: 7.5%/V, 4.8%/V of it in the ring at fixed
        current.
@@ -186,7 +186,7 @@ pending list.
      - minor
      - Measure the cost with nothing else running.
      - The README's cost table
-     - Fixed. The README's cost table comes from the clean-clone CI run, with nothing else running.
+     - Fixed. The README's cost table comes from the clean-clone CI run on commit 577c05c, with nothing else running.
    * - DR15
      - IREF line driver at ss, 1.62 V, 0 C with the w=1 l=20 unit: 43 pF must
        fall about 1.35 V after the ramp and ends 0.3 V above VSS, where a PMOS
@@ -204,7 +204,7 @@ pending list.
      - An NMOS pair with its tail from vbn and an lvt PMOS mirror, or an
        AC-coupled self-biased inverter.
      - ``conv`` at three corners; ``phases``
-     - Partly fixed by the ring: its swing is now about 1.1 V, so the first-cut converter's lvt inputs turn on harder (337 ps against 557 ps at tt). The converter rows are still missed (DR9).
+     - Partly fixed by the ring: its swing is now about 1.1 V, so the lvt inputs of the converter turn on harder (349 ps with 1.2/0.35 inputs, against 557 ps with the first cut on the first ring). The converter rows are still missed (DR9).
    * - DR17
      - Duty budget: 50 ps of skew and 1% sigma put the worst of 320 outputs
        on the 54% limit.
@@ -212,7 +212,7 @@ pending list.
      - Skew at most 25 ps at every corner, ring and converter duty sigma at
        most 0.8%.
      - ``conv``; ``phases`` over 40 samples; ``ring`` at slow and fast
-     - Open. Over 40 tt samples the duty ranges from 47.15% to 55.01% (duty_cycle_min met, duty_cycle_max missed in one sample), and the core alone from 45.77% to 54.73% at slow and fast.
+     - Partly met. Over 40 tt samples the duty ranges from 47.87% to 53.72%, so duty_cycle_min and duty_cycle_max are met. The core alone reaches 54.03% in one slow sample (ring_duty_max open), and conv_skew reads 26.2 ps at slow against 25 ps.
    * - DR18
      - Two adjacent 52 ns windows differ by only 12% of the remaining error at
        a 0.4 us time constant, so a read 1.6% low passes a 0.2% check.
@@ -229,7 +229,7 @@ pending list.
      - Budget every bench in simulated us, waits and references counted;
        judge slow and fast spacing and duty on the core alone.
      - The README's cost table; CI's time on a clean clone
-     - See the README's cost table. Spacing and duty at slow and fast are judged on the core alone (ring_spacing, ring_duty_min and ring_duty_max over 20 samples).
+     - The README's cost table: 117.7 CPU-minutes in all on the CI run of commit 577c05c. The trim reads five settled periods and the bracket five, which took the two from 31 and 69 to 22 and 46 CPU-minutes and left room for the model and noise benches. Spacing and duty at slow and fast are judged on the core alone (ring_spacing, ring_duty_min and ring_duty_max over 20 samples).
    * - DR20
      - A link one pitch too long adds about 2 fF to one stage and moves two
        spacings by 1.04 deg, which a 40-sample run catches only a third to

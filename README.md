@@ -39,41 +39,45 @@ Python product code (`saccade_ring/trim.py`).
 
 ## Results
 
-The core (`ring_core`) is drawn, DRC clean and LVS matched, but its extracted wiring makes
-it run near 123 MHz at 20 uA, so every whole-circuit figure below still comes from the
-schematic, with an estimate of 3 fF on each ring node. The figures marked extracted come
-from the drawn core alone. All come from the CI run `make test` on a clean clone of commit
-dc5c694.
+Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
+capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
+run `make test` on a clean clone of commit 577c05c, except the trim-mismatch record, which
+comes from `make trim-mismatch` on commit e5bc13a (the same circuit). Rows and parts still
+open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| function_typical, F = 64 | 182.4 to 201.6 MHz | 193.32 MHz | tt | met |
-| span_low, F = 0 | at most 144 MHz | 123.24 MHz | tt | met |
-| span_high, F = 127 | at least 240 MHz | 246.21 MHz | tt | met |
+| function_typical, F = 64 | 182.4 to 201.6 MHz | 199.05 MHz | tt | met |
+| span_low, F = 0 | at most 144 MHz | 126.40 MHz | tt | met |
+| span_high, F = 127 | at least 240 MHz | 256.06 MHz | tt | met |
 | function_corners | 8 outputs | 8 at tt and fast; at slow the read after the ramp is 23% off its operating point, so the run is refused | all three | open at slow |
-| power, F = 64 | at most 2.2 mW | 1.15 mW | tt | met |
-| trim_nominal_supply | at most 1.0% | 0.28 / 0.28 / 0.30% | tt / slow / fast | met |
-| trim_full_range | at most 2.5% | 1.63 / 1.75 / 1.68% | tt / slow / fast | met |
-| phase_spacing | at most 3 deg | 12.3 deg, 39 of 40 samples outside | tt, 40 samples | open |
-| duty_cycle_min | at least 46% | 45.85%, 1 of 40 outside | tt, 40 samples | open |
-| duty_cycle_max | at most 54% | 55.19%, 1 of 40 outside | tt, 40 samples | open |
+| power, F = 64 | at most 2.2 mW | 1.84 mW | tt | met |
+| trim_nominal_supply | at most 1.0% | 0.26 / 0.17 / 0.30% | tt / slow / fast | met |
+| trim_full_range | at most 2.5% | 1.97 / 1.69 / 1.71% | tt / slow / fast | met |
+| trim on 10 tt mismatch samples, each trimmed on its own (`make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.58% / 2.26% at worst, 10 of 10 met | tt, 10 samples | met |
+| phase_spacing | at most 3 deg | 9.66 deg, 37 of 40 samples outside | tt, 40 samples | open |
+| duty_cycle_min, duty_cycle_max | 46 to 54% | 47.87 to 53.72% | tt, 40 samples | met |
 | slow_start_bracket | 95% of 40 samples | no figure: every read after the ramp differs from its operating point by more than 0.2% | slow, 40 samples | open |
-| trim on 10 tt mismatch samples, each trimmed on its own (recorded by `make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.37% / 1.64% at worst, 10 of 10 met | tt, 10 samples | met |
-| ptat / ctat / replica loop stability | at least 45 deg | 88.7 / 62.7 / 78.2 deg at worst | all three | met |
+| ptat / ctat / replica loop stability | at least 45 deg | 88.7 / 62.7 / 76.9 deg at worst | all three | met |
 | ptat_startup, ctat_startup (project row) | at most 20 us | 4.3 / 2.0 us at worst | all three | met |
 | iref_loop_stability (project row) | at least 45 deg | 63.1 deg at worst | all three | met |
 | freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.231 LSB | tt, 40 samples | met |
 | ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.09% at worst | all three | met |
-| conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 557 ps, 38.0 ps, 72 ps | tt, 40 samples, all three | open |
-| ring_spacing, ring_duty_min, ring_duty_max (project rows) | 3 deg, 46%, 54% | 11.8 deg, 45.0%, 55.6% | core alone, slow and fast, 10 samples each | open |
-| core_phase_spacing | at most 3 deg | 0.09 / 0.12 / 0.08 deg at 123 / 116 / 132 MHz, not at 192 MHz | extracted core, tt / slow / fast | met at those frequencies |
-| node_cap_spread (project row) | at most 0.9% | 0.13% (32.2 fF a ring node) | extracted core | met |
-| model_agreement | at most 0.5% | 0.032 / 0.016 / 0.037% (model against schematic, `signoff sim signoff/saccade_ring.toml model`) | tt / slow / fast | met |
-| phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -86.1 dBc/Hz, 7.93 ps at worst, estimates from `.noise` (design notes, Noise) | all three, schematic | missed, gates nothing |
+| conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 349 ps, 21.9 ps, 26.2 ps (slow) | tt, 40 tt samples, all three | open |
+| ring_spacing (project row) | at most 3 deg | 11.97 deg, 18 of 20 outside | core alone, slow and fast, 10 samples each | open |
+| ring_duty_min, ring_duty_max (project rows) | 46%, 54% | 47.63%, 54.03% (one sample at slow) | core alone, slow and fast, 10 samples each | min met, max open |
+| core_phase_spacing | at most 3 deg | 0.058 deg at worst, at 191.9 to 192.1 MHz | extracted core alone, all three | met |
+| node_cap_spread (project row) | at most 0.9% | 0.15% (32.7 fF a ring node) | extracted core | met |
+| model_agreement | at most 0.5% | 0.041 / 0.035 / 0.037% | model against the whole circuit, tt / slow / fast | met |
+| phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -88.1 dBc/Hz, 7.44 ps at worst, upper estimates from `.noise` (design notes, Noise) | all three | missed, gates nothing |
 
-Every open row stands in `signoff/pending` with its reason. The design notes keep the
-block-level runs, and the design review table keeps the faults found in the plan and in
-the first cut.
+The planted faults tn_bits_swapped and tn_msb_weight are caught on ptat_dac_bits and the
+layout fault link_pitch_too_long on node_cap_spread. freq_msb_inverted is a listed miss,
+because the read it produces after the ramp is refused as unsettled. The model's silicon
+case, with res_xhigh_po's temperature coefficients, closes the trim within 0.46% at 1.8 V
+at every corner. The datasheet is `doc/datasheet.rst`, with its plots in `doc/`. The
+design notes keep the block-level runs, and the design review table keeps the faults found
+in the plan and in the first cut.
 
 ## Sign-off
 
@@ -114,33 +118,30 @@ F curve and f(T) before and after trim at three supplies, on the model) and
 | `saccade_ring/` | trim procedure, measurement code, and the trim, loop and node-capacitance benches |
 | `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `tools/` | the trim-mismatch recorder and the configuration of the range crossings |
-| `doc/` | design notes, the design review table, the layout picture, the datasheet draft and its plot script |
+| `doc/` | the datasheet and its plot script and plots, design notes, the design review table and the layout picture |
 
 ## Simulation cost
 
-The whole circuit (about 190 MOSFETs of our own and 192 in the eight flip-flops) costs
-about 1.8 CPU-minutes per simulated us on one thread with KLU. The table gives the CPU time
-of each bench in the CI run on commit dc5c694, a clean clone with an empty HOME on an
-8-core machine with nothing else running, read from the times of its run folders.
+The whole circuit (about 190 MOSFETs of our own, the extracted core's capacitors and 192
+MOSFETs in the eight flip-flops) costs about 1.8 CPU-minutes per simulated us on one
+thread with KLU. The table gives the CPU time of each bench in the CI run on commit
+577c05c, a clean clone with an empty HOME on an 8-core machine with nothing else running,
+read from the times of its run folders.
 
 | Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
 |---|---|---|---|---|
-| bracket | 40 samples at slow | 0.2 us ramp, F = 0 and F = 127 (0.765 us), then 0.21 us of references from the operating point | 104 s | 69 min |
-| trim | 3 corners | 12 trim points and 18 sweep points of 0.1 us, each from its operating point | 10.5 min | 31 min |
-| phases | 40 samples at tt | 0.1 us from the operating point | 28 s | 18 min |
-| ring (core alone) | 10 samples at slow and 10 at fast | 0.12 us from the operating point | 25 s | 8 min |
-| clock | 3 corners | 0.935 us from a ramp, then 0.3 us of references | 158 s | 8 min |
-| model | 3 corners | DAC sweeps, 11 ring-core points of 0.1 us, then 6 whole-circuit points of 0.1 us, each from its operating point | 223 to 273 s, measured on a shared machine | 12.4 min |
-| dac | 3 corners and 40 samples | DC sweep | 7 s | 5 min |
-| conv | 3 corners and 40 samples | one converter, 0.1 us | 6 s | 4.5 min |
-| loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.3 min |
-| noise | 3 corners | two 55 ns ring-core transients, .ac and two .noise of one cell | 12 to 15 s (machine shared) | 0.7 min |
+| bracket | 40 samples at slow | 0.2 us ramp, F = 0 and F = 127 (0.69 us), then 0.165 us of references from the operating point | 69 s | 46 min |
+| trim | 3 corners | 12 trim points and 18 sweep points of 80 ns, each from its operating point | 7.4 min | 22 min |
+| phases | 40 samples at tt | 0.1 us from the operating point | 22 s | 14.5 min |
+| model | 3 corners | DAC sweeps, 11 ring-core points and 6 whole-circuit points of 80 ns | 192 s | 9.6 min |
+| ring (core alone) | 10 samples at slow and 10 at fast | 0.12 us from the operating point | 22 s | 7.3 min |
+| clock | 3 corners | 0.935 us from a ramp, then 0.3 us of references | 122 s | 6.1 min |
+| dac | 3 corners and 40 samples | DC sweep | 6 s | 4.5 min |
+| conv | 3 corners and 40 samples | one converter, 68 ns | 5 s | 3.5 min |
+| noise | 3 corners | two 55 ns ring-core transients, .ac and two .noise of one cell | 7 s | 0.3 min |
+| loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 3 s | 0.2 min |
 | ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
-| planted faults | clock at tt, dac at 3 corners, node capacitances | | | about 2.5 min |
+| planted faults | clock at tt, dac at 3 corners twice, node capacitances | | | about 2.5 min |
 
-The whole of `.ci/run` took 149.1 CPU-minutes and 21.4 minutes of wall time, just inside
-the 150 CPU-minutes that the architecture plans. A 2-core machine would need about
-75 minutes. The noise bench came later, and its 0.7 CPU-minutes bring the sum to about
-149.8. The model bench was added after that run. At up to 12.4 CPU-minutes it takes the
-sum to about 162 CPU-minutes, past the 150 that the architecture plans, so another bench
-must give up time before the next clean-clone run.
+The whole of `.ci/run` took 117.7 CPU-minutes and 17.1 minutes of wall time, inside the
+150 CPU-minutes that the architecture plans. A 2-core machine would need about 60 minutes.
