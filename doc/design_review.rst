@@ -171,7 +171,7 @@ pending list.
        share recorded.
      - ``trim`` at three corners (error_full_pct); the block shares in the
        design notes
-     - Open. At the trimmed codes the frequency moves about 7.5 to 7.9%/V over the corners, against 4%/V, though trim_full_range is met at every corner. At ss the ring alone moves 11.3%/V at fixed current with the lvt pair, against about 60%/V with the regular pair that starved its tails (design notes, Sizing for the drawn wiring).
+     - Open. At the trimmed codes the frequency moves 6.4 to 8.6%/V over the corners (CI on 577c05c), against 4%/V, though trim_full_range is met at every corner. At ss the ring alone moved 11.3%/V at fixed current with the lvt pair, against about 60%/V with the regular pair that starved its tails (design notes, Sizing for the drawn wiring).
    * - DR13
      - Bracket at slow, sample 35 stopped with "timestep too small" at a Q2
        base, so the row could not be judged.
