@@ -448,6 +448,13 @@ The bench was checked with planted faults on a copy of the cells:
 - ``idac_freq`` bit 3's out switch drained into the dump gives ``freq_dnl_lsb = 8.60``.
 - A 127-point sweep prints nothing.
 
+Two of these stand in CI as planted faults (``[[fault]]`` in ``signoff/saccade_ring.toml``):
+``tests/faults/tn_bits_swapped.patch`` and ``tests/faults/tn_msb_weight.patch``, whose
+MSB keeps the eight units of bit 3. The second gives ``ptat_bit_error_pct = 34.8`` at tt
+(``signoff sim signoff/saccade_ring.toml dac --corner tt --samples 0`` on a patched copy),
+and both fail ptat_dac_bits at every corner in the CI run on commit 577c05c. The
+second also moves the model's fitted PTAT zero-code current by eight units.
+
 Figures
 ~~~~~~~
 
