@@ -1,4 +1,3 @@
-* delay_cell
 .subckt delay_cell vdd vss inp inn outp outn vbn vctl
 
 * PAIR

@@ -1,5 +1,3 @@
-* diff2cmos: differential ring phase to CMOS clock (saccade-ring ring core)
-* out high when inp > inn
 .subckt diff2cmos vdd vss inp inn out
 
 * INPUT STAGE

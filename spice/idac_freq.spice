@@ -1,3 +1,5 @@
+.subckt idac_freq vdd vss iref f6 f5 f4 f3 f2 f1 f0 out
+
 * UNIT DEVICE
 * pfet_01v8 w=1 l=20 at 0.156 uA, sized for the DNL (sigma(I)/I near 0.8% a unit).
 * Its gates make a line of about 43 pF, which the driver below holds. The m= on kit
@@ -6,7 +8,6 @@
 * Every bit's switch is a saturated pfet_01v8 l=1 at the same current density (w = 1 um per
 * unit), so it holds its unit's drain at one voltage whether it steers to out or to dump.
 * The reference drains through the same kind of switch, so it sees the output units' VDS.
-.subckt idac_freq vdd vss iref f6 f5 f4 f3 f2 f1 f0 out
 * reference: 64 units, gates on line, drains through an always-on switch into iref
 xmr_0 sd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=64 mult=64
 xmsr iref vss sd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 as=18.56 ad=18.56 ps=128.6 pd=128.6

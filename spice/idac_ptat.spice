@@ -1,15 +1,17 @@
-* idac_ptat: 5-bit binary current DAC mirrored from vbp, the gate of the PTAT core branch
-* (10 unit devices of sky130_fd_pr__pfet_01v8 w=1 l=8 carrying 2 uA at tt, 27 C: 0.2 uA each).
-* Bit k is one kit device with m = mult = 2^k, which draws the mismatch of 2^k separate units.
-* Each bit's drain node sK feeds a PMOS switch pair: to out when the pin is high, else to dump.
-* Switches: pfet_01v8 l=1, w = 1 um per unit (bit k: w = 2^k), all at the same current density;
-* each sits in saturation as a cascode, so the units' drain voltage is set by the switch's own
-* VSG (1.1 to 1.2 V), not by out or dump, and is the same whatever the code.
-* The pin drives the dump switch; a CMOS inverter in the block gives the out switch's drive.
-* dump is an NMOS diode to vss (w=1 l=1), at 0.7 to 0.86 V for 3 to 6 uA, near ictl's voltage,
-* so a dumped bit's switch stays in saturation like one steered to out.
-* Full scale 31 units = 6.2 uA at tt.
 .subckt idac_ptat vdd vss vbp tn4 tn3 tn2 tn1 tn0 out
+
+* UNITS
+* pfet_01v8 w=1 l=8 like the bias branch, whose 2 uA is 10 units (0.2 uA each at tt, 27 C).
+* Bit k is one kit device with m = mult = 2^k, which draws the mismatch of 2^k separate units.
+* Full scale 31 units = 6.2 uA at tt.
+
+* SWITCHES
+* pfet_01v8 l=1, w = 1 um per unit, all at one current density. Each sits in saturation as
+* a cascode, so the units' drain voltage is set by the switch's own VSG (1.1 to 1.2 V),
+* not by out or dump, and is the same whatever the code. The pin drives the dump switch,
+* and an inverter in the block drives the out switch. dump is an NMOS diode to vss near
+* ictl's voltage (0.7 to 0.86 V for 3 to 6 uA), so a dumped bit's switch stays in
+* saturation like one steered to out.
 * bit 0: 1 unit device into node s0; steered to out when tn0 is high
 xmu0_0 s0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmso0 out tn0_b s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -1,4 +1,3 @@
-* replica_bias
 .subckt replica_bias vdd vss ictl vbn vctl
 
 * ICTL DIODE

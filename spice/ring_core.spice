@@ -1,4 +1,3 @@
-* ring_core: replica bias, 4 delay cells + 2 dummies, 8 converters (saccade-ring)
 .include delay_cell.spice
 .include replica_bias.spice
 .include diff2cmos.spice

@@ -1,4 +1,3 @@
-* saccade-ring top level
 .subckt saccade_ring vdd vss iref f6 f5 f4 f3 f2 f1 f0 tn4 tn3 tn2 tn1 tn0
 + tp4 tp3 tp2 tp1 tp0 p0 p1 p2 p3 p4 p5 p6 p7
 
