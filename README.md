@@ -41,8 +41,10 @@ Python product code (`saccade_ring/trim.py`).
 
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
-run `make test` on a clean clone of commit 577c05c, except the trim-mismatch record, which
-comes from `make trim-mismatch` on commit e5bc13a (the same circuit). Rows and parts still
+run `make test` on a clean clone of commit 577c05c, and the CI run on commit 6569edb, whose
+later changes are comments, documents and the datasheet's plot script, gave every row the
+same value. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
+(the same circuit). Rows and parts still
 open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
@@ -144,4 +146,5 @@ read from the times of its run folders.
 | planted faults | clock at tt, dac at 3 corners twice, node capacitances | | | about 2.5 min |
 
 The whole of `.ci/run` took 117.7 CPU-minutes and 17.1 minutes of wall time, inside the
-150 CPU-minutes that the architecture plans. A 2-core machine would need about 60 minutes.
+150 CPU-minutes that the architecture plans, and 112.4 CPU-minutes and 16.3 minutes on
+commit 6569edb. A 2-core machine would need about 60 minutes.
