@@ -42,8 +42,8 @@ Python product code (`saccade_ring/trim.py`).
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
 run `make test` on a clean clone of commit 577c05c, and the CI run on commit 6569edb, whose
-later changes are comments, documents and the datasheet's plot script, gave every row the
-same value. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
+later changes are comments in the block files, documents, the plot script and its test,
+and a fault patch made again against the new comments, gave every row the same value. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
 (the same circuit). Rows and parts still
 open stand in `signoff/pending` with their reasons.
 
