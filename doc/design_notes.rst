@@ -1456,20 +1456,19 @@ Design failures, causes and fixes
     load on each ring node than the lvt gates of the PMOS-input converter. Fix: delay
     cell capacitor 0.85/2 to 2.15/2 (191.91 MHz).
 
-Open items (first cut)
-~~~~~~~~~~~~~~~~~~~~~~
+Open items
+~~~~~~~~~~
 
-* Converter: the AC-coupled design meets the skew row at every corner but misses the
-  delay (309 ps at tt), its matching (21.2 ps rising-delay sigma) and the 40 uA current
-  at the fast corner (49.5 uA). A bias that tracks the ring is the likely fix and needs
-  a bias port (see Converter).
-* Temperature coefficient and supply figures of the ring are to be taken again with the
-  2.15/2 capacitor, and the converters' start after a supply ramp is to be checked.
-* Ring supply sensitivity 4.9 to 8.8%/V at fixed current (see Supply at fixed current).
-* Replica plus OTA draw 21 uA against "under 15 uA": a half-cell at a quarter of the 60 uA
-  tail is 15 uA by itself, so the two requirements conflict; the plan's 0.05 mW for the
-  replica (28 uA) is met.
-* CPU rate above DR7's figure (see above).
+* The converter misses its delay (349 ps at tt), matching (21.9 ps rising-delay sigma) and
+  skew at slow (26.2 ps) rows, draws 47.6 uA at fast against the architecture's 40 uA, and
+  its mismatch sets phase_spacing (9.66 deg worst of 40 tt samples) and ring_spacing.
+* The stuck state at ss, 1.62 V and 30 uA (Sizing for the drawn wiring).
+* The ring's coefficient at fixed current is -150, -215 and -68 ppm/K at tt, slow and fast,
+  so fast is outside the architecture's -150 to -500 ppm/K window.
+* The trimmed frequency moves 6.4 to 8.6%/V with the supply against 4%/V, and the ring
+  alone 11.3%/V at ss and fixed current.
+* The replica at a quarter of the 100 uA tail draws 25 uA and its OTA about 12 uA, against
+  the plan's "under 15 uA". The two requirements conflict, as with the first cut.
 * The dummies are electrically off; if the layout needs them biased, their tails can take
   vbn at the cost of 120 uA.
 * ``.noise`` of the delay cell (DR8): see Noise.
