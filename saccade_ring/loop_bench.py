@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import definition_end, definitions, logical_lines, split_words
+
 ROOT = Path(__file__).resolve().parents[1]
 PORT = "ota"
 
@@ -43,29 +45,15 @@ _NGSPICE_ERROR = re.compile(
     r"^Warning from checkvalid|IC on non-existent node|Transient op")
 
 
-def _lines(netlist):
-    return re.sub(r"\n[ \t]*\+", " ", netlist).split("\n")
-
-
-def _words(line):
-    return [] if line.lstrip().startswith("*") else line.split()
-
-
 def _subcircuit(lines, cell):
     """First and last line (.subckt, .ends) of the one definition of cell."""
-    starts = [index for index, line in enumerate(lines)
-              if [word.lower() for word in _words(line)[:2]] == [".subckt", cell.lower()]]
+    starts = definitions(lines, cell)
     if len(starts) != 1:
         raise BenchError(f"the netlist defines {cell} {len(starts)} times, not once")
-    start = starts[0]
-
-    depth = 0
-    for index in range(start, len(lines)):
-        first = (_words(lines[index]) or [""])[0].lower()
-        depth += (first == ".subckt") - (first == ".ends")
-        if depth == 0:
-            return start, index
-    raise BenchError(f"the subcircuit {cell} has no .ends")
+    end = definition_end(lines, starts[0])
+    if end is None:
+        raise BenchError(f"the subcircuit {cell} has no .ends")
+    return starts[0], end
 
 
 def _parameters_at(words, first):
@@ -75,12 +63,12 @@ def _parameters_at(words, first):
 
 
 def _nodes(lines, start, end):
-    return {word.lower() for index in range(start, end) for word in _words(lines[index])}
+    return {word.lower() for index in range(start, end) for word in split_words(lines[index])}
 
 
 def split_net(netlist, cell, devices, net, port=PORT):
     """Give cell an extra port and move the first node (the drain) of each device from net onto it."""
-    lines = _lines(netlist)
+    lines = logical_lines(netlist)
     start, end = _subcircuit(lines, cell)
     body = range(start + 1, end)
 
@@ -88,7 +76,7 @@ def split_net(netlist, cell, devices, net, port=PORT):
         raise BenchError(f"{cell} already has a node {port}")
 
     for device in devices:
-        found = [index for index in body if (_words(lines[index]) or [""])[0].lower() == device.lower()]
+        found = [index for index in body if (split_words(lines[index]) or [""])[0].lower() == device.lower()]
         if len(found) != 1:
             raise BenchError(f"{cell} holds {len(found)} devices named {device}, not one")
         words = lines[found[0]].split()
@@ -109,7 +97,7 @@ def carry_port(netlist, parent, cell, net, port=PORT):
     The instance gets a node named port, and parent gets two extra ports: the node that the
     instance ties to net, then port.
     """
-    lines = _lines(netlist)
+    lines = logical_lines(netlist)
     start, end = _subcircuit(lines, cell)
     header = lines[start].split()
     ports = [word.lower() for word in header[2:_parameters_at(header, 2)]]
@@ -119,7 +107,7 @@ def carry_port(netlist, parent, cell, net, port=PORT):
     # Instances of cell: x lines whose subcircuit name, the last word before any parameter, is cell
     instances = []
     for index, line in enumerate(lines):
-        words = _words(line)
+        words = split_words(line)
         if words and words[0].lower().startswith("x"):
             name = _parameters_at(words, 1) - 1
             if name >= 1 and words[name].lower() == cell.lower():
@@ -158,7 +146,7 @@ def split_flat(netlist, parent, devices, net, port=PORT):
     node at the other end of its channel. Magic writes source and drain in either order. Parent
     then gets net and port as extra ports, as carry_port gives them.
     """
-    lines = _lines(netlist)
+    lines = logical_lines(netlist)
     start, end = _subcircuit(lines, parent)
     if port.lower() in _nodes(lines, start, end):
         raise BenchError(f"{parent} already has a node {port}")
@@ -167,7 +155,7 @@ def split_flat(netlist, parent, devices, net, port=PORT):
         wanted = {net.lower(), other.lower()}
         found = []
         for index in range(start + 1, end):
-            words = _words(lines[index])
+            words = split_words(lines[index])
             if len(words) < 6 or not words[0].lower().startswith("x"):
                 continue
             if words[5].lower() == model.lower() and words[2].lower() == gate.lower() \
@@ -181,9 +169,10 @@ def split_flat(netlist, parent, devices, net, port=PORT):
         lines[found[0]] = " ".join(words)
 
     header = lines[start].split()
-    if net.lower() in [word.lower() for word in header[2:_parameters_at(header, 2)]]:
+    params = _parameters_at(header, 2)
+    if net.lower() in [word.lower() for word in header[2:params]]:
         raise BenchError(f"{net} is already a port of {parent}")
-    header[_parameters_at(header, 2):_parameters_at(header, 2)] = [net, port]
+    header[params:params] = [net, port]
     lines[start] = " ".join(header)
     return "\n".join(lines)
 
@@ -193,13 +182,14 @@ def flat_names(deck):
     return re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)", r"\1.\2_\3", deck, flags=re.IGNORECASE)
 
 
-def _defines(netlist, cell):
-    return any([word.lower() for word in _words(line)[:2]] == [".subckt", cell.lower()] for line in _lines(netlist))
+def is_flat(netlist, loop):
+    """Whether the loop's cell is inside its parent's flat extraction, not a subcircuit of its own."""
+    return bool(loop.parent and loop.extracted and not definitions(logical_lines(netlist), loop.cell))
 
 
 def open_loop(netlist, loop):
     """The netlist with the loop's OTA output on its own port, brought out of the parent if there is one."""
-    if loop.parent and loop.extracted and not _defines(netlist, loop.cell):
+    if is_flat(netlist, loop):
         return split_flat(netlist, loop.parent, loop.extracted, loop.net)
     netlist = split_net(netlist, loop.cell, loop.devices, loop.net)
     return carry_port(netlist, loop.parent, loop.cell, loop.net) if loop.parent else netlist
@@ -299,7 +289,7 @@ def run(name):
 
     # DECK
     title, body = (ROOT / loop.deck).read_text().split("\n", 1)
-    if loop.parent and not _defines(text, loop.cell):
+    if is_flat(text, loop):
         body = flat_names(body)
     deck = folder / f"{name}_loop.sp"
     deck.write_text(f'{title}\n.include "{header.resolve()}"\n.include "loop_cells.spice"\n{body}')

@@ -10,13 +10,13 @@ import numpy as np
 from . import measure, trim_bench
 from .measure import MeasureError
 from .model import Model, ModelError, agreement_pct, fit_current, fit_ring, kit_resistor, trimmed_errors
-from .ngspice import Session, SimulationError
+from .ngspice import Session, SimulationError, bench_inputs
 from .trim import TARGET_MHZ, Codes, TrimError, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = (1.62, 1.8, 1.98)
+SUPPLIES = trim_bench.SWEEP_VDDS
 DAC_SWEEP = "dc temp 0 100 20"
-CHECK_TEMPS = (0, 20, 40, 60, 80, 100)
+CHECK_TEMPS = trim_bench.SWEEP_TEMPS
 TRIM_LIMIT_PCT = 1.0
 
 # Two codes well inside every DAC. With every bit off at slow, some points of the sweep end on
@@ -75,10 +75,7 @@ class Blocks:
     def dac_currents(self, codes, vdd):
         """Temperatures and the three DAC currents (A) of one sweep of 0 to 100 C."""
         self._start(vdd)
-        levels = {f"f{k}": (codes.f >> k) & 1 for k in range(7)}
-        levels |= {f"tn{k}": (codes.tn >> k) & 1 for k in range(5)}
-        levels |= {f"tp{k}": (codes.tp >> k) & 1 for k in range(5)}
-        for pin, level in levels.items():
+        for pin, level in trim_bench.pin_levels(codes).items():
             self.session.command(f"alter v{pin} dc={level * vdd}")
         names = ["temp-sweep", "i(vmf)", "i(vmn)", "i(vmp)", "v(vbe)", "v(xctat.r)", "v(xptat.e2)"]
         result = self.session.run(DAC_SWEEP, names)
@@ -146,11 +143,7 @@ def ring_fit(blocks, currents):
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"model bench: {missing} is not set")
+    header, netlist, folder = bench_inputs("model")
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     with open(folder / "model.log", "w") as log:

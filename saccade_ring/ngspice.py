@@ -3,8 +3,18 @@
 import ctypes
 import ctypes.util
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
+
+
+def bench_inputs(bench):
+    """Header, netlist and run folder that signoff gives a command bench; exits naming any that is missing."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"{bench} bench: {missing} is not set")
 
 
 class SimulationError(RuntimeError):

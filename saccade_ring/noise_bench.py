@@ -5,16 +5,16 @@ Every figure is an estimate from .noise, because ngspice has no periodic noise a
 """
 
 import math
-import os
-import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import noise
-from .ngspice import Session, SimulationError
+from . import measure, noise
+from .measure import MeasureError
+from .netlist import definition_end, definitions, logical_lines
+from .ngspice import Session, SimulationError, bench_inputs
 from .noise import NoiseError, Ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,20 +36,16 @@ class BenchError(RuntimeError):
 
 def _definition(text, cell):
     """Lines of the one .subckt cell ... .ends in text, else None."""
-    lines = re.sub(r"\n[ \t]*\+", " ", text).split("\n")
-    starts = [index for index, line in enumerate(lines)
-              if [word.lower() for word in line.split()[:2]] == [".subckt", cell]]
+    lines = logical_lines(text)
+    starts = definitions(lines, cell)
     if not starts:
         return None
     if len(starts) > 1:
         raise BenchError(f"{cell} is defined {len(starts)} times")
-    depth = 0
-    for index in range(starts[0], len(lines)):
-        first = (lines[index].split() or [""])[0].lower()
-        depth += (first == ".subckt") - (first == ".ends")
-        if depth == 0:
-            return lines[starts[0]:index + 1]
-    raise BenchError(f"{cell} has no .ends")
+    end = definition_end(lines, starts[0])
+    if end is None:
+        raise BenchError(f"{cell} has no .ends")
+    return lines[starts[0]:end + 1]
 
 
 def _body_noise(line):
@@ -105,11 +101,6 @@ def deck(header, netlist, cells):
 
 # RING TRANSIENT
 
-def _rising_zero(time, wave):
-    index = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
-    return time[index] - wave[index] * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-
-
 def ring_waveform(session, log):
     """Transient of the ring core: settled frequency, stage-1 waveform, delay, swing, slew and crossing level."""
     result = session.run(STEP, ["time", "v(xring.a1)", "v(xring.b1)", "v(xring.a2)", "v(xring.b2)"])
@@ -117,13 +108,13 @@ def ring_waveform(session, log):
     first = result["v(xring.a1)"] - result["v(xring.b1)"]
     second = result["v(xring.a2)"] - result["v(xring.b2)"]
 
-    edges = _rising_zero(time, first)
+    edges = measure.crossings(time, first, 0.0)
     settled_period(edges, "I_CTL")
 
     samples, period = noise.one_period(time, first, 2 * WINDOW)
     start = edges[-2 * WINDOW - 1]
     later = time >= start
-    next_edges = _rising_zero(time[later], second[later])
+    next_edges = measure.crossings(time[later], second[later], 0.0)
     delays = [next_edges[next_edges > edge][0] - edge for edge in edges[-2 * WINDOW - 1:-1]
               if np.any(next_edges > edge)]
 
@@ -152,7 +143,7 @@ def settled_period(edges, what):
 
 def stepped_period(session):
     result = session.run(STEP, ["time", "v(xring.a1)", "v(xring.b1)"])
-    edges = _rising_zero(result["time"], result["v(xring.a1)"] - result["v(xring.b1)"])
+    edges = measure.crossings(result["time"], result["v(xring.a1)"] - result["v(xring.b1)"], 0.0)
     return settled_period(edges, f"{CURRENT_STEP:g} x I_CTL")
 
 
@@ -276,14 +267,10 @@ def run(folder, header, netlist):
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"noise bench: {missing} is not set")
+    header, netlist, folder = bench_inputs("noise")
     try:
         figures = run(folder, header, netlist)
-    except (SimulationError, NoiseError, BenchError, OSError) as error:
+    except (SimulationError, NoiseError, BenchError, MeasureError, OSError) as error:
         sys.exit(f"noise bench: {error}")
 
     print("estimate from .noise of one delay cell at the ring's crossing (no periodic noise analysis), an upper one where isf_flat_parts = 1")

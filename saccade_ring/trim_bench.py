@@ -3,13 +3,12 @@
 Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 """
 
-import os
 import sys
 from pathlib import Path
 
 from . import measure
 from .measure import MeasureError
-from .ngspice import Session, SimulationError
+from .ngspice import Session, SimulationError, bench_inputs
 from .trim import TARGET_MHZ, TrimError, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,15 +44,21 @@ def deck(header, netlist):
     return lines
 
 
+def pin_levels(codes):
+    """Logic level of every code pin, by its name."""
+    levels = {f"f{k}": (codes.f >> k) & 1 for k in range(7)}
+    levels |= {f"tn{k}": (codes.tn >> k) & 1 for k in range(5)}
+    levels |= {f"tp{k}": (codes.tp >> k) & 1 for k in range(5)}
+    return levels
+
+
 class Bench:
     def __init__(self, session, log):
         self.session = session
         self.log = log
 
     def frequency(self, codes, temp, vdd=TRIM_VDD):
-        levels = {f"f{k}": (codes.f >> k) & 1 for k in range(7)}
-        levels |= {f"tn{k}": (codes.tn >> k) & 1 for k in range(5)}
-        levels |= {f"tp{k}": (codes.tp >> k) & 1 for k in range(5)}
+        levels = pin_levels(codes)
         # each point from a fresh operating point, not from the last point's solution
         self.session.command("reset")
         self.session.command(f"alter vdd dc={vdd}")
@@ -75,11 +80,7 @@ class Bench:
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"trim bench: {missing} is not set")
+    header, netlist, folder = bench_inputs("trim")
 
     with open(folder / "trim.log", "w") as log:
         try:
