@@ -65,8 +65,8 @@ def fit_current(temps, vdds, amps):
 class Ring:
     """f = f0 * exp(alpha x + beta x^2 + (a1 + b1 x) dT + (a2 + b2 x) dT^2 + s1 dV + s2 dV^2), x = ln(I / i0).
 
-    The ring's own temperature coefficient changes with its current (about -200 ppm/K at
-    0.8 i0 and -540 ppm/K at 1.25 i0 at tt), so the temperature terms carry x.
+    The ring's own temperature coefficient changes with its current, so the temperature
+    terms carry x.
     """
 
     f0: float               # MHz at i0, T_REF and VDD_REF

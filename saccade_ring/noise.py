@@ -19,6 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
+
 STAGES = 4
 OFFSET_HZ = 1e6
 HARMONICS = 24  # of the averaged period kept for the ISF's derivatives
@@ -102,8 +104,7 @@ def one_period(time, wave, periods):
         raise NoiseError("time and wave must be vectors of one length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
         raise NoiseError("time must rise and the wave must be finite")
-    index = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
-    edges = time[index] - wave[index] * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+    edges = measure.crossings(time, wave, 0.0)
     if edges.size < periods + 1:
         raise NoiseError(f"only {edges.size} rising zero crossings, {periods + 1} needed: not oscillating")
     edges = edges[-(periods + 1):]
