@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = trim_bench.SWEEP_VDDS
 DAC_SWEEP = "dc temp 0 100 20"
 CHECK_TEMPS = trim_bench.SWEEP_TEMPS
-TRIM_LIMIT_PCT = 1.0
+TRIM_LIMIT_PCT = trim_bench.trim_limits()["error_1v8_pct"]
 
 # Two codes well inside every DAC. With every bit off at slow, some points of the sweep end on
 # false operating points (an F DAC current of 5.8 uA and negative TN and TP currents).

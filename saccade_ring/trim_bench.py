@@ -4,6 +4,7 @@ Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and 
 """
 
 import sys
+import tomllib
 from pathlib import Path
 
 from . import measure
@@ -12,6 +13,7 @@ from .ngspice import Session, SimulationError, bench_inputs
 from .trim import TARGET_MHZ, TrimError, trim
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "saccade_ring.limits.toml"
 TRIM_VDD = 1.8
 SWEEP_TEMPS = (0, 20, 40, 60, 80, 100)
 SWEEP_VDDS = (1.62, 1.8, 1.98)
@@ -42,6 +44,12 @@ def deck(header, netlist):
     lines += [f"xload{k} p{k} vdd 0 output_load" for k in range(8)]
     lines += [RING_START, BIAS_HINTS, OPERATING_POINT, ".save v(p0) v(xdut.vbe) v(xdut.xctat.r)", ".options method=gear klu"]
     return lines
+
+
+def trim_limits(path=LIMITS):
+    """Bars of the trim rows by figure, such as error_1v8_pct, from the copy of the locked limits."""
+    rows = tomllib.loads(Path(path).read_text())["spec"]
+    return {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["figure"].startswith("trim.")}
 
 
 def pin_levels(codes):

@@ -3,25 +3,18 @@
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from saccade_ring.model import Model, ModelError  # noqa: E402
+from saccade_ring.trim_bench import trim_limits  # noqa: E402
 from saccade_ring.trim import F_MAX, TARGET_MHZ, Codes, TrimError, trim  # noqa: E402
 
-LIMITS = "signoff/saccade_ring.limits.toml"
 SUPPLIES = (1.62, 1.8, 1.98)
 TEMPS = range(0, 101, 5)
 CURVE_TEMP = 27
 UNTRIMMED = Codes(64)
-
-
-def limits():
-    rows = tomllib.loads(Path(LIMITS).read_text())["spec"]
-    found = {row["figure"]: row["max"] for row in rows if "max" in row}
-    return found["trim.error_1v8_pct"], found["trim.error_full_pct"]
 
 
 PLOTTED_CASE = "simulation"
@@ -42,7 +35,8 @@ def main():
     parser.add_argument("--out", default="build/model_records")
     args = parser.parse_args()
 
-    nominal_limit, full_limit = limits()
+    bars = trim_limits()
+    nominal_limit, full_limit = bars["error_1v8_pct"], bars["error_full_pct"]
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     curve_rows, temperature_rows, summary_rows = [], [], []

@@ -8,19 +8,16 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from saccade_ring.trim_bench import trim_limits as limits  # noqa: E402
+
 CONFIG = "signoff/saccade_ring.toml"
-LIMITS = "signoff/saccade_ring.limits.toml"
 FIGURES = ("error_1v8_pct", "error_full_pct", "f_code", "tn_code", "tp_code",
            "f_quantisation_pct", "temperature_quantisation_pct", "untrimmed_slope_ppm_per_k")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def limits():
-    rows = tomllib.loads(Path(LIMITS).read_text())["spec"]
-    return {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["figure"].startswith("trim.")}
 
 
 def sample_figures(log):
