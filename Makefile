@@ -49,7 +49,7 @@ $(MODEL_PARAMS) &: build/layout/ring_core.gds
 # corner, phases over 40 samples) and RECORDS the model's CSV files. SOURCE and LABEL go into the captions.
 RUN ?= build/signoff/saccade_ring
 RECORDS ?= build/model_records
-SOURCE ?= schematic
+SOURCE ?= extracted core
 LABEL ?= $(RUN)
 PLOTS := $(PYTHON) doc/plots.py
 plots:

@@ -959,8 +959,9 @@ the new node out as two extra ports. ``benches/replica_loop.sp`` instantiates th
 core with 20 uA into ictl (10 MOhm || 1 pF), joins the two nets through ``vloop`` and
 takes the loop gain by Tian's method. vctl and vbn therefore carry the replica's own
 decoupling and the four delay cells as drawn. The dummies' gates sit on vss and
-vdd, so they load neither net. A ring has no DC state other than its balanced one, so the
-cells are linearised there. The bench refuses a missing or duplicated output device, a
+vdd, so they load neither net. At the bench's 20 uA the ring's one DC state is its
+balanced one, so the cells are linearised there (at ss and 30 uA there is a stuck state
+too, see Sizing for the drawn wiring). The bench refuses a missing or duplicated output device, a
 drain that is not on vctl, and an instance whose node count does not match. It fails on an
 operating point where vctl and vrep differ by more than 50 mV or vbn is outside 0.4 to
 1.2 V, and on a loop gain below 10 at 10 Hz.
@@ -974,6 +975,15 @@ tt     80.3 deg     19.7 MHz  -4.1 mV       0.291 V
 slow   78.2 deg     17.3 MHz  +2.4 mV       0.275 V
 fast   80.5 deg     19.7 MHz  -12.5 mV      0.323 V
 ====== ============ ========= ============= ==============
+
+With ``ring_core`` extracted the bench first failed, because the flat extraction holds no
+``replica_bias`` subcircuit and names no device. It now finds the two OTA output devices
+in the flat netlist by their model, gate and the node at the other end of the channel, moves
+their vctl side onto the extra port, and renames the deck's probes below ``xbias`` as the
+extraction names them (``xring.xbias_vrep``). Unit tests cover both orders of source and
+drain and a missing or doubled match. With the drawn cell and the tripled OTA bias the CI
+run on commit 6569edb reads 77.5, 76.9 and 77.0 deg at tt, slow and fast on the extracted
+core. The table above is the first cut's.
 
 The earlier bench held a hand-copied ``replica_bias`` with the feedback net renamed, broke
 the loop with 1 MH and 1 F, and loaded vctl with four cells frozen in one switched state.

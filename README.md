@@ -103,7 +103,7 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` installs the Python packages in `requirements.txt` and calls `make test`.
 `make plots` draws the datasheet's plots from a named run (`RUN`, by default the last
 `signoff run` in `build/signoff/saccade_ring`) and the model's records (`RECORDS`), with
-`SOURCE` (model, schematic or extracted) and `LABEL` written into each caption.
+`SOURCE` (model, schematic, extracted, or extracted core for a whole-circuit run with the drawn core, the default) and `LABEL` written into each caption.
 Four targets record runs that are too long for CI: `make trim-mismatch` (the full trim
 on ten fixed-seed mismatch samples, each trimmed on its own), `make crossings` (each
 block's shortest bench at the crossings of the ranges), `make model-records` (the whole
