@@ -89,6 +89,16 @@ class Ring:
                                   + (self.a1 + self.b1 * x) * dt + (self.a2 + self.b2 * x) * dt ** 2
                                   + self.s1 * dv + self.s2 * dv ** 2)
 
+    def current_for(self, mhz, temp, vdd=VDD_REF):
+        """The control current (A) at which the ring runs at mhz, found by bisection in ln I within I0/2 to 2 I0."""
+        low, high = self.i0 / 2, self.i0 * 2
+        if not self(low, temp, vdd) < mhz < self(high, temp, vdd):
+            raise ModelError(f"{mhz} MHz at {temp} C, {vdd} V lies outside the ring's fitted range")
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if self(middle, temp, vdd) < mhz else (low, middle)
+        return math.sqrt(low * high)
+
     def slope_ppm_per_k(self, amps, temp=T_REF, vdd=VDD_REF):
         x = math.log(amps / self.i0)
         return 1e6 * (self.a1 + self.b1 * x + 2 * (self.a2 + self.b2 * x) * (temp - T_REF))
@@ -179,6 +189,95 @@ def kit_resistor(header):
         raise ModelError(f"{models[0]} holds no temperature coefficients for res_xhigh_po")
     tc1, tc2, tnom = (_evaluate(group, names) for group in match.groups())
     return Resistor(tc1, tc2, tnom)
+
+
+# DEVICE MISMATCH
+
+def _kit_lines(text):
+    """Logical lines of kit text: comment lines and ; comments dropped, + continuations joined."""
+    kept = [line.split(";", 1)[0] for line in text.split("\n") if not line.lstrip().startswith("*")]
+    return re.sub(r"\n[ \t]*\+", " ", "\n".join(kept)).split("\n")
+
+
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+
+
+def _assignments(lines, parameters_only=True):
+    """name: expression of every assignment on the lines (only .param lines unless told)."""
+    found = {}
+    for line in lines:
+        words = line.split(None, 1)
+        if len(words) == 2 and (not parameters_only or words[0].lower() == ".param"):
+            found.update((name.lower(), value.strip("'")) for name, value in ASSIGNMENT.findall(words[1]))
+    return found
+
+
+class _Scope(dict):
+    """Kit parameters evaluated when an expression first asks for them."""
+
+    def __init__(self, expressions, agauss):
+        super().__init__()
+        self.expressions = expressions
+        self.functions = {"sqrt": math.sqrt, "abs": abs, "min": min, "max": max,
+                          "agauss": lambda *args: agauss, "gauss": lambda *args: agauss}
+        self.busy = set()
+
+    def __missing__(self, name):
+        if name not in self.expressions or name in self.busy:
+            raise KeyError(name)
+        self.busy.add(name)
+        self[name] = self.evaluate(self.expressions[name])
+        self.busy.discard(name)
+        return self[name]
+
+    def evaluate(self, expression):
+        text = expression.strip().replace("{", "(").replace("}", ")").lower()
+        if not re.fullmatch(r"[\w\s.+\-*/(),]+", text):
+            raise ModelError(f"cannot evaluate {expression!r}")
+        try:
+            return float(eval(text, {"__builtins__": {}, **self.functions}, self))
+        except ModelError:
+            raise
+        except Exception as error:
+            raise ModelError(f"cannot evaluate {expression!r}: {error}") from None
+
+
+def kit_mismatch(header, device, w, l, mult=1):
+    """Sigma (V) of one transistor's threshold mismatch in the kit: its instance delvto at AGAUSS = 1 less at 0.
+
+    The kit's model files give every FET's mismatch as a term of delvto that scales with
+    1/sqrt(W L mult); the corner's own shift is the same in both and drops out.
+    """
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {header}: {error}") from None
+    includes = [Path(path) for path in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+    expressions = {}
+    for path in includes:
+        if path.name.startswith("parameters_fet") or path.name == "models_global.spice":
+            expressions.update(_assignments(_kit_lines(path.read_text())))
+    expressions.update(_assignments(_kit_lines(text)))
+    models = [path for path in includes if path.name == "models_fet.spice"]
+    if not models:
+        raise ModelError(f"{header} includes no models_fet.spice")
+
+    body = re.search(rf"^\.subckt\s+{re.escape(device)}\s.*?(?=^\.model|^\.ends)", models[0].read_text(),
+                     re.DOTALL | re.IGNORECASE | re.MULTILINE)
+    if not body:
+        raise ModelError(f"{models[0]} defines no {device}")
+    lines = _kit_lines(body.group(0))
+    expressions.update(_assignments(lines))
+    delvto = _assignments(lines[1:], parameters_only=False).get("delvto")
+    if delvto is None:
+        raise ModelError(f"{device} in {models[0]} has no delvto")
+    expressions.update(w=repr(float(w)), l=repr(float(l)), mult=repr(float(mult)), mc_mm_switch="1")
+
+    shifted, nominal = (_Scope(expressions, agauss).evaluate(delvto) for agauss in (1.0, 0.0))
+    sigma = shifted - nominal
+    if not sigma > 0:
+        raise ModelError(f"{device} at W = {w}, L = {l} has no threshold mismatch in {models[0]}")
+    return sigma
 
 
 # MODEL
@@ -275,3 +374,145 @@ def agreement_pct(predicted, measured):
             raise ModelError(f"the frequency at {point} is not a frequency: {mhz!r}")
     return 100 * max(abs(predicted[point] / measured[point] - 1) for point in measured)
 
+
+
+# PHASES AND DUTY
+
+PHASES_FORMAT = "saccade-ring phases 1"
+OUTPUTS = 8
+SPACING_DEG = 360 / OUTPUTS
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor of ring stage 1 or of converter 0, and the copies of it that the ring's symmetry gives.
+
+    spacing and duty: how far each adjacent-phase spacing (P_k to P_k+1, degrees) and each
+    output's duty cycle (%) move when its threshold rises by sigma_v. shifts: the rotations r
+    (in outputs) at which the ring holds a copy of it, whose moves are these moved on by r;
+    copies: identical transistors at each rotation (the tail's parallel units).
+    """
+
+    name: str
+    sigma_v: float
+    spacing: tuple
+    duty: tuple
+    shifts: tuple
+    copies: int = 1
+
+
+@dataclass(frozen=True)
+class Phases:
+    """Spacings and duty cycles of the eight outputs, linear in every transistor's threshold mismatch.
+
+    The ring is symmetric under a step of one output: stage s becomes stage s + 1, and stage 4
+    becomes stage 1 with its two sides exchanged, so after four steps a transistor lands on its
+    mirror in the same stage. With z ~ N(0, 1) for each transistor copy,
+
+        spacing_k = 45 + s0_k + sum_d sum_(r in shifts_d) sum_c z[d, r, c] dS_d[(k - r) mod 8]
+        duty_j = d0_j + sum_d sum_(r in shifts_d) sum_c z[d, r, c] dD_d[(j - r) mod 8]
+
+    where s0 and d0 are the core's own spacing errors and duty cycles without mismatch.
+    Left out: the replica bias, which sets every stage alike and so moves the frequency, not
+    the phases.
+    """
+
+    spacing0: tuple         # spacing error of P_k to P_k+1 without mismatch, degrees
+    duty0: tuple            # duty cycle of P_j without mismatch, %
+    devices: tuple          # Device
+    corner: str = ""
+
+    def draw(self, count, seed):
+        rng = np.random.default_rng(seed)
+        return [rng.standard_normal((count, len(d.shifts), d.copies)) for d in self.devices]
+
+    def errors(self, draws):
+        """Spacing errors (degrees) and duty cycles (%) per instance, from one draw per device."""
+        count = draws[0].shape[0] if draws else 0
+        spacing = np.tile(np.asarray(self.spacing0, dtype=float), (count, 1))
+        duty = np.tile(np.asarray(self.duty0, dtype=float), (count, 1))
+        for device, z in zip(self.devices, draws):
+            for index, shift in enumerate(device.shifts):
+                weight = z[:, index, :].sum(axis=1)[:, None]
+                spacing += weight * np.roll(device.spacing, shift)
+                duty += weight * np.roll(device.duty, shift)
+        return spacing, duty
+
+    def sigmas(self):
+        """Sigma of each spacing (degrees) and each duty cycle (%), from the sums of squares."""
+        spacing, duty = np.zeros(OUTPUTS), np.zeros(OUTPUTS)
+        for device in self.devices:
+            for shift in device.shifts:
+                spacing += device.copies * np.roll(device.spacing, shift) ** 2
+                duty += device.copies * np.roll(device.duty, shift) ** 2
+        return np.sqrt(spacing), np.sqrt(duty)
+
+    def shares(self):
+        """Share of the spacing variance that each transistor (with its copies) gives."""
+        parts = {d.name: d.copies * len(d.shifts) * float(np.sum(np.square(d.spacing))) for d in self.devices}
+        total = sum(parts.values())
+        if not total > 0:
+            raise ModelError("no transistor moves a phase")
+        return {name: part / total for name, part in parts.items()}
+
+    def spread(self, count, seed, group):
+        """Monte Carlo of the model: sigmas, and the worst of each group of instances as a median."""
+        if group < 1 or count < 2 * group or count % group:
+            raise ModelError(f"{count} instances do not make groups of {group}")
+        spacing, duty = self.errors(self.draw(count, seed))
+        groups = count // group
+        worst = np.abs(spacing).reshape(groups, -1).max(axis=1)
+        spacing_sigma, duty_sigma = self.sigmas()
+        return {"spacing_sigma_deg": float(spacing_sigma.max()),
+                f"spacing_worst{group}_deg": float(np.median(worst)),
+                "spacing_over_3deg_share": float(np.mean(np.abs(spacing).max(axis=1) > 3.0)),
+                "duty_mean_pct": float(duty.mean()),
+                "duty_sigma_pct": float(duty_sigma.max()),
+                f"duty_min{group}_pct": float(np.median(duty.reshape(groups, -1).min(axis=1))),
+                f"duty_max{group}_pct": float(np.median(duty.reshape(groups, -1).max(axis=1)))}
+
+    # PARAMETER FILE
+
+    def save(self, path):
+        data = {"format": PHASES_FORMAT, "corner": self.corner,
+                "spacing0": list(self.spacing0), "duty0": list(self.duty0),
+                "devices": [asdict(device) for device in self.devices]}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except OSError as error:
+            raise ModelError(f"cannot read {path}: {error}") from None
+        except ValueError as error:
+            raise ModelError(f"{path} is not JSON: {error}") from None
+        if not isinstance(data, dict) or data.get("format") != PHASES_FORMAT:
+            raise ModelError(f"{path} is not a {PHASES_FORMAT!r} parameter file")
+
+        def numbers(values, where, size=OUTPUTS):
+            if not isinstance(values, list) or len(values) != size or any(
+                    isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+                raise ModelError(f"{path}: {where} is not a list of {size} numbers: {values!r}")
+            return tuple(float(v) for v in values)
+
+        devices = data.get("devices")
+        if not isinstance(devices, list) or not devices:
+            raise ModelError(f"{path}: no devices")
+        found = []
+        for index, item in enumerate(devices):
+            where = f"devices[{index}]"
+            if not isinstance(item, dict) or set(item) != set(Device.__dataclass_fields__):
+                raise ModelError(f"{path}: {where} must hold {', '.join(Device.__dataclass_fields__)}")
+            shifts, copies, sigma = item["shifts"], item["copies"], item["sigma_v"]
+            if not isinstance(shifts, list) or not shifts or len(set(map(str, shifts))) != len(shifts) or any(
+                    isinstance(s, bool) or not isinstance(s, int) or not 0 <= s < OUTPUTS for s in shifts):
+                raise ModelError(f"{path}: {where}.shifts must be distinct rotations 0 to 7: {shifts!r}")
+            if isinstance(copies, bool) or not isinstance(copies, int) or copies < 1:
+                raise ModelError(f"{path}: {where}.copies is not a count: {copies!r}")
+            if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not sigma > 0:
+                raise ModelError(f"{path}: {where}.sigma_v is not a positive number: {sigma!r}")
+            found.append(Device(str(item["name"]), float(sigma), numbers(item["spacing"], f"{where}.spacing"),
+                                numbers(item["duty"], f"{where}.duty"), tuple(shifts), copies))
+        return cls(numbers(data.get("spacing0"), "spacing0"), numbers(data.get("duty0"), "duty0"),
+                   tuple(found), str(data.get("corner", "")))

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim_bench
+from . import edges, measure, trim_bench
 from .measure import MeasureError
-from .model import Model, ModelError, agreement_pct, fit_current, fit_ring, kit_resistor, trimmed_errors
+from .model import Model, ModelError, Phases, agreement_pct, fit_current, fit_ring, kit_resistor, trimmed_errors
 from .ngspice import Session, SimulationError, bench_inputs
 from .trim import TARGET_MHZ, Codes, TrimError, trim
 
@@ -28,6 +28,11 @@ DAC_RESIDUAL = 0.005
 # Ring points: current as a share of I0, temperature, supply
 RING_POINTS = [(share, temp, 1.8) for share in (0.8, 1.0, 1.25) for temp in (0, 50, 100)]
 RING_POINTS += [(1.0, 50, 1.62), (1.0, 50, 1.98)]
+
+# Monte Carlo of the phase model: fixed seed, and groups the size of the phase rows' sample set
+PHASE_INSTANCES = 4000
+PHASE_GROUP = 40
+PHASE_SEED = 1
 
 
 def _heading(title, header, netlist):
@@ -145,6 +150,10 @@ def ring_fit(blocks, currents):
 def main():
     header, netlist, folder = bench_inputs("model")
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        sys.exit("model bench: SIGNOFF_VDD and SIGNOFF_TEMP are not set to a supply and a temperature")
 
     with open(folder / "model.log", "w") as log:
         try:
@@ -168,7 +177,17 @@ def main():
             session.load(trim_bench.deck(header, netlist))
             circuit = trim_bench.Bench(session, log)
             measured = {temp: circuit.frequency(result.codes, temp) for temp in CHECK_TEMPS}
-        except (SimulationError, MeasureError, ModelError, TrimError) as error:
+            model_seconds = time.process_time()
+
+            # PHASES: THE CORE AT 192 MHz, ONE THRESHOLD SHIFT A RUN
+            amps = ring.current_for(TARGET_MHZ, corner_temp, corner_vdd)
+            session.load(edges.deck(header, netlist, amps))
+            bench = edges.PhaseBench(session, header, corner_vdd, log)
+            spacing0, duty0, devices, symmetry, period = edges.sensitivities(bench, edges.ring_netlist(netlist))
+            phases = Phases(spacing0, duty0, devices, corner)
+            phases.save(folder / "phases.json")
+            spread = phases.spread(PHASE_INSTANCES, PHASE_SEED, PHASE_GROUP)
+        except (SimulationError, MeasureError, ModelError, TrimError, edges.BenchError) as error:
             sys.exit(f"model bench: {error}")
 
     codes = result.codes
@@ -190,14 +209,25 @@ def main():
         "ring_fit_residual_pct": residual,
         "ring_slope_ppm_per_k": ring.slope_ppm_per_k(ring.i0),
         "block_cpu_s": block_seconds,
-        "model_cpu_s": time.process_time(),
+        "model_cpu_s": model_seconds,
     }
+    shares = phases.shares()
+    figures.update({f"phase_{name}": value for name, value in spread.items()})
+    figures["phase_converter_share"] = sum(value for name, value in shares.items() if name.startswith("diff2cmos."))
+    figures["phase_core_mhz"] = 1e-6 / period
+    figures["phase_core_ictl_ua"] = 1e6 * amps
+    figures["phase_symmetry_error_deg"] = symmetry
+    figures["phase_cpu_s"] = time.process_time() - model_seconds
     for temp in CHECK_TEMPS:
         print(f"check {temp:3d} C: model {predicted[temp]:.4f} MHz, transistors {measured[temp]:.4f} MHz "
               f"({100 * (predicted[temp] / measured[temp] - 1):+.3f}%)")
     verdict = "closes" if figures["silicon_trim_closes"] else "does not close"
     print(f"silicon case: tc1 {silicon.resistor.tc1:.4g} /K, tc2 {silicon.resistor.tc2:.3g} /K^2, "
           f"the trim {verdict} within {TRIM_LIMIT_PCT}% at 1.8 V")
+    print(f"phase model: {PHASE_INSTANCES} instances (seed {PHASE_SEED}) of spacings and duty cycles linear in each "
+          f"transistor's threshold, moves from the core of the netlist at {TARGET_MHZ} MHz; medians over groups of {PHASE_GROUP}")
+    for name, share in sorted(shares.items(), key=lambda item: -item[1])[:4]:
+        print(f"spacing variance from {name}: {100 * share:.1f}%")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
