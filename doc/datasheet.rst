@@ -352,6 +352,15 @@ spacing is open, because each converter takes 349 ps with a rising-delay sigma o
 while the extracted ring nodes alone, without mismatch, stay within 0.06 deg at every
 corner.
 
+The model's phase part sums the move of every spacing and duty cycle that each
+transistor's kit threshold mismatch makes, read on the extracted core alone at 192 MHz
+(design notes, Model, Phases and duty). At tt (``signoff sim signoff/saccade_ring.toml
+model --corner tt`` on commit bc02b1d, model with moves from the extracted core) it gives a
+spacing sigma of 3.14 deg, 9.59 deg as the median worst of 40 instances (the phases
+bench: 9.66 deg), 93.5% of instances over 3 deg (37 of 40) and duty cycles of 48.34 to
+53.91% as medians of the lowest and highest of 40 (47.87 to 53.72%). The converters give
+95% of the spacing variance: their first-inverter NMOS 56% and their input XMPA 21%.
+
 .. figure:: phases.png
 
    Spacing error and duty-cycle range of each sample over the mismatch set (CI run,
@@ -419,5 +428,5 @@ The rows below are open, and stand in ``signoff/pending`` under these names:
 * ``ring_spacing`` and ``ring_duty_max`` (core alone at slow and fast)
 * ``freq_msb_inverted`` (a planted fault that is not caught while its read is refused)
 
-The items ``model`` (the phase and duty part), ``supply``, ``settling_slow``,
+The items ``supply``, ``settling_slow``,
 ``ring_stuck_slow``, ``temperature_window`` and ``trim_false_root`` are listed there too.

@@ -1955,7 +1955,8 @@ run that made them.
 Model
 -----
 
-The model gives the frequency against the codes, the temperature and the supply. It
+The model gives the frequency against the codes, the temperature and the supply, and in
+its phase part (Phases and duty, below) the spacings and duty cycles over mismatch. It
 sums the DAC currents into I_CTL and passes I_CTL through a fit of the ring core at a
 fixed current:
 
@@ -2069,6 +2070,85 @@ average 5 to 10 on 8 cores), so they are upper figures. The block runs take a li
 than half of each run, and the six whole-circuit transients the rest. At slow the DAC
 sweeps cost more, because most of their points need source stepping.
 
+Phases and duty
+~~~~~~~~~~~~~~~
+
+The phase part of the model gives the adjacent-phase spacings and the duty cycles of the
+eight outputs over mismatch. In the kit's model files the mismatch of every FET is a
+threshold shift alone, a term of the instance's ``delvto`` of A_VT / sqrt(W L mult)
+(A_VT of 3.4, 5.5, 5.9 and 10.9 mV um for nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+pfet_01v8_lvt; nfet_01v8 multiplies it by its geometry factors, 1.6 at 0.42/0.15). The
+spacings and duty cycles move almost linearly with each transistor's shift, so the model
+sums one move a transistor:
+
+.. code-block:: text
+
+   spacing_k = 45 + s0_k + sum_d sum_(r in shifts_d) sum_c z[d, r, c] dS_d[(k - r) mod 8]
+   duty_j    = d0_j + sum_d sum_(r in shifts_d) sum_c z[d, r, c] dD_d[(j - r) mod 8]
+
+with z ~ N(0, 1) for each transistor, s0 and d0 the core's own spacing errors and duty
+cycles, and dS_d and dD_d the moves of transistor d at +1 sigma. The ring is symmetric
+under a step of one output (stage s to stage s + 1, stage 4 to stage 1 with its sides
+exchanged), so a transistor of stage 1 has copies in every stage at shifts 0 to 3 and,
+on the other side of its stage, 4 to 7; a transistor that is its own mirror image (a tail
+unit) has shifts 0 to 3, and the five tail units are five copies. A converter has copies
+at all eight shifts. The replica bias moves every stage alike, so it moves the frequency
+and is left out.
+
+The ``model`` bench reads the moves after its frequency part. It runs the ``ring_core``
+of the netlist it is given (the extracted core in CI) alone, at the current that the
+fitted ring puts at 192 MHz at the corner's temperature and supply, with every output on
+``output_load``: 80 ns from the ring bench's initial condition, read over the last five
+periods, and refused when the spacings or duty cycles of the five periods ending at 62 ns
+differ by more than 0.02 deg or 0.02%. One run has no mismatch; then one run for each
+kind of transistor in stage 1 (XM1, XMT1, XMLDP, XMLCP, XMCP) and in converter 0 (all
+eight) raises that transistor's instance ``delvto`` by its kit sigma, which
+``kit_mismatch`` reads from the kit's model files for its W and L (the ``delvto`` at
+AGAUSS = 1 less the one at 0). Two more runs check the symmetry on the netlist: xs3's XM2
+(six steps on from xs1's XM1) and xc5's XMPA (five steps on from xc0's). The bench fails
+when either lies more than 15% of the largest move plus 0.02 deg off. The flat extracted
+netlist is matched to the schematic by model, size and nets, with each instance's inner
+nets named as the extraction names them (``xs1_tail``, ``xc0_ca``). A Monte Carlo of the
+equations on 4000 instances (seed 1) gives the medians over groups of 40, the phase
+rows' sample count. The moves are written as ``phases.json``. The code is in
+``saccade_ring/edges.py`` and ``saccade_ring/model.py`` (``Phases``, ``kit_mismatch``),
+with tests in ``tests/test_phases.py``.
+
+``signoff sim signoff/saccade_ring.toml model --corner tt`` on commit bc02b1d (model with
+moves from the extracted core), beside the phases bench of the CI run on commit 577c05c
+(whole circuit with the extracted core, 40 samples) and the ring bench without mismatch
+(``signoff sim signoff/saccade_ring.toml ring --corner tt --samples 0``, extracted core):
+
+===================================  ================  ==================================
+Figure at tt                         model             transistors
+===================================  ================  ==================================
+spacing sigma                        3.14 deg
+worst spacing error of 40            9.59 deg median   9.66 deg
+instances over 3 deg                 93.5%             37 of 40
+duty cycle, lowest of 40             48.34% median     47.87%
+duty cycle, highest of 40            53.91% median     53.72%
+duty cycle without mismatch          51.09% mean       51.08 to 51.11% (ring bench)
+duty sigma                           0.98%
+symmetry check                       0.0021 deg apart
+core current and frequency           19.03 uA,         
+                                     191.99 MHz
+CPU of the phase part                156 s
+===================================  ================  ==================================
+
+Share of the spacing variance at tt: the converter's first-inverter NMOS XMI1N (0.42/0.15,
+sigma 55 mV) 55.7%, its input XMPA 21.1%, the mirror XMNA 6.6% and XMNB 6.5%; the
+converters together 94.8%, the delay cells the rest. Without XMI1N the spacing sigma
+would be 3.14 x sqrt(0.443) = 2.1 deg, still well above the 0.8 deg that the
+architecture's phase budget allows, so the next converter needs its first inverter
+enlarged and its inputs and mirror matched better, not one of them alone. The duty
+cycle sits 1.1% above 50% without mismatch on the extracted core, so its margin is
+smaller on the 54% side.
+
+A run by hand on the schematic converter (not committed) moved XMPA, XMNA and XMI1N by
+-3, -1, +1 and +3 sigma: the rising delay moved by +33.9, +11.0, -10.7 and -31.4 ps for
+XMPA, +23.4, +7.7, -7.6 and -22.6 ps for XMNA, and -27.0, -9.3, +9.7 and +30.7 ps for
+XMI1N, within about 10% of a straight line at 3 sigma.
+
 Records
 ~~~~~~~
 
@@ -2120,3 +2200,12 @@ Design failures
   The model then trimmed to a TP gain of the wrong sign and stopped. We take each step
   from two codes well inside every DAC, (127, 31, 31) and (64, 16, 16), and fail the run
   when a point lies more than 0.5% off its fit.
+
+* The first phase part ran the stage and its converters from the schematic cells in a
+  fixture like the conv bench's, with 32 fF a ring node, and predicted 6.1 deg as the median
+  worst of 40, 62% of instances over 3 deg and a duty cycle of 50.07% without mismatch,
+  against 9.66 deg, 37 of 40 and about 51.1% on the extracted core. The drawn converter
+  is not the schematic one: without mismatch the extracted core alone runs at 51.08 to
+  51.11% duty, and XMI1N's move at 1 sigma is 24 ps on the extracted core against 9.7 ps
+  in the fixture. The bench now reads every move from the netlist's own ring core, and the
+  ring's symmetry keeps that to 14 runs and two checks a corner.

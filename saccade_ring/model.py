@@ -1,4 +1,4 @@
-"""Frequency of saccade-ring against temperature, supply and codes, fitted to block runs."""
+"""Frequency, phase spacing and duty cycle of saccade-ring against temperature, supply, codes and mismatch, fitted to block runs."""
 
 import json
 import math

@@ -71,6 +71,7 @@ open stand in `signoff/pending` with their reasons.
 | core_phase_spacing | at most 3 deg | 0.058 deg at worst, at 191.9 to 192.1 MHz | extracted core alone, all three | met |
 | node_cap_spread (project row) | at most 0.9% | 0.15% (32.7 fF a ring node) | extracted core | met |
 | model_agreement | at most 0.5% | 0.041 / 0.035 / 0.037% | model against the whole circuit, tt / slow / fast | met |
+| phase model (no row) | | spacing sigma 3.14 deg, median worst of 40 9.59 deg, 95% of the spacing variance from the converters (first-inverter NMOS 56%); moves read from the extracted core (`model` bench at tt, commit bc02b1d) | model, tt | built |
 | phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -88.1 dBc/Hz, 7.44 ps at worst, upper estimates from `.noise` (design notes, Noise) | all three | missed, gates nothing |
 
 The planted faults tn_bits_swapped and tn_msb_weight are caught on ptat_dac_bits and the
@@ -117,7 +118,7 @@ F curve and f(T) before and after trim at three supplies, on the model) and
 | `spice/` | one hand-written subcircuit per block, and the top `saccade_ring` |
 | `benches/` | ngspice testbenches, one per figure group, and the shared fixture |
 | `layout/` | the Magic script that draws `ring_core` from the kit's device generators |
-| `saccade_ring/` | trim procedure, measurement code, and the trim, loop and node-capacitance benches |
+| `saccade_ring/` | trim procedure, measurement code, the model, and the trim, model, noise, loop and node-capacitance benches |
 | `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `tools/` | the trim-mismatch recorder and the configuration of the range crossings |
 | `doc/` | the datasheet and its plot script and plots, design notes, the design review table and the layout picture |
