@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .model import OUTPUTS, SPACING_DEG, Device, ModelError, kit_mismatch
-from .netlist import definition_end, definitions, logical_lines, split_words
+from .model import OUTPUTS, SPACING_DEG, Device, kit_mismatch
+from .netlist import logical_lines, span, split_words
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 80e-9
@@ -42,13 +42,8 @@ class BenchError(RuntimeError):
 
 def _definition_lines(text, cell):
     lines = logical_lines(text)
-    starts = definitions(lines, cell)
-    if len(starts) != 1:
-        raise BenchError(f"{cell} is defined {len(starts)} times")
-    end = definition_end(lines, starts[0])
-    if end is None:
-        raise BenchError(f"{cell} has no .ends")
-    return [split_words(line) for line in lines[starts[0]:end + 1]]
+    start, end = span(lines, cell, BenchError)
+    return [split_words(line) for line in lines[start:end + 1]]
 
 
 def _parameters(words):
@@ -254,7 +249,7 @@ def sensitivities(bench, ring):
 
 def deck(header, netlist, amps):
     """ring_core alone at a fixed current, every output loaded, all eight outputs saved."""
-    lines = [f"* saccade-ring model: ring core phases", f".include {header}", f".include {netlist}",
+    lines = ["* saccade-ring model: ring core phases", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'benches' / 'fixture.spice'}", f"ibias vdd ictl dc {amps:.6g}",
              "vdd vdd 0 dc {vdd}",
              "xring vdd 0 ictl " + " ".join(f"p{k}" for k in range(OUTPUTS)) + " ring_core"]

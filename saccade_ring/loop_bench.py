@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .netlist import definition_end, definitions, logical_lines, split_words
+from .netlist import definitions, logical_lines, span, split_words
 
 ROOT = Path(__file__).resolve().parents[1]
 PORT = "ota"
@@ -47,13 +47,7 @@ _NGSPICE_ERROR = re.compile(
 
 def _subcircuit(lines, cell):
     """First and last line (.subckt, .ends) of the one definition of cell."""
-    starts = definitions(lines, cell)
-    if len(starts) != 1:
-        raise BenchError(f"the netlist defines {cell} {len(starts)} times, not once")
-    end = definition_end(lines, starts[0])
-    if end is None:
-        raise BenchError(f"the subcircuit {cell} has no .ends")
-    return starts[0], end
+    return span(lines, cell, BenchError)
 
 
 def _parameters_at(words, first):

@@ -282,6 +282,19 @@ def kit_mismatch(header, device, w, l, mult=1):
 
 # MODEL
 
+def _parameter_file(path, kind):
+    """The JSON object of a parameter file of the given format; ModelError for anything else."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    except ValueError as error:
+        raise ModelError(f"{path} is not JSON: {error}") from None
+    if not isinstance(data, dict) or data.get("format") != kind:
+        raise ModelError(f"{path} is not a {kind!r} parameter file")
+    return data
+
+
 @dataclass(frozen=True)
 class Model:
     """I_CTL = I_Z(T, V) + F I_F(T, V) + TN I_P(T, V) + TP I_C(T, V), f = ring(I_CTL, T, V)."""
@@ -324,14 +337,7 @@ class Model:
 
     @classmethod
     def load(cls, path):
-        try:
-            data = json.loads(Path(path).read_text())
-        except OSError as error:
-            raise ModelError(f"cannot read {path}: {error}") from None
-        except ValueError as error:
-            raise ModelError(f"{path} is not JSON: {error}") from None
-        if not isinstance(data, dict) or data.get("format") != FORMAT:
-            raise ModelError(f"{path} is not a {FORMAT!r} parameter file")
+        data = _parameter_file(path, FORMAT)
 
         def part(kind, key, required):
             values = data.get(key)
@@ -481,14 +487,7 @@ class Phases:
 
     @classmethod
     def load(cls, path):
-        try:
-            data = json.loads(Path(path).read_text())
-        except OSError as error:
-            raise ModelError(f"cannot read {path}: {error}") from None
-        except ValueError as error:
-            raise ModelError(f"{path} is not JSON: {error}") from None
-        if not isinstance(data, dict) or data.get("format") != PHASES_FORMAT:
-            raise ModelError(f"{path} is not a {PHASES_FORMAT!r} parameter file")
+        data = _parameter_file(path, PHASES_FORMAT)
 
         def numbers(values, where, size=OUTPUTS):
             if not isinstance(values, list) or len(values) != size or any(

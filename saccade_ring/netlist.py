@@ -28,3 +28,14 @@ def definition_end(lines, start):
         if depth == 0:
             return index
     return None
+
+
+def span(lines, cell, error=ValueError):
+    """First and last line (.subckt, .ends) of the one definition of cell; error otherwise."""
+    starts = definitions(lines, cell)
+    if len(starts) != 1:
+        raise error(f"the netlist defines {cell} {len(starts)} times, not once")
+    end = definition_end(lines, starts[0])
+    if end is None:
+        raise error(f"the subcircuit {cell} has no .ends")
+    return starts[0], end
