@@ -2097,8 +2097,8 @@ and is left out.
 
 The ``model`` bench reads the moves after its frequency part. It runs the ``ring_core``
 of the netlist it is given (the extracted core in CI) alone, at the current that the
-fitted ring puts at 192 MHz at the corner's temperature and supply, with every output on
-``output_load``: 80 ns from the ring bench's initial condition, read over the last five
+fitted ring puts at 192 MHz at the corner's temperature and supply, with each output on
+6.9 fF (5.1 fF of met1 and the flip-flop's clock pin, as in the noise bench): 80 ns from the ring bench's initial condition, read over the last five
 periods, and refused when the spacings or duty cycles of the five periods ending at 62 ns
 differ by more than 0.02 deg or 0.02%. One run has no mismatch; then one run for each
 kind of transistor in stage 1 (XM1, XMT1, XMLDP, XMLCP, XMCP) and in converter 0 (all
@@ -2148,6 +2148,12 @@ A run by hand on the schematic converter (not committed) moved XMPA, XMNA and XM
 -3, -1, +1 and +3 sigma: the rising delay moved by +33.9, +11.0, -10.7 and -31.4 ps for
 XMPA, +23.4, +7.7, -7.6 and -22.6 ps for XMNA, and -27.0, -9.3, +9.7 and +30.7 ps for
 XMI1N, within about 10% of a straight line at 3 sigma.
+
+The outputs carry capacitors in place of ``output_load``'s flip-flops. A run by hand at tt
+on commit ea3d0dc (extracted core, not committed) gave with the flip-flops and with 6.9 fF
+the same 191.985 MHz, mean duty cycles of 51.092 and 51.084%, XMI1N's move of the P0
+spacing -1.6569 and -1.6571 deg and XMPA's +1.0225 and +1.0254 deg, at 8.8 and 3.8 s of
+CPU a run.
 
 Records
 ~~~~~~~

@@ -247,13 +247,20 @@ def sensitivities(bench, ring):
     return tuple(map(float, spacing0)), tuple(map(float, duty0)), tuple(devices), worst, period
 
 
+# Each output's load as one capacitor, as in the noise bench: 5.1 fF of met1 and the
+# flip-flop's 1.79 fF clock pin (the kit's Liberty at tt). Against output_load's flip-flops
+# at tt the moves agree within 0.3% and the duty cycles within 0.01%, at 3.8 s of CPU a run
+# against 8.8 s.
+LOAD_F = 6.9e-15
+
+
 def deck(header, netlist, amps):
     """ring_core alone at a fixed current, every output loaded, all eight outputs saved."""
     lines = ["* saccade-ring model: ring core phases", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'benches' / 'fixture.spice'}", f"ibias vdd ictl dc {amps:.6g}",
+             f"ibias vdd ictl dc {amps:.6g}",
              "vdd vdd 0 dc {vdd}",
              "xring vdd 0 ictl " + " ".join(f"p{k}" for k in range(OUTPUTS)) + " ring_core"]
-    lines += [f"xload{k} p{k} vdd 0 output_load" for k in range(OUTPUTS)]
+    lines += [f"cload{k} p{k} 0 {LOAD_F:.4g}" for k in range(OUTPUTS)]
     lines += [".ic v(xring.a1)={vdd} v(xring.b1)={vdd-0.6}",
               ".save " + " ".join(f"v(p{k})" for k in range(OUTPUTS)), ".options method=gear klu"]
     return lines
