@@ -1992,12 +1992,11 @@ I_Z, I_F, I_P, I_C   ``ptat_core``, ``ctat_gen`` and the three DACs, with each D
                      and (64, 16, 16), at 1.62, 1.8 and 1.98 V. A step is the difference
                      of the two codes over their code difference.
 I0                   I_Z + 64 I_F at 27 C and 1.8 V, from the fit above
-ring terms           ``ring_core`` fed by a bench current source, every output on
-                     ``output_load`` and the top's estimated wire capacitors on the same
-                     nodes: 0.8, 1 and 1.25 I0 at 0, 50 and 100 C at 1.8 V, and I0 at
-                     50 C at 1.62 and 1.98 V. Each point runs 100 ns from its operating
-                     point and is read over the last 10 periods of P0, as the trim bench
-                     reads the whole circuit.
+ring terms           ``ring_core`` fed by a bench current source, each output on 6.9 fF
+                     (the phase part's load, below): 0.8, 1 and 1.25 I0 at 0, 50 and
+                     100 C at 1.8 V, and I0 at 50 C at 1.62 and 1.98 V. Each point runs
+                     80 ns from its operating point and is read over the last 5 periods
+                     of P0 after 45 ns, as the trim bench reads the whole circuit.
 tc1, tc2             ``.model resbody`` of ``sky130_fd_pr__res_xhigh_po`` in the kit's
                      ``models_resistors.spice``, with the corner's sheet resistance from
                      the header's ``parameters_res_*.spice``
