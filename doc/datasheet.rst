@@ -82,7 +82,8 @@ Electrical characteristics
 Typ is the tt figure and min or max the worst over the corners or samples named. The
 runs are:
 
-* CI: ``make test`` on a clean clone of commit 577c05c. Every whole-circuit figure comes
+* CI: ``make test`` on a clean clone of commit 577c05c; the CI run on commit cca0922 gave
+  the same transistor figures, and the model's rows and its phase part come from it. Every whole-circuit figure comes
   from the drawn core, extracted with its capacitance, beside the schematics of the bias
   and the DACs (extracted core). The converter bench runs one schematic converter.
 * trim-mismatch: ``make trim-mismatch`` on commit e5bc13a (the same circuit), ten
@@ -173,6 +174,24 @@ runs are:
      - 46 to 54
      - CI, extracted core
      - met
+   * - Adjacent-phase spacing sigma
+     - kit threshold mismatch, tt / slow / fast
+     - 2.79
+     - 3.14
+     - 4.23
+     - deg
+     - 
+     - CI, model (moves from the extracted core)
+     - 
+   * - Duty-cycle sigma
+     - kit threshold mismatch, tt / slow / fast
+     - 0.99
+     - 0.99
+     - 1.18
+     - %
+     - 
+     - CI, model (moves from the extracted core)
+     - 
    * - Outputs that run
      - F = 64 after a supply ramp
      - 
@@ -354,12 +373,13 @@ corner.
 
 The model's phase part sums the move of every spacing and duty cycle that each
 transistor's kit threshold mismatch makes, read on the extracted core alone at 192 MHz
-(design notes, Model, Phases and duty). At tt (``signoff sim signoff/saccade_ring.toml
-model --corner tt`` on commit bc02b1d, model with moves from the extracted core) it gives a
-spacing sigma of 3.14 deg, 9.59 deg as the median worst of 40 instances (the phases
-bench: 9.66 deg), 93.5% of instances over 3 deg (37 of 40) and duty cycles of 48.34 to
-53.91% as medians of the lowest and highest of 40 (47.87 to 53.72%). The converters give
-95% of the spacing variance: their first-inverter NMOS 56% and their input XMPA 21%.
+(design notes, Model, Phases and duty). In the CI run on commit cca0922 (model with moves
+from the extracted core) it gives a spacing sigma of 3.14, 4.23 and 2.79 deg at tt, slow
+and fast. At tt it puts the median worst of 40 instances at 9.59 deg and 93.5% of
+instances over 3 deg, against 9.66 deg and 37 of 40 samples in the phases bench of the
+same run, and the duty cycles at 48.32 to 53.90% (medians of the lowest and highest of
+40) against 47.87 to 53.72%. The converters give 94 to 96% of the spacing variance, most
+of it from their first-inverter NMOS (43 to 69%) and their input XMPA (18 to 22%).
 
 .. figure:: phases.png
 

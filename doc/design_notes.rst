@@ -2113,35 +2113,47 @@ rows' sample count. The moves are written as ``phases.json``. The code is in
 ``saccade_ring/edges.py`` and ``saccade_ring/model.py`` (``Phases``, ``kit_mismatch``),
 with tests in ``tests/test_phases.py``.
 
-``signoff sim signoff/saccade_ring.toml model --corner tt`` on commit bc02b1d (model with
-moves from the extracted core), beside the phases bench of the CI run on commit 577c05c
-(whole circuit with the extracted core, 40 samples) and the ring bench without mismatch
-(``signoff sim signoff/saccade_ring.toml ring --corner tt --samples 0``, extracted core):
+The CI run on commit cca0922 (a clean clone, ``make test``): the model with moves from the
+extracted core, beside the transistors of the same run, which are the whole circuit over
+40 samples at tt (phases bench) and the core alone over 10 samples at slow and at fast
+(ring bench), both with the extracted core. The model's worst of 40 and its lowest and
+highest duty cycles are medians over groups of 40 instances; the transistors' are over
+their own sample sets, so at slow and fast they are the extremes of 10 samples, not 40.
 
-===================================  ================  ==================================
-Figure at tt                         model             transistors
-===================================  ================  ==================================
-spacing sigma                        3.14 deg
-worst spacing error of 40            9.59 deg median   9.66 deg
-instances over 3 deg                 93.5%             37 of 40
-duty cycle, lowest of 40             48.34% median     47.87%
-duty cycle, highest of 40            53.91% median     53.72%
-duty cycle without mismatch          51.09% mean       51.08 to 51.11% (ring bench)
-duty sigma                           0.98%
-symmetry check                       0.0021 deg apart
-core current and frequency           19.03 uA,         
-                                     191.99 MHz
-CPU of the phase part                156 s
-===================================  ================  ==================================
+=============================  ===========  ===========  ===========
+Model                          tt           slow         fast
+=============================  ===========  ===========  ===========
+spacing sigma                  3.14 deg     4.23 deg     2.79 deg
+worst spacing error of 40      9.59 deg     12.94 deg    8.54 deg
+instances over 3 deg           93.5%        98.5%        88.4%
+duty cycle, lowest of 40       48.32%       48.43%       47.31%
+duty cycle, highest of 40      53.90%       55.15%       52.99%
+duty cycle, mean               51.08%       51.81%       50.14%
+duty sigma                     0.99%        1.18%        1.00%
+converters' share              94.8%        96.3%        94.3%
+first-inverter NMOS XMI1N      55.6%        69.2%        42.8%
+input XMPA                     21.1%        17.7%        22.1%
+symmetry check                 0.0030 deg   0.0012 deg   0.0092 deg
+core current, frequency        19.03 uA,    19.76 uA,    18.06 uA,
+                               191.99 MHz   192.06 MHz   191.67 MHz
+CPU of the phase part          70 s         70 s         68 s
+=============================  ===========  ===========  ===========
 
-Share of the spacing variance at tt: the converter's first-inverter NMOS XMI1N (0.42/0.15,
-sigma 55 mV) 55.7%, its input XMPA 21.1%, the mirror XMNA 6.6% and XMNB 6.5%; the
-converters together 94.8%, the delay cells the rest. Without XMI1N the spacing sigma
-would be 3.14 x sqrt(0.443) = 2.1 deg, still well above the 0.8 deg that the
-architecture's phase budget allows, so the next converter needs its first inverter
-enlarged and its inputs and mirror matched better, not one of them alone. The duty
-cycle sits 1.1% above 50% without mismatch on the extracted core, so its margin is
-smaller on the 54% side.
+=============================  ===========  ===========  ===========
+Transistors                    tt, 40       slow, 10     fast, 10
+=============================  ===========  ===========  ===========
+worst spacing error            9.66 deg     11.97 deg    7.62 deg
+samples over 3 deg             37 of 40     10 of 10     8 of 10
+lowest duty cycle              47.87%       48.81%       47.63%
+highest duty cycle             53.72%       54.03%       52.08%
+=============================  ===========  ===========  ===========
+
+The shares are of the spacing variance. Without XMI1N the spacing sigma at tt would be
+3.14 x sqrt(0.444) = 2.1 deg, still well above the 0.8 deg that the architecture's phase
+budget allows, so the next converter needs its first inverter enlarged and its inputs
+and mirror matched better, not one of them alone. Without mismatch the extracted core's
+duty cycles sit 0.1 to 1.8% above 50% (51.07 to 51.10% at tt, 51.80 to 51.84% at slow),
+so their margin is smaller on the 54% side.
 
 A run by hand on the schematic converter (not committed) moved XMPA, XMNA and XMI1N by
 -3, -1, +1 and +3 sigma: the rising delay moved by +33.9, +11.0, -10.7 and -31.4 ps for

@@ -142,7 +142,7 @@ pending list.
        0.45 deg.
      - ``phases`` over 40 samples; ``conv`` over 40 samples (project rows
        conv_delay, conv_delay_sigma, conv_skew)
-     - Open. The fourth converter design (lvt PMOS inputs 1.2/0.35) stays in the circuit: conv_delay 349 ps, conv_delay_sigma 21.9 ps, conv_skew up to 26.2 ps, phase_spacing 9.66 deg worst of 40 tt samples (CI on 577c05c). Four designs are recorded in the design notes. The model's phase part, with moves read from the extracted core (model bench at tt, commit bc02b1d), predicts 9.59 deg as the median worst of 40 and puts 95% of the spacing variance on the converters: 56% on the first-inverter NMOS (0.42/0.15, threshold sigma 55 mV) and 21% on the input XMPA.
+     - Open. The fourth converter design (lvt PMOS inputs 1.2/0.35) stays in the circuit: conv_delay 349 ps, conv_delay_sigma 21.9 ps, conv_skew up to 26.2 ps, phase_spacing 9.66 deg worst of 40 tt samples (CI on 577c05c). Four designs are recorded in the design notes. The model's phase part, with moves read from the extracted core (CI run on commit cca0922), predicts 9.59 deg as the median worst of 40 at tt and puts 95% of the spacing variance on the converters: 56% on the first-inverter NMOS (0.42/0.15, threshold sigma 55 mV) and 21% on the input XMPA.
    * - DR10
      - Reads before the circuit settles: at tt the clock bench read 185.0 MHz
        at F = 64 against 193.8 MHz from the operating point, and F = 127 was

@@ -41,9 +41,10 @@ Python product code (`saccade_ring/trim.py`).
 
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
-run `make test` on a clean clone of commit 577c05c, and the CI run on commit 6569edb, whose
-later changes are comments in the block files, documents, the plot script and its test,
-and a fault patch made again against the new comments, gave every row the same value. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
+run `make test` on a clean clone of commit 577c05c, and the CI runs on commits 6569edb and
+cca0922 gave the same value for every transistor row below. The model's rows and its phase part come
+from the CI run on commit cca0922, whose model bench fits its ring points with capacitor
+loads and adds the phase part. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
 (the same circuit). Rows and parts still
 open stand in `signoff/pending` with their reasons.
 
@@ -70,8 +71,8 @@ open stand in `signoff/pending` with their reasons.
 | ring_duty_min, ring_duty_max (project rows) | 46%, 54% | 47.63%, 54.03% (one sample at slow) | core alone, slow and fast, 10 samples each | min met, max open |
 | core_phase_spacing | at most 3 deg | 0.058 deg at worst, at 191.9 to 192.1 MHz | extracted core alone, all three | met |
 | node_cap_spread (project row) | at most 0.9% | 0.15% (32.7 fF a ring node) | extracted core | met |
-| model_agreement | at most 0.5% | 0.041 / 0.035 / 0.037% | model against the whole circuit, tt / slow / fast | met |
-| phase model (no row) | | spacing sigma 3.14 deg, median worst of 40 9.59 deg, 95% of the spacing variance from the converters (first-inverter NMOS 56%); moves read from the extracted core (`model` bench at tt, commit bc02b1d) | model, tt | built |
+| model_agreement | at most 0.5% | 0.041 / 0.034 / 0.037% | model against the whole circuit, tt / slow / fast | met |
+| phase model (no row) | | spacing sigma 3.14 / 4.23 / 2.79 deg; at tt a median worst of 40 of 9.59 deg and 93.5% of instances over 3 deg, against 9.66 deg and 37 of 40 samples; 94 to 96% of the spacing variance from the converters, most from their first-inverter NMOS | model with moves from the extracted core, tt / slow / fast | built |
 | phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -88.1 dBc/Hz, 7.44 ps at worst, upper estimates from `.noise` (design notes, Noise) | all three | missed, gates nothing |
 
 The planted faults tn_bits_swapped and tn_msb_weight are caught on ptat_dac_bits and the
@@ -127,25 +128,31 @@ F curve and f(T) before and after trim at three supplies, on the model) and
 
 The whole circuit (about 190 MOSFETs of our own, the extracted core's capacitors and 192
 MOSFETs in the eight flip-flops) costs about 1.8 CPU-minutes per simulated us on one
-thread with KLU. The table gives the CPU time of each bench in the CI run on commit
-577c05c, a clean clone with an empty HOME on an 8-core machine with nothing else running,
-read from the times of its run folders.
+thread with KLU, as measured on commit 577c05c. The table gives the CPU time of each bench
+in the CI run on commit cca0922, a clean clone with an empty HOME on an 8-core machine with
+nothing else of ours running, read from the times of its run folders, and in brackets the
+same bench in the CI run on commit 577c05c where it was different.
 
 | Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
 |---|---|---|---|---|
-| bracket | 40 samples at slow | 0.2 us ramp, F = 0 and F = 127 (0.69 us), then 0.165 us of references from the operating point | 69 s | 46 min |
-| trim | 3 corners | 12 trim points and 18 sweep points of 80 ns, each from its operating point | 7.4 min | 22 min |
-| phases | 40 samples at tt | 0.1 us from the operating point | 22 s | 14.5 min |
-| model | 3 corners | DAC sweeps, 11 ring-core points and 6 whole-circuit points of 80 ns | 192 s | 9.6 min |
-| ring (core alone) | 10 samples at slow and 10 at fast | 0.12 us from the operating point | 22 s | 7.3 min |
-| clock | 3 corners | 0.935 us from a ramp, then 0.3 us of references | 122 s | 6.1 min |
-| dac | 3 corners and 40 samples | DC sweep | 6 s | 4.5 min |
-| conv | 3 corners and 40 samples | one converter, 68 ns | 5 s | 3.5 min |
-| noise | 3 corners | two 55 ns ring-core transients, .ac and two .noise of one cell | 7 s | 0.3 min |
-| loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 3 s | 0.2 min |
+| bracket | 40 samples at slow | 0.2 us ramp, F = 0 and F = 127 (0.69 us), then 0.165 us of references from the operating point | 92 s (69 s) | 61 min (46) |
+| trim | 3 corners | 12 trim points and 18 sweep points of 80 ns, each from its operating point | 10.2 min (7.4) | 30.5 min (22) |
+| phases | 40 samples at tt | 0.1 us from the operating point | 31 s (22 s) | 20.7 min (14.5) |
+| model | 3 corners | DAC sweeps, 11 ring-core points of 80 ns with capacitor loads, 6 whole-circuit points of 80 ns, and the phase part: 16 ring-core runs of 80 ns | 288 s (192 s without the phase part) | 14.4 min (9.6) |
+| clock | 3 corners | 0.935 us from a ramp, then 0.3 us of references | 187 s (122 s) | 9.4 min (6.1) |
+| ring (core alone) | 10 samples at slow and 10 at fast | 0.12 us from the operating point | 27 s (22 s) | 8.9 min (7.3) |
+| dac | 3 corners and 40 samples | DC sweep | 7 s (6 s) | 5.3 min (4.5) |
+| conv | 3 corners and 40 samples | one converter, 68 ns | 6 s (5 s) | 4.3 min (3.5) |
+| noise | 3 corners | two 55 ns ring-core transients, .ac and two .noise of one cell | 9 s (7 s) | 0.4 min (0.3) |
+| loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.2 min |
 | ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
 | planted faults | clock at tt, dac at 3 corners twice, node capacitances | | | about 2.5 min |
 
-The whole of `.ci/run` took 117.7 CPU-minutes and 17.1 minutes of wall time, inside the
-150 CPU-minutes that the architecture plans, and 112.4 CPU-minutes and 16.3 minutes on
-commit 6569edb. A 2-core machine would need about 60 minutes.
+The whole of `.ci/run` on commit cca0922 took 159.9 CPU-minutes and 23.1 minutes of wall
+time. That is over the 150 CPU-minutes that the architecture plans: the benches that did
+not change since commit 577c05c ran 20 to 53% slower than in its run (117.7 CPU-minutes,
+17.1 minutes; 112.4 CPU-minutes on commit 6569edb), with nothing else of ours on the
+machine, so the host was slower. The model bench's phase part costs about 3.5
+CPU-minutes, and fitting its ring points with capacitor loads saved about 2.4. The
+item stands in `signoff/pending` as `ci_cost`. A 2-core machine would need about 80
+minutes at this speed, inside its 120.
