@@ -50,6 +50,15 @@ def _parameters(words):
     return {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
 
 
+def _size(words):
+    """W, L and mult of an instance line, or None when W or L is missing or not a number."""
+    values = _parameters(words)
+    try:
+        return float(values["w"]), float(values["l"]), float(values.get("mult", values.get("m", 1)))
+    except (KeyError, ValueError):
+        return None
+
+
 def cell_transistors(text, cell):
     """Ports and (name, model, {d, g, s, b}, w, l, mult) of each kit transistor in a cell's definition."""
     lines = [words for words in _definition_lines(text, cell) if words]
@@ -61,11 +70,9 @@ def cell_transistors(text, cell):
             continue
         if len(positional) != 6:
             raise BenchError(f"{cell}: {words[0]} does not have four terminals")
-        values = _parameters(words)
-        try:
-            size = (float(values["w"]), float(values["l"]), float(values.get("mult", values.get("m", 1))))
-        except (KeyError, ValueError):
-            raise BenchError(f"{cell}: {words[0]} has no usable W and L") from None
+        size = _size(words)
+        if size is None:
+            raise BenchError(f"{cell}: {words[0]} has no usable W and L")
         found.append((words[0], positional[5], dict(zip("dgsb", positional[1:5])), *size))
     if not found:
         raise BenchError(f"{cell} holds no kit transistor")
@@ -125,12 +132,8 @@ class RingNetlist:
             positional = [word.lower() for word in words if "=" not in word]
             if len(positional) != 6 or not positional[0].startswith("x"):
                 continue
-            values = _parameters(words)
-            try:
-                size = (float(values["w"]), float(values["l"]), float(values.get("mult", values.get("m", 1))))
-            except (KeyError, ValueError):
-                continue
-            if _signature(positional[5], dict(zip("dgsb", positional[1:5])), *size) == wanted:
+            size = _size(words)
+            if size is not None and _signature(positional[5], dict(zip("dgsb", positional[1:5])), *size) == wanted:
                 found.append(f"m.xring.{positional[0]}.m{positional[5]}")
         if len(found) != same:
             raise BenchError(f"{instance}.{name}: {len(found)} transistors in the netlist match, not {same}")

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import logical_lines
+
 T_REF = 50.0                # centre of 0 to 100 C
 VDD_REF = 1.8
 FORMAT = "saccade-ring model 1"
@@ -144,15 +146,19 @@ class Resistor:
 
 
 def _evaluate(expression, names):
-    text = expression.strip().replace("{", "(").replace("}", ")")
-    if not re.fullmatch(r"[\w\s.+\-*/(),]+", text):
-        raise ModelError(f"cannot evaluate {expression!r}")
-    scope = {key.lower(): value for key, value in names.items()}
-    scope["gauss"] = scope["agauss"] = lambda *args: 0.0
+    """An expression of the kit's files with the given values and AGAUSS at 0."""
+    scope = _Scope({}, 0.0)
+    scope.update((key.lower(), value) for key, value in names.items())
+    return scope.evaluate(expression)
+
+
+def _header_includes(header):
+    """A signoff header's text and the files it includes."""
     try:
-        return float(eval(text.lower(), {"__builtins__": {}}, scope))
-    except Exception as error:
-        raise ModelError(f"cannot evaluate {expression!r}: {error}") from None
+        text = Path(header).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {header}: {error}") from None
+    return text, [Path(path) for path in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
 
 
 SHEET_PARAMETER = "sw_sky130_fd_pr__res_xhigh_po_rs"
@@ -160,11 +166,7 @@ SHEET_PARAMETER = "sw_sky130_fd_pr__res_xhigh_po_rs"
 
 def kit_resistor(header):
     """res_xhigh_po's body coefficients at the corner of a signoff header, from the kit's model files."""
-    try:
-        text = Path(header).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {header}: {error}") from None
-    includes = [Path(path) for path in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+    text, includes = _header_includes(header)
     names = {name: _evaluate(value, {}) for name, value in
              re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)}
 
@@ -196,7 +198,7 @@ def kit_resistor(header):
 def _kit_lines(text):
     """Logical lines of kit text: comment lines and ; comments dropped, + continuations joined."""
     kept = [line.split(";", 1)[0] for line in text.split("\n") if not line.lstrip().startswith("*")]
-    return re.sub(r"\n[ \t]*\+", " ", "\n".join(kept)).split("\n")
+    return logical_lines("\n".join(kept))
 
 
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
@@ -248,11 +250,7 @@ def kit_mismatch(header, device, w, l, mult=1):
     The kit's model files give every FET's mismatch as a term of delvto that scales with
     1/sqrt(W L mult); the corner's own shift is the same in both and drops out.
     """
-    try:
-        text = Path(header).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {header}: {error}") from None
-    includes = [Path(path) for path in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)]
+    text, includes = _header_includes(header)
     expressions = {}
     for path in includes:
         if path.name.startswith("parameters_fet") or path.name == "models_global.spice":
