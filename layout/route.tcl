@@ -247,9 +247,9 @@ proc two_row_stack {} {
 }
 
 # A device list packed into rows from the top down, in its own order: a new row starts where
-# the kind changes or the row is full. Every row has its gates (or a resistor's top) in the
-# channel above and its sources and drains in the channel below, which it shares with the
-# gates of the row under it. Returns {stack rows}.
+# the kind changes or the row is full. Every row has its gates (or a resistor's top) in a
+# channel above it and its sources and drains in a channel below it. Two rows share no
+# channel, so stubs from above and below never meet. Returns {stack rows}.
 proc pack_rows {devices width} {
     global device_gap
     set rows [dict create]
@@ -263,7 +263,7 @@ proc pack_rows {devices width} {
         set size [expr {$rx2 - $rx1}]
         if {$this ne $kind || $used + $device_gap + $size > $width} {
             set name r[llength $order]
-            lappend order [list $name $this]
+            lappend order $name
             set kind $this
             set used $size
         } else {
@@ -271,13 +271,10 @@ proc pack_rows {devices width} {
         }
         dict lappend rows $name $entry
     }
-    set stack [list [list channel c0 up]]
-    set index 0
-    foreach item $order {
-        lassign $item name kind
-        incr index
-        lappend stack [list row $name c[expr {$index - 1}] c$index]
-        lappend stack [list channel c$index down]
+    set stack {}
+    foreach name $order {
+        if {$stack ne ""} {lappend stack {gap 400}}
+        lappend stack [list channel ${name}g up] [list row $name ${name}g ${name}s] [list channel ${name}s down]
     }
     return [list $stack $rows]
 }
@@ -596,19 +593,46 @@ proc build_cell {cell spec} {
     if {[dict exists $spec spines_from]} {
         set column [grid [expr {$width * [dict get $spec spines_from]}]]
     }
-    foreach net $spines {
-        while {1} {
-            set clear 1
-            foreach other $taken {
-                if {abs($other - $column) < $spine_pitch} {set clear 0}
-            }
-            if {$clear} break
-            incr column 100
+    if {[dict exists $spec devices]} {
+        # A packed cell shares a column between nets whose runs do not overlap.
+        set runs {}
+        foreach {net fraction exit} $ports {
+            lassign [net_run $cell $channels $net] y1 y2
+            if {$exit in {bottom both}} {set y1 0}
+            if {$exit in {top both}} {set y2 $height}
+            lappend runs [list $layout($cell,port,$net) $y1 $y2]
         }
-        if {$column > $width - $edge_margin - 500} {error "$cell: no room for the $net spine"}
-        set layout($cell,spine,$net) $column
-        lappend taken $column
-        incr column $spine_pitch
+        foreach net $spines {
+            lassign [net_run $cell $channels $net] y1 y2
+            set column [expr {$edge_margin + 500}]
+            while {1} {
+                set clear 1
+                foreach run $runs {
+                    lassign $run rx ry1 ry2
+                    if {abs($rx - $column) < $spine_pitch && $y1 < $ry2 + 400 && $y2 > $ry1 - 400} {set clear 0}
+                }
+                if {$clear} break
+                incr column 100
+            }
+            if {$column > $width - $edge_margin - 500} {error "$cell: no room for the $net spine"}
+            set layout($cell,spine,$net) $column
+            lappend runs [list $column $y1 $y2]
+        }
+    } else {
+        foreach net $spines {
+            while {1} {
+                set clear 1
+                foreach other $taken {
+                    if {abs($other - $column) < $spine_pitch} {set clear 0}
+                }
+                if {$clear} break
+                incr column 100
+            }
+            if {$column > $width - $edge_margin - 500} {error "$cell: no room for the $net spine"}
+            set layout($cell,spine,$net) $column
+            lappend taken $column
+            incr column $spine_pitch
+        }
     }
     foreach {net fraction exit} $ports {
         set sx $layout($cell,port,$net)
@@ -668,6 +692,16 @@ proc use_track {cell channel net x} {
         }
     }
     error "$cell: no $net track in $channel at $x"
+}
+
+# Lowest and highest track of a net, with room for the via pads
+proc net_run {cell channels net} {
+    set ys {}
+    foreach channel $channels {
+        set ty [track_y $cell $channel $net]
+        if {$ty ne ""} {lappend ys $ty}
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}]]
 }
 
 proc cell_nets {cell channels} {
