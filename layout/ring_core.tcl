@@ -154,8 +154,9 @@ proc ring_core {} {
 
     load ring_core
     set order {dummy 1 2 4 3 dummy}
-    set link_pitch 1600
+    set link_pitch 3200         ;# at 1.6 um the spread followed each link's neighbours
     set tap_pitch 1200
+    set vbn_gap 3000            ;# at 1.2 um the vbn line loaded the b bus alone
     set margin 200
     set rail_vss -1000
     set rail_vdd -2000
@@ -169,10 +170,9 @@ proc ring_core {} {
     set converter_y 2000
     set tap_bottom [expr {$converter_y + $converter_height}]
     set vbn_y [expr {$tap_bottom + 700}]
-    set bus_y(b) [expr {$vbn_y + $tap_pitch}]
+    set bus_y(b) [expr {$vbn_y + $vbn_gap}]
     set bus_y(a) [expr {$bus_y(b) + $tap_pitch}]
-    set quiet_y [expr {$bus_y(a) + $tap_pitch}]
-    set row_y [expr {$quiet_y + 700}]
+    set row_y [expr {$bus_y(a) + $tap_pitch + 700}]
     set row_top [expr {$row_y + $cell_height}]
     set link_bottom $row_top
 
@@ -342,10 +342,6 @@ proc ring_core {} {
     set vbn_left [expr {$vbn_left + [dict get $port_x vbn] - $margin}]
     set vbn_right [expr {$replica_x + $layout(replica_bias,port,vbn)}]
     hwire metal4 $vbn_left [expr {$vbn_right + $margin}] $vbn_y
-
-    # A vss line above the a bus gives it the neighbour that the vbn line gives the b bus.
-    hwire metal4 $vbn_left $right_vss $quiet_y
-    via3 $right_vss $quiet_y
 
     # End converters, held static with inp at vdd, inn and the tail bias at vss, give the
     # converters at the row's ends the neighbours that every other converter has. Their
