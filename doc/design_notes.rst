@@ -1510,49 +1510,57 @@ above can join them, and every other track ends at its last via.
   the outn half on the right and split tracks, so both outputs and both inputs carry the
   same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
   the order inn, outp, outn, inp. It is drawn once and placed six times.
-* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. The script
-  drew the AC-coupled converter as well (two stacked halves with their MIM capacitors and
-  snake resistors, commit 6de2c17), but the circuit holds the first-cut converter, whose
-  eight MOSFETs the builder places like any other cell.
+* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. Its device
+  list is packed by the builder (``pack_rows``) into rows of half a pitch from the top
+  down, in list order, and a new row starts where the device kind changes. The input
+  pair comes first, so the ring nodes' gates sit in the top channel next to the taps.
+  Ports are placed at fixed fractions of its width: inp at 0.44, inn at 0.56 and vbn at
+  0.12 at the top, out at 0.88 at the bottom. The netlist holds a provisional converter
+  of 12 MOSFETs and two res_high_po_0p35 loads, which draws 10.2 x 57.6 um.
 * ``replica_bias`` holds the met1 short from ictl to vbn as the kit's
   ``res_generic_m1``, drawn across its NMOS gate channel.
+
+To swap in another converter, its MOSFETs (``{name model w l nf gate {source/drain
+nets}}``) and resistors (``{name model w l top_net bottom_net}``) replace the list in
+``proc diff2cmos`` of ``layout/ring_core.tcl``, input pair first, and
+``spice/diff2cmos.spice`` is changed to match. ``make layout`` stops with an error if the
+cell no longer fits half a pitch. The ports keep their fractions, so the top level needs
+no change as long as the converter keeps the six ports vdd, vss, vbn, inp, inn and out.
 
 Floor plan
 ~~~~~~~~~~
 
-From the top down: the link channel, the delay-cell row, the tap channel and the
-converter row, with the replica beside the row on the right. The core measures
-``ring_core.area_um2`` = 11521 um2 with the first-cut cells
-(``signoff run signoff/ring_core.toml``).
+From the top down: the link channel, the delay-cell row, the tap band and the converter
+row, with the replica beside the row on the right. The core measures 159.0 x 112.4 um
+(``ring_core.area_um2`` = 17878 um2, ``signoff run signoff/ring_core.toml``).
 
 .. figure:: ring_core_layout.png
 
    The drawn core, from ``make layout-png`` (met1 blue, met2 magenta, met3 cyan, met4
-   grey outlines): links above the row, converters below, replica on the right.
+   grey): links above the row, converters below, replica on the right.
 
 * The row holds dummy, stage 1, 2, 4, 3, dummy, every cell in the same orientation and
   flipped upside down, so the inputs' gate channel faces the links. The dummies' vbn and
   inputs are tied to vss and their vctl to vdd, as in the schematic.
 * Every link, the crossed return from stage 4 to stage 1 included, is a met4 segment of
-  the same length, ten quarter pitches plus 0.2 um at each end (57.8 um, 2.52 pitches).
-  The longest link, stage 2 to stage 3, sets that length, and a shorter link runs on past
-  its far end. The ports below a segment repeat every quarter pitch, so a segment covers
-  the same met3 wherever it starts. The segments lie on six tracks between vss shields
-  (two tracks hold two segments each, a quarter pitch apart), vss fill takes the rest of
-  each track, and every ring port rises through the whole channel, so all eight ring
-  nodes carry the same wire.
-* vss stripes halfway between the ring ports, in the link channel, keep the ports of
-  different stages from coupling to each other. Each of those neighbours switches at its
-  own phase, which the total capacitance does not show.
-* Under each stage, P[k-1] sits on the left and P[k+3], mirrored, on the right. Each
-  ring node drops into the tap channel and runs on a met4 bus between vss shields to one
-  inp and one inn, so both nodes of a stage have buses of the same length. The taps
-  land 1 um inside the converters' outer edges, clear of the output drops.
-* One static converter at each end of the converter row (both inputs at vss) gives
-  P0 and P6 the same neighbours as the other converters.
+  ten quarter pitches plus 0.2 um at each end (51.4 um). The longest link, stage 2 to
+  stage 3, sets that length, and a shorter link runs on past its far end. The ports below
+  a segment repeat every quarter pitch, so a segment covers the same met3 wherever it
+  starts. The segments lie on six tracks at 3.2 um, vss fill takes the rest of each track
+  and a vss line closes the channel, so every segment has a line on each side over its
+  whole length. Every ring port rises to the top track, so a node's risers do not depend
+  on its track.
+* Under stage k, P[k-1] sits in the left half and P[k+3] in the right half, both in the
+  same orientation. Node a meets the left inp and the right inn, node b the left inn and
+  the right inp. The tap band holds, from the bottom, the vbn line, the b bus 3 um above
+  it and the a bus 1.2 um above that. Both buses of a stage span the same x range, and
+  every drop and pin riser crosses the whole band.
+* One static converter under each dummy (inp at vdd, inn and vbn at vss) gives the end
+  converters of the row the neighbours that the others have. Every converter output runs
+  straight down to the core's lower edge, so the eight outputs have the same length.
 * vbn and vctl leave stage 3 on met4 over the right dummy to the replica. Two pairs of
   met3 supply spines, left of the row and between the row and the replica, join the
-  rails of the row, the converters and the replica, and hold the vss shields.
+  rails of the row, the converters and the replica, and hold the vss fill.
 
 Ports and labels are on metal in the top cell:
 
@@ -1566,60 +1574,61 @@ a1, b1 to a4, b4          met4    link segments
 vbn, vctl                 met4    straps from stage 3 to the replica
 ========================= ======= ====================================================
 
-The estimated wire capacitors (``cw*``, 3 fF on each ring node) left
-``spice/ring_core.spice`` when the layout was drawn and now hang from the top, and the
-schematic gained the two static end converters ``xcd0`` and ``xcd5``.
-
 Ring-node wiring
 ~~~~~~~~~~~~~~~~
 
-Met3 stripes and met4 tracks are 0.3 um wide, and the guard rings of neighbouring
-devices are 0.3 um apart. With the first-cut cells each ring node extracts 32.2 fF of
-wiring (38.4 fF with the AC-coupled converter, whose capacitor plates add their bottom
-plate and fringe). Most of it is to vss (shields, fill and substrate) and to vdd inside
-the cell. A channel line pitch of 1.2 um or 2 um gave more than the 1.6 um kept, because
-the shields then sit closer to the links or the risers grow.
+The architecture allows at most 20 fF of wiring on a ring node. The layout now extracts
+26.9 fF, so that budget is not met. We split one node's capacitance by removing parts of
+the drawing and extracting again:
+
+=================================================== =========
+Part                                                Capacitance
+=================================================== =========
+Output side inside its own delay cell               10.7 fF
+Input side inside the next delay cell               1.1 fF
+Inputs of two converters (1.5 fF each)              3.0 fF
+Tap band (bus, drop and pin risers)                 about 3.3 fF
+Link segment, its fill neighbours and two risers    about 8.8 fF
+=================================================== =========
+
+By the other net, a node sees 9.3 to 11.6 fF to vss, 4.5 to 4.9 fF to the other node of
+its stage, 4.6 fF to vdd (almost all inside the delay cell), 1.4 to 1.9 fF to vbn, 1.45 fF
+to its stage's tail and 2 to 3.5 fF to ring nodes of other stages.
+
+A bare met4 line costs about 77 aF/um in Magic's rules, nearly all of it fringe, so the
+51.4 um link alone is 4.0 fF and no layer does much better. A neighbour on each side
+roughly doubles that at 1.2 um, and each riser adds about 86 aF/um of met3. The link
+channel and the tap band can therefore give back 2 to 3 fF at most. The rest of the way to
+20 fF has to come from the delay cell itself, whose output net meets every PMOS terminal
+in its own guard ring and crosses the whole cell on a met3 stripe.
 
 Verification
 ~~~~~~~~~~~~
 
-``signoff run signoff/ring_core.toml --only drc,lvs`` passes. The kit's KLayout deck and
-Magic's full rules find no error, and the layout matches the schematic.
-``signoff extract signoff/ring_core.toml ring_core`` writes the extracted netlist
-(capacitance only) that every bench of ``signoff/ring_core.toml`` simulates.
+``signoff run signoff/ring_core.toml`` passes DRC, LVS and extraction. Magic's full
+rules and the kit's KLayout deck find no error, and the layout matches the schematic.
 
 The command bench ``node_caps`` (``saccade_ring/node_caps.py``) reads the extracted
 netlist, sums every capacitor on each ring node (a coupling capacitor counts on both of
-its nets) and prints ``node_cap_spread_pct``, (max - min) / mean of the eight ring nodes.
-The project row ``node_cap_spread`` holds it to at most 0.9%. That denominator is the
-extracted wiring alone, so the row is stricter than 0.9% of a node's whole 65 fF.
+its nets) and prints ``node_cap_mean_ff`` and ``node_cap_spread_pct``, (max - min) / mean
+of the eight ring nodes. The project row ``node_cap_spread`` holds the spread to at most
+0.9%.
 
-Extracted with the drawn cell, from the node_caps bench of
-``signoff run signoff/ring_core.toml``:
+From the node_caps bench of ``signoff run signoff/ring_core.toml``:
 
-======== ======== ======== ======== ======== ======== ======== ======== ========
-a1       b1       a2       b2       a3       b3       a4       b4       spread
-======== ======== ======== ======== ======== ======== ======== ======== ========
-32.44 fF 32.45 fF 32.47 fF 32.42 fF 32.46 fF 32.45 fF 32.43 fF 32.43 fF 0.14%
-======== ======== ======== ======== ======== ======== ======== ======== ========
+======== ======== ======== ======== ======== ======== ======== ======== ======= =======
+a1       b1       a2       b2       a3       b3       a4       b4       mean    spread
+======== ======== ======== ======== ======== ======== ======== ======== ======= =======
+27.00 fF 26.88 fF 26.91 fF 26.94 fF 26.91 fF 26.96 fF 26.98 fF 26.95 fF 26.94 fF 0.44%
+======== ======== ======== ======== ======== ======== ======== ======== ======= =======
 
 The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
-return, one pitch too long, and the faults check of the same run catches it on the
-node_cap_spread row.
+return, one pitch too long. The faults check of the same run reads a spread of 7.5% with
+it and catches it on the node_cap_spread row.
 
-The ring bench on the extracted core (the same run, I_CTL 19.3, 23.3 and 19.2 uA at tt,
-slow and fast):
-
-======= ======= =========== =================== ===============
-corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
-======= ======= =========== =================== ===============
-tt      19.3 uA 191.84      0.055               51.26 to 51.30
-slow    23.3 uA 191.80      0.236               52.37 to 52.44
-fast    19.2 uA 192.46      0.066               50.00 to 50.03
-======= ======= =========== =================== ===============
-
-With the first-cut cell the same bench read 123.4, 116.5 and 131.6 MHz at 20, 20.8 and
-19.6 uA, because the cell had been sized for 3 fF of wire (see Sizing for the drawn wiring).
+The ring bench on the extracted core gives no figure, because the provisional converter's
+outputs do not switch. The core_phase_spacing row stays open until the final converter
+is drawn.
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1631,38 +1640,38 @@ Design failures, causes and fixes
 * 48 fF of extracted wiring on each ring node in the first layout. Every track ran the
   whole cell and every port stripe the whole cell height. Tracks now end at their last
   via, stripes end at their last track unless they leave the cell, and the cells are
-  flipped so the inputs leave at the link side (33 fF with the first sizes). Shared link
-  tracks and output devices moved next to the output stripes took 2 fF more off.
+  flipped so the inputs leave at the link side.
+* 32.7 fF a node with the converters in a row of their own, reached through a 9.6 um
+  channel. Placing each converter under its stage, with a 3.6 um tap band, brought it to
+  27.2 fF, and removing the inner shields and the vss stripes between the ports of the
+  link channel kept it there (putting them back gave 29.5 fF).
+* A spread of 4.07% after that change. Without the inner shields each link saw
+  different neighbours over different lengths at a track pitch of 1.6 um (b1 and a3 were
+  0.8 to 1 fF below the others), and the vbn line, 1.2 um from the b bus, gave the b nodes about
+  0.8 fF more than the a nodes. The link tracks are now 3.2 um apart and the vbn line 3 um
+  below the b bus, and the vss line above the a bus is gone, which gives 0.44% at 26.9 fF.
+  A track pitch of 2.8 um gave 0.88%, too close to the limit, and 3.6 um added 0.2 fF.
+* The planted layout fault no longer applied after the link code was rewritten. It was
+  made again against the present script.
 * Spacing error of 2.3 deg on the extraction with the eight node capacitances within
-  0.45%. P0 and P6 came from the converters at the ends of the row, whose internal node
-  ca had 0.35 fF less wiring for want of a neighbour, and P1 and P7 ran 1.5 deg late
-  because converters on either side of a stage boundary coupled through spines placed
-  next to the cell edge. End converters and spines in the middle of the cell brought the
-  error to 0.05 deg. A total capacitance does not see such coupling, because each
-  neighbour switches at its own phase, so the spacing is also checked by simulation.
-* Ring ports of different stages coupled across the link channel by up to 1.2 fF. With
-  the converters mended this left 0.18 deg, and the vss stripes between the ports bring
-  it to 0.05 deg for 1 fF more on each node.
-
-* Every ring node shorted to the other output of its stage (LVS found four capacitor
-  bottom plates on each node). The converter's taps were drawn at the capacitors'
-  centres, 0.18 um from the delay cell's output drops in the tap channel. The taps now
-  land 1 um inside the converter's outer edge.
-* The first converter layout failed DRC at the capacitors (capm.11, capm.2b, met3.3c
-  and met3.3d). The via from the g stripe to the top plate's met4 sat 0.37 um below the
-  bottom plate. It now sits 1.3 um below, and the capacitors moved 0.1 um inward so the
-  bottom plates of neighbouring converters are 1.3 um apart.
-* LVS read the snake resistors as 51.59 um against the schematic's 50 um, because
-  Magic counts each bend. The strands are 12.1 um, which extracts as 50 um.
+  0.45%. P0 and P6 came from the converters at the ends of the row, which lacked a
+  neighbour, and converters on either side of a stage boundary coupled through spines
+  next to the cell edge. Static end converters and spines in the middle of the cell
+  brought the error to 0.05 deg. A total capacitance does not see such coupling, because
+  each neighbour switches at its own phase, so the spacing is also checked by simulation.
 
 Open items
 ~~~~~~~~~~
 
-* With the AC-coupled converter drawn (commit 6de2c17) the extracted spacing error at tt
-  was 0.63 deg, against 0.088 deg with the first-cut converter. Its cause is not found.
-  Candidates are the output stripe, which runs to the core's edge while the twin's ends
-  in its half, and the taps near the converters' edges, next to the neighbouring stage's
-  taps.
+* 26.9 fF of wiring on a ring node against 20 fF. The delay cell's own 10.7 fF on its
+  output is the largest part, and the link segment the next. The levers are a delay cell
+  whose outputs meet fewer vdd terminals and whose output stripe need not cross the whole
+  cell, a narrower pitch (the link is 2.5 pitches long), and links over the cell's NMOS
+  row, where the output stripes already run, so that only the inputs need risers.
+* The converter's height (57.6 um) is set by the packer's one row per device kind and
+  the channel between every two rows. It has not been cut yet.
+* The ring bench gives no figure until the final converter, whose outputs switch, is in
+  the netlist and the layout.
 
 Noise
 -----
