@@ -21,13 +21,13 @@ proc delay_cell {} {
             [list mldn $pfet_lvt 3.7 1.5 1 outn {outn vdd}] \
             [list mlcn $pfet_lvt 3.7 1.5 1 vctl {outn vdd}]] \
         n [list \
-            [list m2  $nfet_lvt 4.5 0.3 1 inn {outp tail}] \
             [list mt1 $nfet 8 1 1 vbn {vss tail}] \
+            [list m2  $nfet_lvt 4.5 0.3 1 inn {tail outp}] \
             [list mt2 $nfet 8 1 1 vbn {tail vss}] \
             [list mt3 $nfet 8 1 1 vbn {vss tail}] \
             [list mt4 $nfet 8 1 1 vbn {tail vss}] \
-            [list mt5 $nfet 8 1 1 vbn {vss tail}] \
-            [list m1  $nfet_lvt 4.5 0.3 1 inp {tail outn}]]]
+            [list m1  $nfet_lvt 4.5 0.3 1 inp {outn tail}] \
+            [list mt5 $nfet 8 1 1 vbn {vss tail}]]]
 
     set spec [dict merge $devices [dict create \
         pgate {{outp outn} vctl} \
