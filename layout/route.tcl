@@ -116,7 +116,7 @@ proc device {model w l nf side} {
     set before [cellname list children generated]
     if {$side eq "top"} {set topc 1; set botc 0} else {set topc 0; set botc 1}
     magic::gencell sky130::$model dev[array size device_cache] w $w l $l nf $nf m 1 \
-        guard 1 topc $topc botc $botc viagl 100 viagr 100 viagb 0 viagt 0 full_metal 1
+        guard 1 topc $topc botc $botc viagl 30 viagr 30 viagb 0 viagt 0 full_metal 1
     set name ""
     foreach child [cellname list children generated] {
         if {[lsearch $before $child] < 0} {set name $child}
