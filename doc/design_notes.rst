@@ -1499,7 +1499,9 @@ Cells
 ~~~~~
 
 Every cell is built the same way. PMOS devices sit in one row and NMOS devices in a row
-below it, each device inside its own guard ring. Horizontal met2 tracks run in four
+below it, each device inside its own guard ring. A MOSFET's guard ring carries met1 only
+on the middle 30% of each side, where the stub to its bulk track lands, so a drain runs
+beside less supply metal. Horizontal met2 tracks run in four
 channels: PMOS gates above the PMOS row, PMOS sources and drains below it, NMOS sources
 and drains above the NMOS row and NMOS gates below it. Each terminal reaches its track
 on a met1 stub. A net found in two channels is joined by vertical met3, a port stripe
@@ -1509,7 +1511,9 @@ above can join them, and every other track ends at its last via.
 * ``delay_cell`` is mirrored about its centre line, with the outp half on the left and
   the outn half on the right and split tracks, so both outputs and both inputs carry the
   same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
-  the order inn, outp, outn, inp. It is drawn once and placed six times.
+  the order inn, outp, outn, inp. Each input transistor sits between its input and
+  output ports, in the NMOS order mt1, m2, mt2, mt3, mt4, m1, mt5. It is drawn once and
+  placed six times.
 * ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. Its device
   list is packed by the builder (``pack_rows``) into rows of half a pitch from the top
   down, in list order, and a new row starts where the device kind changes. The input
@@ -1578,22 +1582,29 @@ Ring-node wiring
 ~~~~~~~~~~~~~~~~
 
 The architecture allows at most 20 fF of wiring on a ring node. The layout now extracts
-26.9 fF, so that budget is not met. We split one node's capacitance by removing parts of
-the drawing and extracting again:
+26.5 fF, so that budget is not met. We split one node's capacitance by removing parts of
+the drawing and extracting again. The two cell parts come from the delay cell extracted
+alone. The other parts were measured on the previous drawing, whose links, tap band and
+converters are unchanged.
 
 =================================================== =========
 Part                                                Capacitance
 =================================================== =========
-Output side inside its own delay cell               10.7 fF
-Input side inside the next delay cell               1.1 fF
+Output side inside its own delay cell               10.1 fF
+Input side inside the next delay cell               1.3 fF
 Inputs of two converters (1.5 fF each)              3.0 fF
 Tap band (bus, drop and pin risers)                 about 3.3 fF
 Link segment, its fill neighbours and two risers    about 8.8 fF
 =================================================== =========
 
-By the other net, a node sees 9.3 to 11.6 fF to vss, 4.5 to 4.9 fF to the other node of
-its stage, 4.6 fF to vdd (almost all inside the delay cell), 1.4 to 1.9 fF to vbn, 1.45 fF
-to its stage's tail and 2 to 3.5 fF to ring nodes of other stages.
+By the other net, a node sees 9.1 to 11.3 fF to vss, 4.4 to 4.9 fF to the other node of
+its stage, 4.3 to 4.4 fF to vdd (almost all inside the delay cell), 1.5 to 2.0 fF to vbn,
+1.4 fF to its stage's tail and 2 to 3.5 fF to ring nodes of other stages.
+
+Inside the delay cell, the output's 10.1 fF is 4.4 fF to vdd, 2.8 fF to vss, 1.4 fF to the
+tail, 0.6 fF to vctl and 0.4 fF each to vbn and the other output. About 1.8 fF of the vdd
+part sits on the gate side of the PMOS loads (the gates of mldp and mcp and their track),
+and the output stripe's run across the NMOS row to the links costs 1.6 fF.
 
 A bare met4 line costs about 77 aF/um in Magic's rules, nearly all of it fringe, so the
 51.4 um link alone is 4.0 fF and no layer does much better. A neighbour on each side
@@ -1619,11 +1630,11 @@ From the node_caps bench of ``signoff run signoff/ring_core.toml``:
 ======== ======== ======== ======== ======== ======== ======== ======== ======= =======
 a1       b1       a2       b2       a3       b3       a4       b4       mean    spread
 ======== ======== ======== ======== ======== ======== ======== ======== ======= =======
-27.00 fF 26.88 fF 26.91 fF 26.94 fF 26.91 fF 26.96 fF 26.98 fF 26.95 fF 26.94 fF 0.44%
+26.57 fF 26.45 fF 26.47 fF 26.51 fF 26.48 fF 26.53 fF 26.55 fF 26.52 fF 26.51 fF 0.46%
 ======== ======== ======== ======== ======== ======== ======== ======== ======= =======
 
 The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
-return, one pitch too long. The faults check of the same run reads a spread of 7.5% with
+return, one pitch too long. The faults check of the same run reads a spread of 7.6% with
 it and catches it on the node_cap_spread row.
 
 The ring bench on the extracted core gives no figure, because the provisional converter's
@@ -1653,6 +1664,17 @@ Design failures, causes and fixes
   A track pitch of 2.8 um gave 0.88%, too close to the limit, and 3.6 um added 0.2 fF.
 * The planted layout fault no longer applied after the link code was rewritten. It was
   made again against the present script.
+* The input side rose from 1.1 to 1.8 fF when m2 was moved under the outp stripe, because
+  the inn track then ran 5 um from its port, while the output side fell by only 0.45 fF.
+  m2 now sits between the inn and outp ports, which gives 11.7 fF for both sides against
+  11.8 fF before.
+* Guard rings without met1 on their sides left the PMOS wells unconnected, because the
+  bulk stub lands on that met1. The sides keep met1 on their middle 30%, which saves
+  0.3 fF a node.
+* Links over the delay cells, with only the inputs rising to the tracks, gave 26.9 fF and
+  a spread of 1.19%. The met4 over the cell coupled to the cell's metal below about as much
+  as the removed output risers had cost, and each segment covered a different part of the
+  cells. The links stay in their channel above the row.
 * Spacing error of 2.3 deg on the extraction with the eight node capacitances within
   0.45%. P0 and P6 came from the converters at the ends of the row, which lacked a
   neighbour, and converters on either side of a stage boundary coupled through spines
@@ -1663,11 +1685,12 @@ Design failures, causes and fixes
 Open items
 ~~~~~~~~~~
 
-* 26.9 fF of wiring on a ring node against 20 fF. The delay cell's own 10.7 fF on its
-  output is the largest part, and the link segment the next. The levers are a delay cell
-  whose outputs meet fewer vdd terminals and whose output stripe need not cross the whole
-  cell, a narrower pitch (the link is 2.5 pitches long), and links over the cell's NMOS
-  row, where the output stripes already run, so that only the inputs need risers.
+* 26.5 fF of wiring on a ring node against 20 fF. The delay cell's own 10.1 fF on its
+  output is the largest part, and the link segment the next. Links over the cell did not
+  help (see above). The levers left are the PMOS loads' gate side (1.8 fF to vdd), a
+  narrower pitch with the NMOS devices in two rows (the link is 2.5 pitches long), a
+  shorter link channel with fewer tracks, so that the risers shorten, and a tap bus that
+  the link itself can serve.
 * The converter's height (57.6 um) is set by the packer's one row per device kind and
   the channel between every two rows. It has not been cut yet.
 * The ring bench gives no figure until the final converter, whose outputs switch, is in
