@@ -28,17 +28,17 @@ xnext vdd vss bp bn cp cn vbn vctl delay_cell
 
 * CONVERTERS
 * xconv has its own supply so its current can be read; xswap hangs on the same nodes swapped
-xconv vconv vss bp bn out diff2cmos
-xswap vdd vss bn bp outs diff2cmos
+xconv vconv vss vbn bp bn out diff2cmos
+xswap vdd vss vbn bn bp outs diff2cmos
 xload out vdd vss output_load
 xloads outs vdd vss output_load
 
 * WIRING
-* 32 fF a node, the drawn core's links and converter taps
-cwp bp vss 32f
-cwn bn vss 32f
-cwap ap vss 32f
-cwan an vss 32f
+* 20 fF a node, the wiring planned for the redrawn core with each converter beside its stage
+cwp bp vss 20f
+cwn bn vss 20f
+cwap ap vss 20f
+cwan an vss 20f
 
 .options method=gear
 .control
