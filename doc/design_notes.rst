@@ -1415,6 +1415,139 @@ This is about 3x DR7's planning figure (120 s/us for the whole circuit) and must
 budgeted or cut (fewer converter devices, a 20 ps step, shorter windows). These figures
 were taken with the first converter (9 MOSFETs); the present one has 8.
 
+Converter on vbn
+~~~~~~~~~~~~~~~~
+
+The converter now takes the replica's ``vbn``, so its tail follows I_CTL. An nfet_01v8
+pair (4/0.5, 2 um2 a device) with an 8/1 tail from ``vbn`` (one I_CTL unit, about 20 uA)
+drives a pfet_01v8 mirror (2/0.15). The diode sits on ``inp``'s drain (``d``) and the copy
+on ``inn``'s drain (``w``), so ``w`` receives the difference of the two drain currents and
+has no share of the tail. An nfet 1/1 from ``vbn`` bleeds about 2.5 uA from each of ``d``
+and ``w``, which keeps the diode on while ``inp``'s device is off.
+
+``w`` is the input of a transimpedance stage: an inverter (0.6/1.2 at L = 0.15) with a
+transmission gate (nfet and pfet, 0.42/0.5, gates at the rails) from its output ``f``
+back to ``w``. The feedback keeps ``w`` near the inverter's own trip point (0.83 to 1.16 V at
+tt), so the inverter's threshold mismatch moves ``w`` and ``f`` together, while ``f``
+swings from 0.55 to 1.39 V. The inverter's nfet has a 12/1 footer from
+``vbn``, which limits its crowbar current at the fast corner. The driver (0.5/3.2 at
+L = 0.15) decides on ``f`` and drives the flip-flop load. Its trip point is set above the
+stage's own to take back the slower turn-on of the mirror, and the footer moves the
+stage's trip point up at the fast corner by about as much as the driver's. With ``vbn``
+at VSS (the end converters ``xcd0`` and ``xcd5`` of ``ring_core``) the tail, the bleeds
+and the footer are off and the converter draws no static current.
+
+Figures are from the schematic converter on ``benches/conv.sp``, whose wiring is now
+20 fF a ring node. ``signoff sim signoff/saccade_ring.toml conv --corner tt,slow,fast
+--samples 0`` gives:
+
+======  ==========  =========  =========  =========  ==========
+corner  delay (ps)  rise (ps)  fall (ps)  skew (ps)  current uA
+======  ==========  =========  =========  =========  ==========
+tt      311.7       323.7      299.8      23.9       40.7
+slow    504.3       500.0      508.6      8.5        32.8
+fast    243.6       244.3      242.9      1.4        95.4
+======  ==========  =========  =========  =========  ==========
+
+Over the 40 fixed-seed samples, ``signoff sim signoff/saccade_ring.toml conv --corner
+CORNER --samples 40 -j 2`` gives:
+
+======  ===========  ===========  ===========  ===============  ==============
+corner  rise sigma   fall sigma   mean sigma   skew             current uA
+======  ===========  ===========  ===========  ===============  ==============
+tt      14.1 ps      18.7 ps      10.5 ps      0.1 to 73.7 ps   36.9 to 44.0
+slow    22.5 ps      36.3 ps      23.1 ps      2.3 to 91.3 ps   31.3 to 35.5
+fast    11.8 ps      18.4 ps      5.3 ps       0.8 to 59.2 ps   79.3 to 107.3
+======  ===========  ===========  ===========  ===============  ==============
+
+The skew row (taken on the nominal run) and the current row are met at each corner
+where they are judged. The delay (312 ps against 150 ps) and the rising-delay sigma
+(14.1 ps against 6 ps) are not, and single samples reach 74 ps of skew at tt.
+The converter draws 95 uA at the fast corner, where the stage's inverter sits at its
+trip point with the lowest thresholds.
+
+Each device's share of the rising-delay sigma was taken on a scratch copy of the bench
+at tt: a 10 mV source in series with the device's gate, the delay's shift scaled to the
+kit's threshold sigma of that device. The sum in quadrature is 15.4 ps against the
+14.1 ps of the 40 samples. Devices under 1% are left out.
+
+=============  =============  ===========  ============  =====
+device         size           Vt sigma     rise (ps)     share
+=============  =============  ===========  ============  =====
+stage nfet     0.6/0.15       35.3 mV      -9.3          36%
+mirror copy    pfet 2/0.15    10.8 mV      8.4           30%
+mirror diode   pfet 2/0.15    10.8 mV      -7.1          21%
+bleed on d     1/1            4.5 mV       -2.5          3%
+pair, each     4/0.5          2.8 mV       2.0 to 2.2    4%
+tail           8/1            1.3 mV       -1.8          1%
+feedback nfet  0.42/0.5       16.1 mV      -1.8          1%
+driver pfet    3.2/0.15       8.5 mV       1.8           1%
+=============  =============  ===========  ============  =====
+
+The pair is inside its budget. The mirror sets half the variance, because its devices
+are small and short for speed. The stage's nfet is not cancelled by the feedback as
+far as expected. Its threshold moves ``w``, and the mirror copy (L = 0.15) and the pair
+see that through their output conductance, and a shift of the stage's trip point against
+the driver's is divided only by the transimpedance times the pair's gm.
+
+A scratch deck at tt with the converter alone, its output on ``output_load`` and ``vbn``
+from an 8/1 diode at 20 uA, gives an input capacitance of 8.3 fF (``.ac`` at 10 MHz
+with both inputs at 1.255 V) and 7.7 fF from the charge into ``inp`` over a 1.09 V rising
+edge. Each ring node carries one ``inp`` and one ``inn``, so about 16 fF a node. The ring's
+frequency and temperature coefficient with this load have not been taken again, because
+the ring benches simulate the drawn core, which still holds the fourth design.
+
+Most of the delay is in the mirror. At tt the diode node falls from 1.16 to 0.86 V as
+the pair steers its current across, over about 200 ps, and ``w`` only starts to move
+100 ps after the ring's crossing. ``f`` crosses the driver's trip point about 300 ps
+after the crossing.
+
+Design failures
+^^^^^^^^^^^^^^^
+
+Sizing runs on the conv bench at tt, schematic, unless they say otherwise.
+
+1. Half-tail PMOS sources on both drains, each drain held by a self-biased inverter
+   (0.5/1 at L = 0.5) and followed by an identical one: 1129 ps, skew 497 ps. The sources
+   (one 2/1 nfet from ``vbn`` into a pfet 2/1 diode, copies 4/1) gave 7.8 uA against
+   9.9 uA from the pair at balance, and a pfet_01v8 inverter at its trip point near
+   0.87 V carries only 0.9 uA, so both nodes sat 0.18 V below the follower's trip point.
+2. Pfet mirror with NMOS cascodes (gates at VDD) into a self-biased inverter at ``w``:
+   990 to 1070 ps. Below the trip point only the inverter's pfet holds ``w``, and near
+   0.9 V it is barely on, so ``w`` fell to 0.31 V and the pair's tail left saturation.
+   A 4/0.5 pfet held ``w`` above 0.55 V but put about 40 fF on it.
+3. The same clamp and follower at L = 0.15 with bleeds: 347 ps at 69 uA. Over 40 samples
+   the rising delay reached 5 ns, because ``w`` swung only 0.1 V and the trip points of
+   the clamp and the follower differ by about 20 mV sigma, so edges were lost.
+4. Transimpedance feedback of one nfet_01v8_lvt (gate at VDD) or two anti-parallel lvt
+   diodes: 430 to 480 ps. The device saturates near 20 uA, so the stage could not hold
+   ``w``, which fell to 0.24 V.
+5. No mirror: ``inn``'s drain on the transimpedance stage with a half-tail source of
+   matched units (tail four nfet 2/1 units, one unit into a pfet diode, two pfet units
+   as the source), ``inp``'s drain on an nfet diode to VDD. At balance the source was
+   within 0.34 uA, but rise 14 ps and fall 251 ps. The tail node follows the higher ring
+   input and falls about 0.24 V before each crossing, so the device that is on loses
+   several uA to the tail's capacitance and the stage decides early. A 3 to 10 fF
+   capacitor from the tail to ``w`` left 117 to 213 ps of skew.
+6. Pair on nfet diode loads to VDD (``x``, ``y`` near 0.85 V) into two inverters with a
+   weak cross-coupled pair: 1000 to 1900 ps. The load on the side that turns off goes
+   into weak inversion and takes hundreds of ps to recover.
+7. The driver at the stage's own ratio (1/2): skew 82, 76 and 23 ps at tt, slow and fast,
+   from the mirror's turn-on. A skewed driver without the footer met skew at tt and slow
+   but gave 107 to 221 ps at fast, where the stage drew 118 uA.
+
+Open items
+^^^^^^^^^^
+
+* Delay and rising-delay sigma rows. The mirror is both the slow path and half the
+  variance, and a faster diode needs smaller devices. A mirror-free difference needs a
+  half-tail reference that follows the tail's displacement current (failure 5).
+* The stage's nfet (0.6/0.15) and the driver's nfet (0.5/0.15) are only just above the
+  minimum area.
+* 95 uA at the fast corner.
+* The ring's frequency and coefficient with 16 fF of converter input a node, and the
+  ``phases`` and ``ring`` figures, wait for the redrawn core.
+
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
