@@ -34,11 +34,11 @@ xload out vdd vss output_load
 xloads outs vdd vss output_load
 
 * WIRING
-* 20 fF a node, the wiring planned for the redrawn core with each converter beside its stage
-cwp bp vss 20f
-cwn bn vss 20f
-cwap ap vss 20f
-cwan an vss 20f
+* 26.5 fF a node, the extracted wire of the drawn core (links, taps and the cells' own metal)
+cwp bp vss 26.5f
+cwn bn vss 26.5f
+cwap ap vss 26.5f
+cwan an vss 26.5f
 
 .options method=gear
 .control

@@ -16,18 +16,18 @@ proc delay_cell {} {
         p [list \
             [list mlcp $pfet_lvt 3.7 1.5 1 vctl {vdd outp}] \
             [list mldp $pfet_lvt 3.7 1.5 1 outp {vdd outp}] \
-            [list mcp  $pfet_lvt 1.3 1 1 outp {vdd vdd}] \
-            [list mcn  $pfet_lvt 1.3 1 1 outn {vdd vdd}] \
+            [list mcp  $pfet_lvt 2.3 1 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 2.3 1 1 outn {vdd vdd}] \
             [list mldn $pfet_lvt 3.7 1.5 1 outn {outn vdd}] \
             [list mlcn $pfet_lvt 3.7 1.5 1 vctl {outn vdd}]] \
         n [list \
-            [list mt1 $nfet 8 1 1 vbn {vss tail}] \
+            [list mt1 $nfet 9.6 1 1 vbn {vss tail}] \
             [list m2  $nfet_lvt 4.5 0.3 1 inn {tail outp}] \
-            [list mt2 $nfet 8 1 1 vbn {tail vss}] \
-            [list mt3 $nfet 8 1 1 vbn {vss tail}] \
-            [list mt4 $nfet 8 1 1 vbn {tail vss}] \
+            [list mt2 $nfet 9.6 1 1 vbn {tail vss}] \
+            [list mt3 $nfet 9.6 1 1 vbn {vss tail}] \
+            [list mt4 $nfet 9.6 1 1 vbn {tail vss}] \
             [list m1  $nfet_lvt 4.5 0.3 1 inp {outn tail}] \
-            [list mt5 $nfet 8 1 1 vbn {vss tail}]]]
+            [list mt5 $nfet 9.6 1 1 vbn {vss tail}]]]
 
     set spec [dict merge $devices [dict create \
         pgate {{outp outn} vctl} \
@@ -44,23 +44,22 @@ proc delay_cell {} {
 # down in its own order, and the tracks, spines and stripes follow. The input pair comes
 # first, so the ring nodes' gates sit in the top channel next to the taps.
 proc diff2cmos {} {
-    global pfet pfet_lvt nfet
-    set res sky130_fd_pr__res_high_po_0p35
+    global pfet nfet
     set devices [list \
-        [list m1   $nfet 4 0.5 1 inp {ya tail}] \
-        [list m2   $nfet 4 0.5 1 inn {tail yb}] \
-        [list mt   $nfet 4 1 2 vbn {vss tail vss}] \
-        [list mt2  $nfet 4 1 1 vbn {t2 vss}] \
-        [list m3   $nfet 2 0.5 1 yb {x t2}] \
-        [list m4   $nfet 2 0.5 1 ya {t2 m}] \
-        [list man  $nfet 1 0.5 1 x {y vss}] \
-        [list mon  $nfet 1 0.3 1 y {vss out}] \
-        [list rla  $res 0.35 6 vdd ya] \
-        [list rlb  $res 0.35 6 vdd yb] \
-        [list mpm  $pfet_lvt 1 0.5 1 m {m vdd}] \
-        [list mpx  $pfet_lvt 1 0.5 1 m {vdd x}] \
-        [list map  $pfet 2 0.5 1 x {y vdd}] \
-        [list mop  $pfet 2 0.3 1 y {vdd out}]]
+        [list m1  $nfet 4 0.5 1 inp {d tail}] \
+        [list m2  $nfet 4 0.5 1 inn {tail w}] \
+        [list mt  $nfet 4 1 2 vbn {vss tail vss}] \
+        [list mbd $nfet 1 1 1 vbn {d vss}] \
+        [list mbw $nfet 1 1 1 vbn {vss w}] \
+        [list mft $nfet 6 1 2 vbn {vss fs vss}] \
+        [list mfn $nfet 0.6 0.15 1 w {fs f}] \
+        [list mrn $nfet 0.42 0.5 1 vdd {f w}] \
+        [list mdn $nfet 0.5 0.15 1 f {vss out}] \
+        [list mpd $pfet 2 0.15 1 d {d vdd}] \
+        [list mpc $pfet 2 0.15 1 d {vdd w}] \
+        [list mfp $pfet 1.2 0.15 1 w {f vdd}] \
+        [list mrp $pfet 0.42 0.5 1 vss {w f}] \
+        [list mdp $pfet 3.6 0.15 1 f {vdd out}]]
 
     return [dict create \
         devices $devices \
@@ -86,7 +85,7 @@ proc replica_bias {} {
             [list mdc  $pfet_lvt 4 4 1 vctl {vdd vdd}]] \
         n [list \
             [list md   $nfet 8 1 1 vbn {ictl vss}] \
-            [list mrt  $nfet 10 1 1 vbn {vss rtail}] \
+            [list mrt  $nfet 12 1 1 vbn {vss rtail}] \
             [list mrp  $nfet_lvt 1.125 0.3 1 vdd {rtail vrep}] \
             [list mobn $nfet 2.4 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \

@@ -29,5 +29,5 @@ XRP f vss w vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42
 * Trip point above the stage's own, which takes back the mirror's slower turn-on: rise
 * and fall then agree within 25 ps at the three corners.
 XDN out f vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XDP out f vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 as=0.928 ad=0.928 ps=6.98 pd=6.98
+XDP out f vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78
 .ends diff2cmos
