@@ -17,8 +17,8 @@ xdrv vdd vss ip in ap an vbn vctl delay_cell
 xdut vdd vss ap an bp bn vbn vctl delay_cell
 xnext vdd vss bp bn cp cn vbn vctl delay_cell
 xnext2 vdd vss cp cn dp dn vbn vctl delay_cell
-xc1 vdd vss vbn bp bn o1 diff2cmos
-xc2 vdd vss vbn bn bp o2 diff2cmos
+xc1 vdd vss bp bn o1 diff2cmos
+xc2 vdd vss bn bp o2 diff2cmos
 * estimated wire load per ring node, as in ring_core
 cwp bp vss 3f
 cwn bn vss 3f

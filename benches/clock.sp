@@ -53,7 +53,7 @@ wrdata clock_ref64.data v(p0)
 destroy all
 alterparam code=0
 reset
-tran 10p 230n 0 50p
+tran 10p 130n 0 50p
 wrdata clock_ref0.data v(p0)
 destroy all
 alterparam code=127

@@ -28,17 +28,17 @@ xnext vdd vss bp bn cp cn vbn vctl delay_cell
 
 * CONVERTERS
 * xconv has its own supply so its current can be read; xswap hangs on the same nodes swapped
-xconv vconv vss vbn bp bn out diff2cmos
-xswap vdd vss vbn bn bp outs diff2cmos
+xconv vconv vss bp bn out diff2cmos
+xswap vdd vss bn bp outs diff2cmos
 xload out vdd vss output_load
 xloads outs vdd vss output_load
 
 * WIRING
-* 26.5 fF a node, the extracted wire of the drawn core (links, taps and the cells' own metal)
-cwp bp vss 26.5f
-cwn bn vss 26.5f
-cwap ap vss 26.5f
-cwan an vss 26.5f
+* 32 fF a node, the drawn core's links and converter taps
+cwp bp vss 32f
+cwn bn vss 32f
+cwap ap vss 32f
+cwan an vss 32f
 
 .options method=gear
 .control

@@ -1,7 +1,7 @@
 Delay cell noise at the ring's zero crossing, with the ring core for its waveform
 
 * I_CTL for about 192 MHz, as in the ring bench
-.param ictl = {vdd < 1.7 ? 23.6u : (vdd > 1.9 ? 19u : 19.8u)}
+.param ictl = {vdd < 1.7 ? 20.8u : (vdd > 1.9 ? 19.6u : 20u)}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -39,8 +39,8 @@ vinp inp vss dc {vdd-0.4}
 vinn inn vss dc {vdd-0.4}
 xcell vdd vss inp inn outp outn cvbn cvctl noise_delay_cell
 xnext vdd vss outp outn nextp nextn cvbn cvctl noise_delay_cell
-xconv0 vdd vss cvbn outp outn q0 noise_diff2cmos
-xconv4 vdd vss cvbn outn outp q4 noise_diff2cmos
+xconv0 vdd vss outp outn q0 noise_diff2cmos
+xconv4 vdd vss outn outp q4 noise_diff2cmos
 cqload0 q0 vss 6.9f
 cqload4 q4 vss 6.9f
 

@@ -4,7 +4,7 @@
 
 * F for about 192 MHz at each corner, from the clock bench's f(F) there;
 * the corners differ in supply, which picks the code.
-.param fcode={vdd < 1.7 ? 92 : (vdd > 1.9 ? 56 : 64)}
+.param fcode={vdd < 1.7 ? 100 : (vdd > 1.9 ? 40 : 64)}
 
 vdd vdd 0 dc {vdd}
 xref iref 0 reference

@@ -3,7 +3,7 @@
 
 * I_CTL for about 192 MHz at each corner; the corners differ in supply, which picks it.
 * A sweep at fixed current sets ictl with --at.
-.param ictl = {vdd < 1.7 ? 23.6u : (vdd > 1.9 ? 19u : 19.8u)}
+.param ictl = {vdd < 1.7 ? 19.8u : (vdd > 1.9 ? 18.2u : 19.1u)}
 
 vdd vdd 0 {vdd}
 vss vss 0 0

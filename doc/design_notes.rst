@@ -1415,139 +1415,6 @@ This is about 3x DR7's planning figure (120 s/us for the whole circuit) and must
 budgeted or cut (fewer converter devices, a 20 ps step, shorter windows). These figures
 were taken with the first converter (9 MOSFETs); the present one has 8.
 
-Converter on vbn
-~~~~~~~~~~~~~~~~
-
-The converter now takes the replica's ``vbn``, so its tail follows I_CTL. An nfet_01v8
-pair (4/0.5, 2 um2 a device) with an 8/1 tail from ``vbn`` (one I_CTL unit, about 20 uA)
-drives a pfet_01v8 mirror (2/0.15). The diode sits on ``inp``'s drain (``d``) and the copy
-on ``inn``'s drain (``w``), so ``w`` receives the difference of the two drain currents and
-has no share of the tail. An nfet 1/1 from ``vbn`` bleeds about 2.5 uA from each of ``d``
-and ``w``, which keeps the diode on while ``inp``'s device is off.
-
-``w`` is the input of a transimpedance stage: an inverter (0.6/1.2 at L = 0.15) with a
-transmission gate (nfet and pfet, 0.42/0.5, gates at the rails) from its output ``f``
-back to ``w``. The feedback keeps ``w`` near the inverter's own trip point (0.83 to 1.16 V at
-tt), so the inverter's threshold mismatch moves ``w`` and ``f`` together, while ``f``
-swings from 0.55 to 1.39 V. The inverter's nfet has a 12/1 footer from
-``vbn``, which limits its crowbar current at the fast corner. The driver (0.5/3.2 at
-L = 0.15) decides on ``f`` and drives the flip-flop load. Its trip point is set above the
-stage's own to take back the slower turn-on of the mirror, and the footer moves the
-stage's trip point up at the fast corner by about as much as the driver's. With ``vbn``
-at VSS (the end converters ``xcd0`` and ``xcd5`` of ``ring_core``) the tail, the bleeds
-and the footer are off and the converter draws no static current.
-
-Figures are from the schematic converter on ``benches/conv.sp``, whose wiring is now
-20 fF a ring node. ``signoff sim signoff/saccade_ring.toml conv --corner tt,slow,fast
---samples 0`` gives:
-
-======  ==========  =========  =========  =========  ==========
-corner  delay (ps)  rise (ps)  fall (ps)  skew (ps)  current uA
-======  ==========  =========  =========  =========  ==========
-tt      311.7       323.7      299.8      23.9       40.7
-slow    504.3       500.0      508.6      8.5        32.8
-fast    243.6       244.3      242.9      1.4        95.4
-======  ==========  =========  =========  =========  ==========
-
-Over the 40 fixed-seed samples, ``signoff sim signoff/saccade_ring.toml conv --corner
-CORNER --samples 40 -j 2`` gives:
-
-======  ===========  ===========  ===========  ===============  ==============
-corner  rise sigma   fall sigma   mean sigma   skew             current uA
-======  ===========  ===========  ===========  ===============  ==============
-tt      14.1 ps      18.7 ps      10.5 ps      0.1 to 73.7 ps   36.9 to 44.0
-slow    22.5 ps      36.3 ps      23.1 ps      2.3 to 91.3 ps   31.3 to 35.5
-fast    11.8 ps      18.4 ps      5.3 ps       0.8 to 59.2 ps   79.3 to 107.3
-======  ===========  ===========  ===========  ===============  ==============
-
-The skew row (taken on the nominal run) and the current row are met at each corner
-where they are judged. The delay (312 ps against 150 ps) and the rising-delay sigma
-(14.1 ps against 6 ps) are not, and single samples reach 74 ps of skew at tt.
-The converter draws 95 uA at the fast corner, where the stage's inverter sits at its
-trip point with the lowest thresholds.
-
-Each device's share of the rising-delay sigma was taken on a scratch copy of the bench
-at tt: a 10 mV source in series with the device's gate, the delay's shift scaled to the
-kit's threshold sigma of that device. The sum in quadrature is 15.4 ps against the
-14.1 ps of the 40 samples. Devices under 1% are left out.
-
-=============  =============  ===========  ============  =====
-device         size           Vt sigma     rise (ps)     share
-=============  =============  ===========  ============  =====
-stage nfet     0.6/0.15       35.3 mV      -9.3          36%
-mirror copy    pfet 2/0.15    10.8 mV      8.4           30%
-mirror diode   pfet 2/0.15    10.8 mV      -7.1          21%
-bleed on d     1/1            4.5 mV       -2.5          3%
-pair, each     4/0.5          2.8 mV       2.0 to 2.2    4%
-tail           8/1            1.3 mV       -1.8          1%
-feedback nfet  0.42/0.5       16.1 mV      -1.8          1%
-driver pfet    3.2/0.15       8.5 mV       1.8           1%
-=============  =============  ===========  ============  =====
-
-The pair is inside its budget. The mirror sets half the variance, because its devices
-are small and short for speed. The stage's nfet is not cancelled by the feedback as
-far as expected. Its threshold moves ``w``, and the mirror copy (L = 0.15) and the pair
-see that through their output conductance, and a shift of the stage's trip point against
-the driver's is divided only by the transimpedance times the pair's gm.
-
-A scratch deck at tt with the converter alone, its output on ``output_load`` and ``vbn``
-from an 8/1 diode at 20 uA, gives an input capacitance of 8.3 fF (``.ac`` at 10 MHz
-with both inputs at 1.255 V) and 7.7 fF from the charge into ``inp`` over a 1.09 V rising
-edge. Each ring node carries one ``inp`` and one ``inn``, so about 16 fF a node. The ring's
-frequency and temperature coefficient with this load have not been taken again, because
-the ring benches simulate the drawn core, which still holds the fourth design.
-
-Most of the delay is in the mirror. At tt the diode node falls from 1.16 to 0.86 V as
-the pair steers its current across, over about 200 ps, and ``w`` only starts to move
-100 ps after the ring's crossing. ``f`` crosses the driver's trip point about 300 ps
-after the crossing.
-
-Design failures
-^^^^^^^^^^^^^^^
-
-Sizing runs on the conv bench at tt, schematic, unless they say otherwise.
-
-1. Half-tail PMOS sources on both drains, each drain held by a self-biased inverter
-   (0.5/1 at L = 0.5) and followed by an identical one: 1129 ps, skew 497 ps. The sources
-   (one 2/1 nfet from ``vbn`` into a pfet 2/1 diode, copies 4/1) gave 7.8 uA against
-   9.9 uA from the pair at balance, and a pfet_01v8 inverter at its trip point near
-   0.87 V carries only 0.9 uA, so both nodes sat 0.18 V below the follower's trip point.
-2. Pfet mirror with NMOS cascodes (gates at VDD) into a self-biased inverter at ``w``:
-   990 to 1070 ps. Below the trip point only the inverter's pfet holds ``w``, and near
-   0.9 V it is barely on, so ``w`` fell to 0.31 V and the pair's tail left saturation.
-   A 4/0.5 pfet held ``w`` above 0.55 V but put about 40 fF on it.
-3. The same clamp and follower at L = 0.15 with bleeds: 347 ps at 69 uA. Over 40 samples
-   the rising delay reached 5 ns, because ``w`` swung only 0.1 V and the trip points of
-   the clamp and the follower differ by about 20 mV sigma, so edges were lost.
-4. Transimpedance feedback of one nfet_01v8_lvt (gate at VDD) or two anti-parallel lvt
-   diodes: 430 to 480 ps. The device saturates near 20 uA, so the stage could not hold
-   ``w``, which fell to 0.24 V.
-5. No mirror: ``inn``'s drain on the transimpedance stage with a half-tail source of
-   matched units (tail four nfet 2/1 units, one unit into a pfet diode, two pfet units
-   as the source), ``inp``'s drain on an nfet diode to VDD. At balance the source was
-   within 0.34 uA, but rise 14 ps and fall 251 ps. The tail node follows the higher ring
-   input and falls about 0.24 V before each crossing, so the device that is on loses
-   several uA to the tail's capacitance and the stage decides early. A 3 to 10 fF
-   capacitor from the tail to ``w`` left 117 to 213 ps of skew.
-6. Pair on nfet diode loads to VDD (``x``, ``y`` near 0.85 V) into two inverters with a
-   weak cross-coupled pair: 1000 to 1900 ps. The load on the side that turns off goes
-   into weak inversion and takes hundreds of ps to recover.
-7. The driver at the stage's own ratio (1/2): skew 82, 76 and 23 ps at tt, slow and fast,
-   from the mirror's turn-on. A skewed driver without the footer met skew at tt and slow
-   but gave 107 to 221 ps at fast, where the stage drew 118 uA.
-
-Open items
-^^^^^^^^^^
-
-* Delay and rising-delay sigma rows. The mirror is both the slow path and half the
-  variance, and a faster diode needs smaller devices. A mirror-free difference needs a
-  half-tail reference that follows the tail's displacement current (failure 5).
-* The stage's nfet (0.6/0.15) and the driver's nfet (0.5/0.15) are only just above the
-  minimum area.
-* 95 uA at the fast corner.
-* The ring's frequency and coefficient with 16 fF of converter input a node, and the
-  ``phases`` and ``ring`` figures, wait for the redrawn core.
-
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1632,9 +1499,7 @@ Cells
 ~~~~~
 
 Every cell is built the same way. PMOS devices sit in one row and NMOS devices in a row
-below it, each device inside its own guard ring. A MOSFET's guard ring carries met1 only
-on the middle 30% of each side, where the stub to its bulk track lands, so a drain runs
-beside less supply metal. Horizontal met2 tracks run in four
+below it, each device inside its own guard ring. Horizontal met2 tracks run in four
 channels: PMOS gates above the PMOS row, PMOS sources and drains below it, NMOS sources
 and drains above the NMOS row and NMOS gates below it. Each terminal reaches its track
 on a met1 stub. A net found in two channels is joined by vertical met3, a port stripe
@@ -1644,60 +1509,50 @@ above can join them, and every other track ends at its last via.
 * ``delay_cell`` is mirrored about its centre line, with the outp half on the left and
   the outn half on the right and split tracks, so both outputs and both inputs carry the
   same wiring. Its four ring ports are met3 stripes on a lattice of a quarter pitch, in
-  the order inn, outp, outn, inp. Each input transistor sits between its input and
-  output ports, in the NMOS order mt1, m2, mt2, mt3, mt4, m1, mt5. It is drawn once and
-  placed six times.
-* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. Its device
-  list is packed by the builder (``pack_rows``) into rows of half a pitch from the top
-  down, in list order, and a new row starts where the device kind changes. The input
-  pair comes first, so the ring nodes' gates sit in the top channel next to the taps.
-  Ports are placed at fixed fractions of its width: inp at 0.44, inn at 0.56 and vbn at
-  0.12 at the top, out at 0.88 at the bottom. The netlist holds a provisional converter
-  of 12 MOSFETs and two res_high_po_0p35 loads, which draws 10.2 x 57.6 um.
+  the order inn, outp, outn, inp. It is drawn once and placed six times.
+* ``diff2cmos`` is half a pitch wide, so two converters fit under each stage. The script
+  drew the AC-coupled converter as well (two stacked halves with their MIM capacitors and
+  snake resistors, commit 6de2c17), but the circuit holds the first-cut converter, whose
+  eight MOSFETs the builder places like any other cell.
 * ``replica_bias`` holds the met1 short from ictl to vbn as the kit's
   ``res_generic_m1``, drawn across its NMOS gate channel.
-
-To swap in another converter, its MOSFETs (``{name model w l nf gate {source/drain
-nets}}``) and resistors (``{name model w l top_net bottom_net}``) replace the list in
-``proc diff2cmos`` of ``layout/ring_core.tcl``, input pair first, and
-``spice/diff2cmos.spice`` is changed to match. ``make layout`` stops with an error if the
-cell no longer fits half a pitch. The ports keep their fractions, so the top level needs
-no change as long as the converter keeps the six ports vdd, vss, vbn, inp, inn and out.
 
 Floor plan
 ~~~~~~~~~~
 
-From the top down: the link channel, the delay-cell row, the tap band and the converter
-row, with the replica beside the row on the right. The core measures 159.0 x 112.4 um
-(``ring_core.area_um2`` = 17878 um2, ``signoff run signoff/ring_core.toml``).
+From the top down: the link channel, the delay-cell row, the tap channel and the
+converter row, with the replica beside the row on the right. The core measures
+``ring_core.area_um2`` = 11521 um2 with the first-cut cells
+(``signoff run signoff/ring_core.toml``).
 
 .. figure:: ring_core_layout.png
 
    The drawn core, from ``make layout-png`` (met1 blue, met2 magenta, met3 cyan, met4
-   grey): links above the row, converters below, replica on the right.
+   grey outlines): links above the row, converters below, replica on the right.
 
 * The row holds dummy, stage 1, 2, 4, 3, dummy, every cell in the same orientation and
   flipped upside down, so the inputs' gate channel faces the links. The dummies' vbn and
   inputs are tied to vss and their vctl to vdd, as in the schematic.
 * Every link, the crossed return from stage 4 to stage 1 included, is a met4 segment of
-  ten quarter pitches plus 0.2 um at each end (51.4 um). The longest link, stage 2 to
-  stage 3, sets that length, and a shorter link runs on past its far end. The ports below
-  a segment repeat every quarter pitch, so a segment covers the same met3 wherever it
-  starts. The segments lie on six tracks at 3.2 um, vss fill takes the rest of each track
-  and a vss line closes the channel, so every segment has a line on each side over its
-  whole length. Every ring port rises to the top track, so a node's risers do not depend
-  on its track.
-* Under stage k, P[k-1] sits in the left half and P[k+3] in the right half, both in the
-  same orientation. Node a meets the left inp and the right inn, node b the left inn and
-  the right inp. The tap band holds, from the bottom, the vbn line, the b bus 3 um above
-  it and the a bus 1.2 um above that. Both buses of a stage span the same x range, and
-  every drop and pin riser crosses the whole band.
-* One static converter under each dummy (inp at vdd, inn and vbn at vss) gives the end
-  converters of the row the neighbours that the others have. Every converter output runs
-  straight down to the core's lower edge, so the eight outputs have the same length.
+  the same length, ten quarter pitches plus 0.2 um at each end (57.8 um, 2.52 pitches).
+  The longest link, stage 2 to stage 3, sets that length, and a shorter link runs on past
+  its far end. The ports below a segment repeat every quarter pitch, so a segment covers
+  the same met3 wherever it starts. The segments lie on six tracks between vss shields
+  (two tracks hold two segments each, a quarter pitch apart), vss fill takes the rest of
+  each track, and every ring port rises through the whole channel, so all eight ring
+  nodes carry the same wire.
+* vss stripes halfway between the ring ports, in the link channel, keep the ports of
+  different stages from coupling to each other. Each of those neighbours switches at its
+  own phase, which the total capacitance does not show.
+* Under each stage, P[k-1] sits on the left and P[k+3], mirrored, on the right. Each
+  ring node drops into the tap channel and runs on a met4 bus between vss shields to one
+  inp and one inn, so both nodes of a stage have buses of the same length. The taps
+  land 1 um inside the converters' outer edges, clear of the output drops.
+* One static converter at each end of the converter row (both inputs at vss) gives
+  P0 and P6 the same neighbours as the other converters.
 * vbn and vctl leave stage 3 on met4 over the right dummy to the replica. Two pairs of
   met3 supply spines, left of the row and between the row and the replica, join the
-  rails of the row, the converters and the replica, and hold the vss fill.
+  rails of the row, the converters and the replica, and hold the vss shields.
 
 Ports and labels are on metal in the top cell:
 
@@ -1711,68 +1566,60 @@ a1, b1 to a4, b4          met4    link segments
 vbn, vctl                 met4    straps from stage 3 to the replica
 ========================= ======= ====================================================
 
+The estimated wire capacitors (``cw*``, 3 fF on each ring node) left
+``spice/ring_core.spice`` when the layout was drawn and now hang from the top, and the
+schematic gained the two static end converters ``xcd0`` and ``xcd5``.
+
 Ring-node wiring
 ~~~~~~~~~~~~~~~~
 
-The architecture allows at most 20 fF of wiring on a ring node. The layout now extracts
-26.5 fF, so that budget is not met. We split one node's capacitance by removing parts of
-the drawing and extracting again. The two cell parts come from the delay cell extracted
-alone. The other parts were measured on the previous drawing, whose links, tap band and
-converters are unchanged.
-
-=================================================== =========
-Part                                                Capacitance
-=================================================== =========
-Output side inside its own delay cell               10.1 fF
-Input side inside the next delay cell               1.3 fF
-Inputs of two converters (1.5 fF each)              3.0 fF
-Tap band (bus, drop and pin risers)                 about 3.3 fF
-Link segment, its fill neighbours and two risers    about 8.8 fF
-=================================================== =========
-
-By the other net, a node sees 9.1 to 11.3 fF to vss, 4.4 to 4.9 fF to the other node of
-its stage, 4.3 to 4.4 fF to vdd (almost all inside the delay cell), 1.5 to 2.0 fF to vbn,
-1.4 fF to its stage's tail and 2 to 3.5 fF to ring nodes of other stages.
-
-Inside the delay cell, the output's 10.1 fF is 4.4 fF to vdd, 2.8 fF to vss, 1.4 fF to the
-tail, 0.6 fF to vctl and 0.4 fF each to vbn and the other output. About 1.8 fF of the vdd
-part sits on the gate side of the PMOS loads (the gates of mldp and mcp and their track),
-and the output stripe's run across the NMOS row to the links costs 1.6 fF.
-
-A bare met4 line costs about 77 aF/um in Magic's rules, nearly all of it fringe, so the
-51.4 um link alone is 4.0 fF and no layer does much better. A neighbour on each side
-roughly doubles that at 1.2 um, and each riser adds about 86 aF/um of met3. The link
-channel and the tap band can therefore give back 2 to 3 fF at most. The rest of the way to
-20 fF has to come from the delay cell itself, whose output net meets every PMOS terminal
-in its own guard ring and crosses the whole cell on a met3 stripe.
+Met3 stripes and met4 tracks are 0.3 um wide, and the guard rings of neighbouring
+devices are 0.3 um apart. With the first-cut cells each ring node extracts 32.2 fF of
+wiring (38.4 fF with the AC-coupled converter, whose capacitor plates add their bottom
+plate and fringe). Most of it is to vss (shields, fill and substrate) and to vdd inside
+the cell. A channel line pitch of 1.2 um or 2 um gave more than the 1.6 um kept, because
+the shields then sit closer to the links or the risers grow.
 
 Verification
 ~~~~~~~~~~~~
 
-``signoff run signoff/ring_core.toml`` passes DRC, LVS and extraction. Magic's full
-rules and the kit's KLayout deck find no error, and the layout matches the schematic.
+``signoff run signoff/ring_core.toml --only drc,lvs`` passes. The kit's KLayout deck and
+Magic's full rules find no error, and the layout matches the schematic.
+``signoff extract signoff/ring_core.toml ring_core`` writes the extracted netlist
+(capacitance only) that every bench of ``signoff/ring_core.toml`` simulates.
 
 The command bench ``node_caps`` (``saccade_ring/node_caps.py``) reads the extracted
 netlist, sums every capacitor on each ring node (a coupling capacitor counts on both of
-its nets) and prints ``node_cap_mean_ff`` and ``node_cap_spread_pct``, (max - min) / mean
-of the eight ring nodes. The project row ``node_cap_spread`` holds the spread to at most
-0.9%.
+its nets) and prints ``node_cap_spread_pct``, (max - min) / mean of the eight ring nodes.
+The project row ``node_cap_spread`` holds it to at most 0.9%. That denominator is the
+extracted wiring alone, so the row is stricter than 0.9% of a node's whole 65 fF.
 
-From the node_caps bench of ``signoff run signoff/ring_core.toml``:
+Extracted with the drawn cell, from the node_caps bench of
+``signoff run signoff/ring_core.toml``:
 
-======== ======== ======== ======== ======== ======== ======== ======== ======= =======
-a1       b1       a2       b2       a3       b3       a4       b4       mean    spread
-======== ======== ======== ======== ======== ======== ======== ======== ======= =======
-26.57 fF 26.45 fF 26.47 fF 26.51 fF 26.48 fF 26.53 fF 26.55 fF 26.52 fF 26.51 fF 0.46%
-======== ======== ======== ======== ======== ======== ======== ======== ======= =======
+======== ======== ======== ======== ======== ======== ======== ======== ========
+a1       b1       a2       b2       a3       b3       a4       b4       spread
+======== ======== ======== ======== ======== ======== ======== ======== ========
+32.44 fF 32.45 fF 32.47 fF 32.42 fF 32.46 fF 32.45 fF 32.43 fF 32.43 fF 0.14%
+======== ======== ======== ======== ======== ======== ======== ======== ========
 
 The planted fault ``tests/faults/link_pitch_too_long.patch`` draws a4's link, the crossed
-return, one pitch too long. The faults check of the same run reads a spread of 7.6% with
-it and catches it on the node_cap_spread row.
+return, one pitch too long, and the faults check of the same run catches it on the
+node_cap_spread row.
 
-The ring bench on the extracted core gives no figure, because the provisional converter's
-outputs do not switch. The core_phase_spacing row stays open until the final converter
-is drawn.
+The ring bench on the extracted core (the same run, I_CTL 19.3, 23.3 and 19.2 uA at tt,
+slow and fast):
+
+======= ======= =========== =================== ===============
+corner  I_CTL   f (MHz)     spacing error (deg) duty (%)
+======= ======= =========== =================== ===============
+tt      19.3 uA 191.84      0.055               51.26 to 51.30
+slow    23.3 uA 191.80      0.236               52.37 to 52.44
+fast    19.2 uA 192.46      0.066               50.00 to 50.03
+======= ======= =========== =================== ===============
+
+With the first-cut cell the same bench read 123.4, 116.5 and 131.6 MHz at 20, 20.8 and
+19.6 uA, because the cell had been sized for 3 fF of wire (see Sizing for the drawn wiring).
 
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1784,50 +1631,38 @@ Design failures, causes and fixes
 * 48 fF of extracted wiring on each ring node in the first layout. Every track ran the
   whole cell and every port stripe the whole cell height. Tracks now end at their last
   via, stripes end at their last track unless they leave the cell, and the cells are
-  flipped so the inputs leave at the link side.
-* 32.7 fF a node with the converters in a row of their own, reached through a 9.6 um
-  channel. Placing each converter under its stage, with a 3.6 um tap band, brought it to
-  27.2 fF, and removing the inner shields and the vss stripes between the ports of the
-  link channel kept it there (putting them back gave 29.5 fF).
-* A spread of 4.07% after that change. Without the inner shields each link saw
-  different neighbours over different lengths at a track pitch of 1.6 um (b1 and a3 were
-  0.8 to 1 fF below the others), and the vbn line, 1.2 um from the b bus, gave the b nodes about
-  0.8 fF more than the a nodes. The link tracks are now 3.2 um apart and the vbn line 3 um
-  below the b bus, and the vss line above the a bus is gone, which gives 0.44% at 26.9 fF.
-  A track pitch of 2.8 um gave 0.88%, too close to the limit, and 3.6 um added 0.2 fF.
-* The planted layout fault no longer applied after the link code was rewritten. It was
-  made again against the present script.
-* The input side rose from 1.1 to 1.8 fF when m2 was moved under the outp stripe, because
-  the inn track then ran 5 um from its port, while the output side fell by only 0.45 fF.
-  m2 now sits between the inn and outp ports, which gives 11.7 fF for both sides against
-  11.8 fF before.
-* Guard rings without met1 on their sides left the PMOS wells unconnected, because the
-  bulk stub lands on that met1. The sides keep met1 on their middle 30%, which saves
-  0.3 fF a node.
-* Links over the delay cells, with only the inputs rising to the tracks, gave 26.9 fF and
-  a spread of 1.19%. The met4 over the cell coupled to the cell's metal below about as much
-  as the removed output risers had cost, and each segment covered a different part of the
-  cells. The links stay in their channel above the row.
+  flipped so the inputs leave at the link side (33 fF with the first sizes). Shared link
+  tracks and output devices moved next to the output stripes took 2 fF more off.
 * Spacing error of 2.3 deg on the extraction with the eight node capacitances within
-  0.45%. P0 and P6 came from the converters at the ends of the row, which lacked a
-  neighbour, and converters on either side of a stage boundary coupled through spines
-  next to the cell edge. Static end converters and spines in the middle of the cell
-  brought the error to 0.05 deg. A total capacitance does not see such coupling, because
-  each neighbour switches at its own phase, so the spacing is also checked by simulation.
+  0.45%. P0 and P6 came from the converters at the ends of the row, whose internal node
+  ca had 0.35 fF less wiring for want of a neighbour, and P1 and P7 ran 1.5 deg late
+  because converters on either side of a stage boundary coupled through spines placed
+  next to the cell edge. End converters and spines in the middle of the cell brought the
+  error to 0.05 deg. A total capacitance does not see such coupling, because each
+  neighbour switches at its own phase, so the spacing is also checked by simulation.
+* Ring ports of different stages coupled across the link channel by up to 1.2 fF. With
+  the converters mended this left 0.18 deg, and the vss stripes between the ports bring
+  it to 0.05 deg for 1 fF more on each node.
+
+* Every ring node shorted to the other output of its stage (LVS found four capacitor
+  bottom plates on each node). The converter's taps were drawn at the capacitors'
+  centres, 0.18 um from the delay cell's output drops in the tap channel. The taps now
+  land 1 um inside the converter's outer edge.
+* The first converter layout failed DRC at the capacitors (capm.11, capm.2b, met3.3c
+  and met3.3d). The via from the g stripe to the top plate's met4 sat 0.37 um below the
+  bottom plate. It now sits 1.3 um below, and the capacitors moved 0.1 um inward so the
+  bottom plates of neighbouring converters are 1.3 um apart.
+* LVS read the snake resistors as 51.59 um against the schematic's 50 um, because
+  Magic counts each bend. The strands are 12.1 um, which extracts as 50 um.
 
 Open items
 ~~~~~~~~~~
 
-* 26.5 fF of wiring on a ring node against 20 fF. The delay cell's own 10.1 fF on its
-  output is the largest part, and the link segment the next. Links over the cell did not
-  help (see above). The levers left are the PMOS loads' gate side (1.8 fF to vdd), a
-  narrower pitch with the NMOS devices in two rows (the link is 2.5 pitches long), a
-  shorter link channel with fewer tracks, so that the risers shorten, and a tap bus that
-  the link itself can serve.
-* The converter's height (57.6 um) is set by the packer's one row per device kind and
-  the channel between every two rows. It has not been cut yet.
-* The ring bench gives no figure until the final converter, whose outputs switch, is in
-  the netlist and the layout.
+* With the AC-coupled converter drawn (commit 6de2c17) the extracted spacing error at tt
+  was 0.63 deg, against 0.088 deg with the first-cut converter. Its cause is not found.
+  Candidates are the output stripe, which runs to the core's edge while the twin's ends
+  in its half, and the taps near the converters' edges, next to the neighbouring stage's
+  taps.
 
 Noise
 -----

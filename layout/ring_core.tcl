@@ -16,18 +16,18 @@ proc delay_cell {} {
         p [list \
             [list mlcp $pfet_lvt 3.7 1.5 1 vctl {vdd outp}] \
             [list mldp $pfet_lvt 3.7 1.5 1 outp {vdd outp}] \
-            [list mcp  $pfet_lvt 2.3 1 1 outp {vdd vdd}] \
-            [list mcn  $pfet_lvt 2.3 1 1 outn {vdd vdd}] \
+            [list mcp  $pfet_lvt 1.3 1 1 outp {vdd vdd}] \
+            [list mcn  $pfet_lvt 1.3 1 1 outn {vdd vdd}] \
             [list mldn $pfet_lvt 3.7 1.5 1 outn {outn vdd}] \
             [list mlcn $pfet_lvt 3.7 1.5 1 vctl {outn vdd}]] \
         n [list \
-            [list mt1 $nfet 9.6 1 1 vbn {vss tail}] \
-            [list m2  $nfet_lvt 4.5 0.3 1 inn {tail outp}] \
-            [list mt2 $nfet 9.6 1 1 vbn {tail vss}] \
-            [list mt3 $nfet 9.6 1 1 vbn {vss tail}] \
-            [list mt4 $nfet 9.6 1 1 vbn {tail vss}] \
-            [list m1  $nfet_lvt 4.5 0.3 1 inp {outn tail}] \
-            [list mt5 $nfet 9.6 1 1 vbn {vss tail}]]]
+            [list m2  $nfet_lvt 4.5 0.3 1 inn {outp tail}] \
+            [list mt1 $nfet 8 1 1 vbn {vss tail}] \
+            [list mt2 $nfet 8 1 1 vbn {tail vss}] \
+            [list mt3 $nfet 8 1 1 vbn {vss tail}] \
+            [list mt4 $nfet 8 1 1 vbn {tail vss}] \
+            [list mt5 $nfet 8 1 1 vbn {vss tail}] \
+            [list m1  $nfet_lvt 4.5 0.3 1 inp {tail outn}]]]
 
     set spec [dict merge $devices [dict create \
         pgate {{outp outn} vctl} \
@@ -40,33 +40,29 @@ proc delay_cell {} {
 }
 
 # CONVERTER
-# The device list alone sets the cell: it is packed into rows of half a pitch from the top
-# down in its own order, and the tracks, spines and stripes follow. The input pair comes
-# first, so the ring nodes' gates sit in the top channel next to the taps.
 proc diff2cmos {} {
-    global pfet nfet
+    global pfet pfet_lvt nfet
     set devices [list \
-        [list m1  $nfet 4 0.5 1 inp {d tail}] \
-        [list m2  $nfet 4 0.5 1 inn {tail w}] \
-        [list mt  $nfet 4 1 2 vbn {vss tail vss}] \
-        [list mbd $nfet 1 1 1 vbn {d vss}] \
-        [list mbw $nfet 1 1 1 vbn {vss w}] \
-        [list mft $nfet 6 1 2 vbn {vss fs vss}] \
-        [list mfn $nfet 0.6 0.15 1 w {fs f}] \
-        [list mrn $nfet 0.42 0.5 1 vdd {f w}] \
-        [list mdn $nfet 0.5 0.15 1 f {vss out}] \
-        [list mpd $pfet 2 0.15 1 d {d vdd}] \
-        [list mpc $pfet 2 0.15 1 d {vdd w}] \
-        [list mfp $pfet 1.2 0.15 1 w {f vdd}] \
-        [list mrp $pfet 0.42 0.5 1 vss {w f}] \
-        [list mdp $pfet 3.6 0.15 1 f {vdd out}]]
+        p [list \
+            [list mpa  $pfet_lvt 1.2 0.35 1 inn {vdd ca}] \
+            [list mpb  $pfet_lvt 1.2 0.35 1 inp {cm vdd}] \
+            [list mi1p $pfet 0.84 0.15 1 ca {vdd cb}] \
+            [list mi2p $pfet 1 0.15 1 cb {out vdd}]] \
+        n [list \
+            [list mnb  $nfet 1 0.5 1 cm {vss cm}] \
+            [list mna  $nfet 1 0.5 1 cm {ca vss}] \
+            [list mi1n $nfet 0.42 0.15 1 ca {vss cb}] \
+            [list mi2n $nfet 0.8 0.15 1 cb {out vss}]]]
 
-    return [dict create \
-        devices $devices \
-        ports {inp 0.44 top inn 0.56 top vbn 0.12 top out 0.88 bottom} \
-        rails {vdd vss} \
-        joined {vdd vss} \
-        spine_pitch 800]
+    set spec [dict merge $devices [dict create \
+        pgate {inn inp ca cb} \
+        psd {vdd ca cm cb out} \
+        nsd {vss cm ca cb out} \
+        ngate {cm ca cb} \
+        ports {inp 0.2 top inn 0.45 top out 0.9 bottom} \
+        spines_from 0.55 \
+        rails {vdd vss}]]
+    return $spec
 }
 
 # REPLICA BIAS
@@ -85,7 +81,7 @@ proc replica_bias {} {
             [list mdc  $pfet_lvt 4 4 1 vctl {vdd vdd}]] \
         n [list \
             [list md   $nfet 8 1 1 vbn {ictl vss}] \
-            [list mrt  $nfet 12 1 1 vbn {vss rtail}] \
+            [list mrt  $nfet 10 1 1 vbn {vss rtail}] \
             [list mrp  $nfet_lvt 1.125 0.3 1 vdd {rtail vrep}] \
             [list mobn $nfet 2.4 1 1 vbn {vss vbp}] \
             [list mom1 $nfet 2 2 1 omir {omir vss}] \
@@ -140,12 +136,13 @@ proc place_resistor {cell entry} {
 proc ring_core {} {
     global layout
 
+    # The pitch holds one delay cell or two converters, which then abut so their wells merge.
     set cell_spec [delay_cell]
-    set pitch [expr {int(ceil([natural_width delay_cell $cell_spec] / 80.0)) * 80}]
-    set half [expr {$pitch / 2}]
+    set converter_spec [diff2cmos]
+    set pitch [expr {max([natural_width delay_cell $cell_spec], 2 * [natural_width diff2cmos $converter_spec])}]
+    set pitch [expr {int(ceil($pitch / 80.0)) * 80}]
     lassign [build_cell delay_cell [dict replace $cell_spec width $pitch]] pitch cell_height
-    lassign [build_cell diff2cmos [dict replace [diff2cmos] width $half]] converter_width converter_height
-    if {$converter_width != $half} {error "diff2cmos is $converter_width wide, more than half a pitch"}
+    lassign [build_cell diff2cmos [dict replace $converter_spec width [expr {$pitch / 2}]]] converter_width converter_height
     set replica_spec [replica_bias]
     lassign [build_cell replica_bias $replica_spec] replica_width replica_height
     place_resistor replica_bias [dict get $replica_spec resistor]
@@ -153,10 +150,7 @@ proc ring_core {} {
 
     load ring_core
     set order {dummy 1 2 4 3 dummy}
-    set link_pitch 3200         ;# at 1.6 um the spread followed each link's neighbours
-    set tap_pitch 1200
-    set vbn_gap 3000            ;# at 1.2 um the vbn line loaded the b bus alone
-    set margin 200
+    set line_pitch 1600
     set rail_vss -1000
     set rail_vdd -2000
     set right_vss [expr {6 * $pitch + 1000}]
@@ -164,14 +158,10 @@ proc ring_core {} {
     set replica_x [expr {6 * $pitch + 3000}]
 
     # VERTICAL PLAN
-    # From the bottom up: output stripes, converter row, tap band (vbn line, b bus, a bus),
-    # delay cell row, link channel
     set converter_y 2000
     set tap_bottom [expr {$converter_y + $converter_height}]
-    set vbn_y [expr {$tap_bottom + 700}]
-    set bus_y(b) [expr {$vbn_y + $vbn_gap}]
-    set bus_y(a) [expr {$bus_y(b) + $tap_pitch}]
-    set row_y [expr {$bus_y(a) + $tap_pitch + 700}]
+    set tap_lines 5
+    set row_y [expr {$tap_bottom + ($tap_lines + 1) * $line_pitch}]
     set row_top [expr {$row_y + $cell_height}]
     set link_bottom $row_top
 
@@ -215,10 +205,9 @@ proc ring_core {} {
     # Stripe k of the cell at position p is lattice index 4p + k. Every link is drawn on
     # met4 with the same length, ten quarter pitches plus its end margins, whatever its
     # span, so each ring node carries the same wire. A segment over a lattice that repeats
-    # every quarter pitch covers the same met3 below it wherever it starts. vss fill takes
-    # the rest of each track and a vss line closes the channel, so every segment has a
-    # line on each side over its whole length. Two segments share a track where they fit
-    # with a quarter pitch of fill between them.
+    # every quarter pitch covers the same met3 below it wherever it starts. Shields at vss
+    # lie between the tracks, and vss fill takes the rest of each track. Two segments
+    # share a track where they fit with a quarter pitch of fill between them.
     set stripe_index {inn 0 outp 1 outn 2 inp 3}
     set links {
         a1 1 outp 2 inp   b1 1 outn 2 inn
@@ -227,8 +216,9 @@ proc ring_core {} {
         a4 4 outp 1 inn   b4 4 outn 1 inp
     }
     set span 10
-    set link_left $rail_vss
-    set link_right $right_vss
+    set margin 200
+    set link_left [expr {$rail_vss}]
+    set link_right [expr {$right_vss}]
     set windows {}
     foreach {node from from_port to to_port} $links {
         set from_index [expr {4 * $stage_x($from) / $pitch + [dict get $stripe_index $from_port]}]
@@ -253,11 +243,11 @@ proc ring_core {} {
         }
         lappend placed [list $node $track $start $from_index $to_index]
     }
-    set tracks [llength $ends]
+    set link_lines [expr {2 * [llength $ends] + 1}]
 
     foreach item $placed {
         lassign $item node track start from_index to_index
-        set y [expr {$link_bottom + ($track + 1) * $link_pitch}]
+        set y [expr {$link_bottom + (2 * $track + 2) * $line_pitch}]
         set x1 [expr {$start * $quarter + $quarter / 2 - $margin}]
         set x2 [expr {($start + $span) * $quarter + $quarter / 2 + $margin}]
         hwire metal4 $x1 $x2 $y
@@ -268,7 +258,7 @@ proc ring_core {} {
         netlabel $node metal4 [expr {($x1 + $x2) / 2}] $y
     }
     foreach track [array names segments] {
-        set y [expr {$link_bottom + ($track + 1) * $link_pitch}]
+        set y [expr {$link_bottom + (2 * $track + 2) * $line_pitch}]
         set x $link_left
         foreach segment [lsort -integer -index 0 $segments($track)] {
             lassign $segment x1 x2
@@ -277,100 +267,114 @@ proc ring_core {} {
         }
         hwire metal4 $x $link_right $y
     }
-    set link_top [expr {$link_bottom + ($tracks + 1) * $link_pitch}]
-    hwire metal4 $link_left $link_right $link_top
+    for {set line 0} {$line < $link_lines} {incr line 2} {
+        hwire metal4 $link_left $link_right [expr {$link_bottom + ($line + 1) * $line_pitch}]
+    }
+    set link_top [expr {$link_bottom + $link_lines * $line_pitch}]
+    foreach x [list $link_left $link_right] {
+        vwire metal4 $x [expr {$link_bottom + $line_pitch - 200}] [expr {$link_top + 200}]
+    }
 
-    # Every ring port rises to the top track, so a node's risers do not depend on its
-    # track; the dummies' inputs go on to the vss line.
-    set riser_top [expr {$link_bottom + $tracks * $link_pitch + 200}]
+    # every ring port rises to the top shield, and the dummies' inputs land on it
     for {set index 0} {$index < 24} {incr index} {
         set x [expr {$index * $quarter + $quarter / 2}]
-        vwire metal3 $x [expr {$link_bottom - 200}] $riser_top
+        vwire metal3 $x [expr {$link_bottom - 200}] [expr {$link_top + 200}]
+    }
+    # vss stripes halfway between the ring ports keep the ports of different stages
+    # from coupling to each other, each with its own phase
+    for {set index 0} {$index <= 24} {incr index} {
+        set x [expr {$index * $quarter}]
+        vwire metal3 $x [expr {$link_bottom + 300}] [expr {$link_top + 200}]
+        via3 $x $link_top
     }
     foreach x $dummy_x {
         foreach port {inn inp} {
-            set sx [expr {$x + [dict get $stripe_index $port] * $quarter + $quarter / 2}]
-            vwire metal3 $sx $riser_top [expr {$link_top + 200}]
-            via3 $sx $link_top
+            via3 [expr {$x + [dict get $stripe_index $port] * $quarter + $quarter / 2}] $link_top
         }
     }
 
     # CONVERTERS
-    # Under stage k: P[k-1] in the left half, P[k+3] in the right half, in the same
-    # orientation. Node a meets the left inp and the right inn, node b the left inn and
-    # the right inp. Both buses are drawn over the same span, so each node carries the same
-    # met4, and every drop and riser crosses the whole band.
-    set port_x [dict create]
-    foreach net {inp inn vbn out} {dict set port_x $net $layout(diff2cmos,port,$net)}
-    set converters {}
+    # Under stage k: P[k-1] on the left, P[k+3] mirrored on the right, so a and b
+    # each meet one inp and one inn and both buses have the same length.
+    set tap_y(a) [expr {$tap_bottom + 4 * $line_pitch}]
+    set tap_y(b) [expr {$tap_bottom + 2 * $line_pitch}]
+    set left_x $rail_vss
+    set right_x $right_vss
     foreach stage {1 2 3 4} {
         set x0 $stage_x($stage)
-        lappend converters [list $x0 [expr {$stage - 1}] a b] [list [expr {$x0 + $half}] [expr {$stage + 3}] b a]
-        set pins(a) [list [expr {$x0 + [dict get $port_x inp]}] [expr {$x0 + $half + [dict get $port_x inn]}]]
-        set pins(b) [list [expr {$x0 + [dict get $port_x inn]}] [expr {$x0 + $half + [dict get $port_x inp]}]]
+        set left [expr {$stage - 1}]
+        set right [expr {$stage + 3}]
+        box 0 0 0 0
+        getcell diff2cmos child 0 0 parent [um $x0] [um $converter_y]
+        getcell diff2cmos h child 0 0 parent [um [expr {$x0 + $pitch}]] [um $converter_y]
+
+        set pins(a) [list [expr {$x0 + $layout(diff2cmos,port,inp)}] \
+            [expr {$x0 + $pitch - $layout(diff2cmos,port,inn)}]]
+        set pins(b) [list [expr {$x0 + $layout(diff2cmos,port,inn)}] \
+            [expr {$x0 + $pitch - $layout(diff2cmos,port,inp)}]]
         set drop(a) [expr {$x0 + $layout(delay_cell,port,outp)}]
         set drop(b) [expr {$x0 + $layout(delay_cell,port,outn)}]
-        set xs [concat $pins(a) $pins(b) $drop(a) $drop(b)]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $margin}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $margin}]
         foreach side {a b} {
-            hwire metal4 $x1 $x2 $bus_y($side)
-            foreach x [concat $pins($side) $drop($side)] {via3 $x $bus_y($side)}
+            set xs [concat $pins($side) $drop($side)]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $margin}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $margin}]
+            hwire metal4 $x1 $x2 $tap_y($side)
+            set bus($stage,$side) [list $x1 $x2]
+            foreach x $xs {via3 $x $tap_y($side)}
             foreach x $pins($side) {
-                vwire metal3 $x $tap_bottom [expr {$bus_y(a) + 200}]
+                vwire metal3 $x [expr {$tap_bottom - 200}] [expr {$tap_bottom + $tap_lines * $line_pitch + 200}]
             }
-            vwire metal3 $drop($side) [expr {$bus_y(b) - 200}] $row_y
+            vwire metal3 $drop($side) [expr {$tap_bottom + 500}] [expr {$row_y + 200}]
+        }
+
+        # outputs down to the core's lower edge
+        foreach index [list $left $right] x [list [expr {$x0 + $layout(diff2cmos,port,out)}] \
+                [expr {$x0 + $pitch - $layout(diff2cmos,port,out)}]] {
+            vwire metal3 $x 0 [expr {$converter_y + 200}]
+            netlabel p$index metal3 $x 300 [expr {$index + 3}]
         }
     }
-    foreach item $converters {
-        lassign $item x index
-        box 0 0 0 0
-        getcell diff2cmos child 0 0 parent [um $x] [um $converter_y]
-
-        # tail bias from the vbn line
-        set vx [expr {$x + [dict get $port_x vbn]}]
-        vwire metal3 $vx $tap_bottom [expr {$vbn_y + 200}]
-        via3 $vx $vbn_y
-
-        # outputs down to the core's lower edge, all of one length
-        set ox [expr {$x + [dict get $port_x out]}]
-        vwire metal3 $ox 0 [expr {$converter_y + 200}]
-        netlabel p$index metal3 $ox 300 [expr {$index + 3}]
+    # End converters, held static with inp at vdd and inn at vss, give P0 and P6 the
+    # neighbours that every other converter has.
+    box 0 0 0 0
+    getcell diff2cmos h child 0 0 parent [um $pitch] [um $converter_y]
+    getcell diff2cmos child 0 0 parent [um [expr {5 * $pitch}]] [um $converter_y]
+    foreach x [list [expr {$pitch - $layout(diff2cmos,port,inp)}] [expr {5 * $pitch + $layout(diff2cmos,port,inp)}]] {
+        set y [expr {$converter_y + [track_y diff2cmos psd vdd]}]
+        vwire metal3 $x $y [expr {$converter_y + $converter_height}]
+        via2 $x $y
     }
-    lassign [lindex $converters 0] vbn_left
-    set vbn_left [expr {$vbn_left + [dict get $port_x vbn] - $margin}]
-    set vbn_right [expr {$replica_x + $layout(replica_bias,port,vbn)}]
-    hwire metal4 $vbn_left [expr {$vbn_right + $margin}] $vbn_y
+    foreach x [list [expr {$pitch - $layout(diff2cmos,port,inn)}] [expr {5 * $pitch + $layout(diff2cmos,port,inn)}]] {
+        vwire metal3 $x [expr {$tap_bottom - 200}] [expr {$tap_bottom + $line_pitch + 200}]
+        via3 $x [expr {$tap_bottom + $line_pitch}]
+    }
 
-    # End converters, held static with inp at vdd, inn and the tail bias at vss, give the
-    # converters at the row's ends the neighbours that every other converter has. Their
-    # ties run on the bus tracks out to the supply spines.
-    foreach x [list $half [expr {5 * $pitch}]] vss_x [list $rail_vss $right_vss] vdd_x [list $rail_vdd $right_vdd] {
-        box 0 0 0 0
-        getcell diff2cmos child 0 0 parent [um $x] [um $converter_y]
-        set tie_vdd [expr {$x + [dict get $port_x inp]}]
-        set tie_vss [list [expr {$x + [dict get $port_x inn]}] [expr {$x + [dict get $port_x vbn]}]]
-        vwire metal3 $tie_vdd $tap_bottom [expr {$bus_y(a) + 200}]
-        via3 $tie_vdd $bus_y(a)
-        hwire metal4 $tie_vdd $vdd_x $bus_y(a)
-        foreach sx $tie_vss {
-            vwire metal3 $sx $tap_bottom [expr {$bus_y(b) + 200}]
-            via3 $sx $bus_y(b)
+    foreach side {a b} {
+        set x $left_x
+        foreach stage {1 2 4 3} {
+            lassign $bus($stage,$side) x1 x2
+            hwire metal4 $x [expr {$x1 - 600}] $tap_y($side)
+            set x [expr {$x2 + 600}]
         }
-        hwire metal4 [tcl::mathfunc::min {*}$tie_vss $vss_x] [tcl::mathfunc::max {*}$tie_vss $vss_x] $bus_y(b)
-        foreach {spine y} [list $vdd_x $bus_y(a) $vss_x $bus_y(b)] {via3 $spine $y}
+        hwire metal4 $x $right_x $tap_y($side)
+    }
+    foreach line {1 3 5} {
+        hwire metal4 $left_x $right_x [expr {$tap_bottom + $line * $line_pitch}]
+    }
+    for {set position 1} {$position <= 5} {incr position} {
+        set x [expr {$position * $pitch}]
+        vwire metal3 $x [expr {$tap_bottom + 300}] [expr {$row_y - 300}]
+        via3 $x [expr {$tap_bottom + 5 * $line_pitch}]
+    }
+    foreach x [list $left_x $right_x] {
+        vwire metal4 $x [expr {$tap_bottom + $line_pitch - 200}] [expr {$tap_bottom + 5 * $line_pitch + 200}]
     }
 
     # converter rails, joined along the row and out to both pairs of supply spines
-    set converter_rails {}
-    foreach channel $layout(diff2cmos,channels) {
-        foreach net {vdd vss} {
-            set ty [track_y diff2cmos $channel $net]
-            if {$ty eq ""} continue
-            set y [expr {$converter_y + $ty}]
-            hwire metal2 [expr {$rail_vdd - 200}] [expr {$right_vdd + 200}] $y
-            lappend converter_rails $net $y
-        }
+    foreach {channel net} {psd vdd nsd vss} {
+        set y [expr {$converter_y + [track_y diff2cmos $channel $net]}]
+        hwire metal2 [expr {$rail_vdd - 200}] [expr {$right_vdd + 200}] $y
+        set converter_rail($net) $y
     }
 
     # REPLICA BIAS
@@ -382,8 +386,6 @@ proc ring_core {} {
         hwire metal2 [expr {$right_vss - 200}] [expr {$replica_x + 400}] $y
         set replica_rail($net) $y
     }
-    vwire metal3 $vbn_right [expr {$vbn_y - 200}] $replica_y
-    via3 $vbn_right $vbn_y
 
     # vbn and vctl from stage 3 to the replica's stripes on met4, over the dummy
     foreach net {vbn vctl} {
@@ -407,16 +409,17 @@ proc ring_core {} {
     foreach {x net} [list $rail_vss vss $rail_vdd vdd $right_vss vss $right_vdd vdd] {
         vwire metal3 $x $spine_bottom $spine_top
         via2 $x $row_rail($net)
-        foreach {rail y} $converter_rails {
-            if {$rail eq $net} {via2 $x $y}
-        }
+        via2 $x $converter_rail($net)
     }
     foreach {x net} [list $right_vss vss $right_vdd vdd] {
         via2 $x $replica_rail($net)
     }
     foreach x [list $rail_vss $right_vss] {
-        for {set track 0} {$track <= $tracks} {incr track} {
-            via3 $x [expr {$link_bottom + ($track + 1) * $link_pitch}]
+        for {set line 1} {$line <= $link_lines} {incr line 2} {
+            via3 $x [expr {$link_bottom + $line * $line_pitch}]
+        }
+        foreach line {1 3 5} {
+            via3 $x [expr {$tap_bottom + $line * $line_pitch}]
         }
     }
     netlabel vdd metal3 $rail_vdd [expr {$spine_bottom + 300}] 0

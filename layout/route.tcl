@@ -116,7 +116,7 @@ proc device {model w l nf side} {
     set before [cellname list children generated]
     if {$side eq "top"} {set topc 1; set botc 0} else {set topc 0; set botc 1}
     magic::gencell sky130::$model dev[array size device_cache] w $w l $l nf $nf m 1 \
-        guard 1 topc $topc botc $botc viagl 30 viagr 30 viagb 0 viagt 0 full_metal 1
+        guard 1 topc $topc botc $botc viagl 100 viagr 100 viagb 0 viagt 0 full_metal 1
     set name ""
     foreach child [cellname list children generated] {
         if {[lsearch $before $child] < 0} {set name $child}
@@ -169,185 +169,26 @@ proc device {model w l nf side} {
     return $result
 }
 
-# Terminals of a kit resistor: {xc y1 y2} of the met1 at each end, top first
-proc resistor_device {model w l} {
-    global device_cache current_cell
-    set key "$model $w $l"
-    if {[info exists device_cache($key)]} {
-        return $device_cache($key)
-    }
-    load generated
-    box 0 0 0 0
-    set before [cellname list children generated]
-    magic::gencell sky130::$model res[array size device_cache] w $w l $l m 1 \
-        guard 1 full_metal 1 viagl 100 viagr 100 viagb 0 viagt 0
-    set name ""
-    foreach child [cellname list children generated] {
-        if {[lsearch $before $child] < 0} {set name $child}
-    }
-    set shapes [read_mag $name]
-    load $current_cell
-
-    set tap {}
-    foreach layer {psubdiff psubdiffcont} {
-        if {[dict exists $shapes $layer]} {lappend tap {*}[dict get $shapes $layer]}
-    }
-    set ring [bbox_of $tap]
-    set ends {}
-    foreach half {top bottom} {
-        set rects {}
-        foreach r [dict get $shapes xpolycontact] {
-            lassign $r x1 y1 x2 y2
-            if {($half eq "top") == ($y1 > 0)} {lappend rects $r}
-        }
-        lassign [bbox_of $rects] x1 y1 x2 y2
-        lappend ends [list [expr {($x1 + $x2) / 2}] $y1 $y2]
-    }
-    set left {}; set right {}
-    foreach r [dict get $shapes psubdiffcont] {
-        lassign $r x1 y1 x2 y2
-        if {$y2 - $y1 > $x2 - $x1} {
-            if {$x1 < 0} {set left [expr {($x1 + $x2) / 2}]} else {set right [expr {($x1 + $x2) / 2}]}
-        }
-    }
-    set result [dict create cell $name ring $ring well $ring ends $ends sides [list $left $right]]
-    set device_cache($key) $result
-    return $result
-}
-
 # CELL BUILDER
-# A cell is a stack of bands from the top down: rows of kit devices, each device inside its
-# own guard ring, and channels of horizontal met2 tracks between them. Each terminal reaches
-# its track on a met1 stub. Nets in more than one channel are joined by vertical met3, either
-# a port stripe or a spine. A track is a net across the whole cell, or a pair {left right}
-# split at the centre line, so a mirrored cell stays mirrored.
+# Two rows of kit devices, PMOS above NMOS, each with its own guard ring, and four
+# channels of horizontal met2 tracks: PMOS gates above the PMOS row, PMOS sources and
+# drains below it, NMOS sources and drains above the NMOS row and NMOS gates below it.
+# Terminals reach their tracks on met1 stubs. Nets in more than one channel are joined by
+# vertical met3, either a port stripe or a spine. A track is a net across the whole cell,
+# or a pair {left right} split at the centre line, so a mirrored cell stays mirrored.
 #
-# Stack items: {row NAME GATE_CHANNEL SD_CHANNEL}, {channel NAME up|down} with its tracks
-# counted from the row below (up) or above (down), and {gap NM}. A resistor row names its
-# top and bottom channels in place of gate and sd.
-#
-# MOSFET entry: {name model w l nf gate {stripe nets, left to right}}
-# Resistor entry: {name model w l top_net bottom_net}
+# Device entry: {name model w l nf gate {stripe nets, left to right}}
 
-proc device_kind {model} {
-    if {[string match *res_* $model]} {return r}
-    if {[string match *pfet* $model]} {return p}
-    return n
-}
-
-proc bulk_net {kind} {
-    return [expr {$kind eq "p" ? "vdd" : "vss"}]
-}
-
-# Two-row cell: PMOS gates above the PMOS row, PMOS sources and drains below it, NMOS
-# sources and drains above the NMOS row and NMOS gates below it
-proc two_row_stack {} {
-    return {{channel pgate up} {row p pgate psd} {channel psd down} {gap 400}
-        {channel nsd up} {row n ngate nsd} {channel ngate down}}
-}
-
-# A device list packed into rows from the top down, in its own order: a new row starts where
-# the kind changes or the row is full. Every row has its gates (or a resistor's top) in a
-# channel above it and its sources and drains in a channel below it. Two rows share no
-# channel, so stubs from above and below never meet. Returns {stack rows}.
-proc pack_rows {devices width} {
-    global device_gap
-    set rows [dict create]
-    set order {}
-    set kind ""
-    set used 0
-    foreach entry $devices {
-        set model [lindex $entry 1]
-        set this [device_kind $model]
-        lassign [dict get [entry_geometry $entry] ring] rx1 ry1 rx2 ry2
-        set size [expr {$rx2 - $rx1}]
-        if {$this ne $kind || $used + $device_gap + $size > $width} {
-            set name r[llength $order]
-            lappend order $name
-            set kind $this
-            set used $size
-        } else {
-            incr used [expr {$device_gap + $size}]
-        }
-        dict lappend rows $name $entry
+proc track_span {entry index width} {
+    global edge_margin
+    set centre [expr {$width / 2}]
+    if {[llength $entry] == 1} {
+        return [list $edge_margin [expr {$width - $edge_margin}]]
     }
-    set stack {}
-    foreach name $order {
-        if {$stack ne ""} {lappend stack {gap 400}}
-        lappend stack [list channel ${name}g up] [list row $name ${name}g ${name}s] [list channel ${name}s down]
+    if {$index == 0} {
+        return [list $edge_margin [expr {$centre - 200}]]
     }
-    return [list $stack $rows]
-}
-
-proc entry_geometry {entry {side top}} {
-    lassign $entry name model w l nf
-    if {[device_kind $model] eq "r"} {
-        return [resistor_device $model $w $l]
-    }
-    return [device $model $w $l $nf $side]
-}
-
-# Side of each row's gate contacts: the side of its gate channel
-proc gate_sides {stack} {
-    set sides [dict create]
-    set seen {}
-    foreach item $stack {
-        lassign $item type name gate_channel
-        if {$type eq "channel"} {lappend seen $name}
-        if {$type eq "row"} {
-            dict set sides $name [expr {$gate_channel in $seen ? "top" : "bottom"}]
-        }
-    }
-    return $sides
-}
-
-# Stack and rows of a spec: packed from its device list, or the two-row form
-proc cell_stack {spec} {
-    if {[dict exists $spec devices]} {
-        set width [dict get $spec width]
-        global edge_margin
-        return [pack_rows [dict get $spec devices] [expr {$width - 2 * $edge_margin - 400}]]
-    }
-    return [list [two_row_stack] [dict create p [dict get $spec p] n [dict get $spec n]]]
-}
-
-# Track lists of the channels that the spec does not give: gates (or resistor tops) in the
-# gate channel, stripes, resistor bottoms and the bulk in the sd channel
-proc derived_tracks {spec stack rows} {
-    set tracks [dict create]
-    foreach item $stack {
-        if {[lindex $item 0] ne "row"} continue
-        lassign $item - name gate_channel sd_channel
-        foreach entry [dict get $rows $name] {
-            set kind [device_kind [lindex $entry 1]]
-            if {$kind eq "r"} {
-                lassign $entry - - - - top bottom
-                set nets [list $gate_channel $top $sd_channel $bottom $sd_channel [bulk_net $kind]]
-            } else {
-                lassign $entry - - - - - gate stripes
-                set nets [list $gate_channel $gate]
-                foreach net $stripes {lappend nets $sd_channel $net}
-                lappend nets $sd_channel [bulk_net $kind]
-            }
-            foreach {channel net} $nets {
-                if {[dict exists $spec $channel]} continue
-                if {![dict exists $tracks $channel] || [lsearch -exact [dict get $tracks $channel] $net] < 0} {
-                    dict lappend tracks $channel $net
-                }
-            }
-        }
-    }
-    # port nets outermost, so their stripes leave the cell on the shortest run
-    set ports {}
-    if {[dict exists $spec ports]} {foreach {net fraction exit} [dict get $spec ports] {lappend ports $net}}
-    foreach channel [dict keys $tracks] {
-        set inner {}; set outer {}
-        foreach net [dict get $tracks $channel] {
-            if {$net in $ports} {lappend outer $net} else {lappend inner $net}
-        }
-        dict set tracks $channel [concat $inner $outer]
-    }
-    return $tracks
+    return [list [expr {$centre + 200}] [expr {$width - $edge_margin}]]
 }
 
 # Track centre y of net in channel, or "" when that channel has none there
@@ -362,35 +203,21 @@ proc track_y {cell channel net {x ""}} {
     return ""
 }
 
-proc track_span {entry index width} {
-    global edge_margin
-    set centre [expr {$width / 2}]
-    if {[llength $entry] == 1} {
-        return [list $edge_margin [expr {$width - $edge_margin}]]
-    }
-    if {$index == 0} {
-        return [list $edge_margin [expr {$centre - 200}]]
-    }
-    return [list [expr {$centre + 200}] [expr {$width - $edge_margin}]]
-}
-
-# Width and height of each row, and its devices with their geometry
-proc plan_rows {stack rows} {
+# Widths and heights of the two rows, and the devices with their geometry
+proc plan_rows {spec} {
     global device_gap
     set plan [dict create]
-    set sides [gate_sides $stack]
-    foreach row [dict keys $rows] {
+    foreach row {p n} {
+        set side [expr {$row eq "p" ? "top" : "bottom"}]
         set row_width 0
         set row_height 0
         set placed {}
-        foreach entry [dict get $rows $row] {
-            set geometry [entry_geometry $entry [dict get $sides $row]]
+        foreach entry [dict get $spec $row] {
+            lassign $entry name model w l nf gate stripes
+            set geometry [device $model $w $l $nf $side]
             lassign [dict get $geometry ring] rx1 ry1 rx2 ry2
-            if {[device_kind [lindex $entry 1]] ne "r"} {
-                set stripes [lindex $entry 6]
-                if {[llength $stripes] != [llength [dict get $geometry sd]]} {
-                    error "[lindex $entry 0]: [llength $stripes] stripe nets for [llength [dict get $geometry sd]] stripes"
-                }
+            if {[llength $stripes] != [llength [dict get $geometry sd]]} {
+                error "$name: [llength $stripes] stripe nets for [llength [dict get $geometry sd]] stripes"
             }
             lappend placed [list $entry $geometry]
             incr row_width [expr {$rx2 - $rx1 + $device_gap}]
@@ -404,12 +231,8 @@ proc plan_rows {stack rows} {
 proc natural_width {cell spec} {
     global edge_margin current_cell
     set current_cell $cell
-    lassign [cell_stack $spec] stack rows
-    set widest 0
-    dict for {row item} [plan_rows $stack $rows] {
-        set widest [expr {max($widest, [lindex $item 0])}]
-    }
-    return [expr {$widest + 2 * $edge_margin + 400}]
+    set plan [plan_rows $spec]
+    return [expr {max([lindex [dict get $plan p] 0], [lindex [dict get $plan n] 0]) + 2 * $edge_margin + 400}]
 }
 
 proc build_cell {cell spec} {
@@ -417,22 +240,15 @@ proc build_cell {cell spec} {
 
     set current_cell $cell
     load $cell
-    lassign [cell_stack $spec] stack rows
-    set tracks [derived_tracks $spec $stack $rows]
-    foreach item $stack {
-        if {[lindex $item 0] eq "channel" && [dict exists $spec [lindex $item 1]]} {
-            dict set tracks [lindex $item 1] [dict get $spec [lindex $item 1]]
-        }
-    }
+    set rows {p n}
+    set channels {pgate psd nsd ngate}
 
     # DEVICE GEOMETRY
-    set plan [plan_rows $stack $rows]
-    set widest 0
-    dict for {row item} $plan {
-        lassign $item widths($row) heights($row) devices($row)
-        set widest [expr {max($widest, $widths($row))}]
+    set plan [plan_rows $spec]
+    foreach row $rows {
+        lassign [dict get $plan $row] widths($row) heights($row) devices($row)
     }
-    set width [expr {$widest + 2 * $edge_margin + 400}]
+    set width [expr {max($widths(p), $widths(n)) + 2 * $edge_margin + 400}]
     if {[dict exists $spec width]} {
         set width [expr {max($width, [dict get $spec width])}]
     }
@@ -440,42 +256,35 @@ proc build_cell {cell spec} {
     set width [expr {int(ceil($width / double($quantum))) * $quantum}]
 
     # VERTICAL PLAN
-    # Laid from the bottom up; a channel's tracks run outward from the row it is counted from.
-    set channels {}
-    set y 0
-    foreach item [lreverse $stack] {
-        switch [lindex $item 0] {
-            gap {incr y [lindex $item 1]}
-            channel {
-                set channel [lindex $item 1]
-                set count [expr {[dict exists $tracks $channel] ? [llength [dict get $tracks $channel]] : 0}]
-                set bottom($channel) $y
-                incr y [expr {$count * $track_pitch + 300}]
-                set top($channel) $y
-                set sense($channel) [lindex $item 2]
-                lappend channels $channel
-            }
-            row {
-                set row [lindex $item 1]
-                set row_bottom($row) $y
-                incr y $heights($row)
-            }
-        }
+    set depth [dict create]
+    foreach channel $channels {
+        dict set depth $channel [expr {[llength [dict get $spec $channel]] * $track_pitch + 300}]
     }
-    set height $y
-    set channels [lreverse $channels]
+    set y 0
+    set base(ngate) $y
+    set y [expr {$y + [dict get $depth ngate]}]
+    set row_bottom(n) $y
+    set y [expr {$y + $heights(n)}]
+    set base(nsd) $y
+    set y [expr {$y + [dict get $depth nsd] + 400}]
+    set base(psd) $y
+    set y [expr {$y + [dict get $depth psd]}]
+    set row_bottom(p) $y
+    set y [expr {$y + $heights(p)}]
+    set base(pgate) $y
+    set height [expr {$y + [dict get $depth pgate]}]
 
+    # Track order runs outward from the row, so ngate and psd count downward.
+    set start(ngate) [list $row_bottom(n) -1]
+    set start(nsd) [list $base(nsd) 1]
+    set start(psd) [list $row_bottom(p) -1]
+    set start(pgate) [list $base(pgate) 1]
     foreach channel $channels {
         set layout($cell,tracks,$channel) {}
-        if {$sense($channel) eq "up"} {
-            set edge $bottom($channel); set step 1
-        } else {
-            set edge $top($channel); set step -1
-        }
+        lassign $start($channel) edge sense
         set index 0
-        if {![dict exists $tracks $channel]} continue
-        foreach entry [dict get $tracks $channel] {
-            set ty [expr {$edge + $step * (460 + $index * $track_pitch)}]
+        foreach entry [dict get $spec $channel] {
+            set ty [expr {$edge + $sense * (460 + $index * $track_pitch)}]
             set part 0
             foreach net $entry {
                 lassign [track_span $entry $part $width] x1 x2
@@ -488,21 +297,16 @@ proc build_cell {cell spec} {
     }
 
     # PLACEMENT AND STUBS
-    # A stub runs from its terminal to the far edge of its track's via.
-    foreach item $stack {
-        if {[lindex $item 0] ne "row"} continue
-        lassign $item - row gate_channel sd_channel
-        set gate_reach [expr {$bottom($gate_channel) >= $row_bottom($row) ? 160 : -160}]
-        set sd_reach [expr {$bottom($sd_channel) >= $row_bottom($row) ? 160 : -160}]
-        set x [grid [expr {($width - $widths($row)) / 2}]]
+    foreach row $rows {
+        set x [expr {($width - $widths($row)) / 2}]
+        set x [grid $x]
+        set sd_channel [expr {$row eq "p" ? "psd" : "nsd"}]
+        set gate_channel [expr {$row eq "p" ? "pgate" : "ngate"}]
+        set bulk [expr {$row eq "p" ? "vdd" : "vss"}]
         set well_x1 1e12; set well_x2 -1e12; set well_y1 1e12; set well_y2 -1e12
-        set kinds {}
-        foreach placed $devices($row) {
-            lassign $placed entry geometry
-            lassign $entry name model
-            set kind [device_kind $model]
-            lappend kinds $kind
-            set bulk [bulk_net $kind]
+        foreach item $devices($row) {
+            lassign $item entry geometry
+            lassign $entry name model w l nf gate stripes
             lassign [dict get $geometry ring] rx1 ry1 rx2 ry2
             set ox [expr {$x - $rx1}]
             set oy [grid [expr {$row_bottom($row) + ($heights($row) - ($ry2 - $ry1)) / 2 - $ry1}]]
@@ -510,43 +314,29 @@ proc build_cell {cell spec} {
             getcell [dict get $geometry cell] child 0 0 parent [um $ox] [um $oy]
             set layout($cell,device,$name) [list $ox $oy]
 
-            if {$kind eq "r"} {
-                # resistor ends
-                lassign $entry - - - - top_net bottom_net
-                foreach end [dict get $geometry ends] net [list $top_net $bottom_net] \
-                        channel [list $gate_channel $sd_channel] reach [list $gate_reach $sd_reach] {
-                    lassign $end xc y1 y2
-                    set sx [expr {$ox + $xc}]
-                    set ty [use_track $cell $channel $net $sx]
-                    vwire metal1 $sx [expr {$oy + ($y1 + $y2) / 2}] [expr {$ty + $reach}]
-                    via1 $sx $ty
-                }
-            } else {
-                lassign $entry - - w l nf gate stripes
-                # source and drain stripes
-                foreach stripe [dict get $geometry sd] net $stripes {
-                    lassign $stripe xc y1 y2
-                    set sx [expr {$ox + $xc}]
-                    set ty [use_track $cell $sd_channel $net $sx]
-                    vwire metal1 $sx [expr {$oy + ($y1 + $y2) / 2}] [expr {$ty + $sd_reach}]
-                    via1 $sx $ty
-                }
-
-                # gate, with a bar across the fingers' contacts
-                set pads [dict get $geometry gates]
-                lassign [bbox_of $pads] gx1 gy1 gx2 gy2
-                rect metal1 [expr {$ox + $gx1 - 60}] [expr {$oy + $gy1 - 30}] [expr {$ox + $gx2 + 60}] [expr {$oy + $gy2 + 30}]
-                set gx [expr {$ox + ($gx1 + $gx2) / 2}]
-                set ty [use_track $cell $gate_channel $gate $gx]
-                vwire metal1 $gx [expr {$oy + ($gy1 + $gy2) / 2}] [expr {$ty + $gate_reach}]
-                via1 $gx $ty
+            # source and drain stripes
+            foreach stripe [dict get $geometry sd] net $stripes {
+                lassign $stripe xc y1 y2
+                set sx [expr {$ox + $xc}]
+                set ty [use_track $cell $sd_channel $net $sx]
+                vwire metal1 $sx [expr {$oy + ($y1 + $y2) / 2}] [expr {$ty + ($row eq "p" ? -160 : 160)}]
+                via1 $sx $ty
             }
+
+            # gate, with a bar across the fingers' contacts
+            set pads [dict get $geometry gates]
+            lassign [bbox_of $pads] gx1 gy1 gx2 gy2
+            rect metal1 [expr {$ox + $gx1 - 60}] [expr {$oy + $gy1 - 30}] [expr {$ox + $gx2 + 60}] [expr {$oy + $gy2 + 30}]
+            set gx [expr {$ox + ($gx1 + $gx2) / 2}]
+            set ty [use_track $cell $gate_channel $gate $gx]
+            vwire metal1 $gx [expr {$oy + ($gy1 + $gy2) / 2}] [expr {$ty + ($row eq "p" ? 160 : -160)}]
+            via1 $gx $ty
 
             # guard ring sides to the bulk track
             foreach sx [dict get $geometry sides] {
                 set sx [expr {$ox + $sx}]
                 set ty [use_track $cell $sd_channel $bulk $sx]
-                vwire metal1 $sx [expr {$oy + ($ry1 + $ry2) / 2}] [expr {$ty + $sd_reach}]
+                vwire metal1 $sx [expr {$oy + ($ry1 + $ry2) / 2}] [expr {$ty + ($row eq "p" ? -160 : 160)}]
                 via1 $sx $ty
             }
 
@@ -557,15 +347,14 @@ proc build_cell {cell spec} {
         }
         set layout($cell,row,$row) [list [grid [expr {($width - $widths($row)) / 2}]] [expr {$x - $device_gap}]]
         # One well over the whole row and out to the cell edges, so abutted cells merge theirs
-        if {"p" in $kinds} {
+        if {$row eq "p"} {
             rect nwell 0 $well_y1 $width $well_y2
         }
     }
 
     # PORT STRIPES AND SPINES
     # A port stripe runs from its last track to the cell edges named by its exit
-    # (top, bottom or both), so a ring node carries no more met3 than it needs. Nets that
-    # the level above joins along the row need no spine.
+    # (top, bottom or both), so a ring node carries no more met3 than it needs.
     set layout($cell,width) $width
     set layout($cell,height) $height
     set taken {}
@@ -578,61 +367,31 @@ proc build_cell {cell spec} {
     }
     set port_nets {}
     foreach {net fraction exit} $ports {lappend port_nets $net}
-    set joined {}
-    if {[dict exists $spec joined]} {set joined [dict get $spec joined]}
     set spines {}
     foreach net [cell_nets $cell $channels] {
         set count 0
         foreach channel $channels {
             if {[track_y $cell $channel $net] ne ""} {incr count}
         }
-        if {$count > 1 && [lsearch $port_nets $net] < 0 && [lsearch $joined $net] < 0} {lappend spines $net}
+        if {$count > 1 && [lsearch $port_nets $net] < 0} {lappend spines $net}
     }
-    set spine_pitch [expr {[dict exists $spec spine_pitch] ? [dict get $spec spine_pitch] : 900}]
     set column [expr {$edge_margin + 500}]
     if {[dict exists $spec spines_from]} {
         set column [grid [expr {$width * [dict get $spec spines_from]}]]
     }
-    if {[dict exists $spec devices]} {
-        # A packed cell shares a column between nets whose runs do not overlap.
-        set runs {}
-        foreach {net fraction exit} $ports {
-            lassign [net_run $cell $channels $net] y1 y2
-            if {$exit in {bottom both}} {set y1 0}
-            if {$exit in {top both}} {set y2 $height}
-            lappend runs [list $layout($cell,port,$net) $y1 $y2]
-        }
-        foreach net $spines {
-            lassign [net_run $cell $channels $net] y1 y2
-            set column [expr {$edge_margin + 500}]
-            while {1} {
-                set clear 1
-                foreach run $runs {
-                    lassign $run rx ry1 ry2
-                    if {abs($rx - $column) < $spine_pitch && $y1 < $ry2 + 400 && $y2 > $ry1 - 400} {set clear 0}
-                }
-                if {$clear} break
-                incr column 100
+    foreach net $spines {
+        while {1} {
+            set clear 1
+            foreach other $taken {
+                if {abs($other - $column) < 900} {set clear 0}
             }
-            if {$column > $width - $edge_margin - 500} {error "$cell: no room for the $net spine"}
-            set layout($cell,spine,$net) $column
-            lappend runs [list $column $y1 $y2]
+            if {$clear} break
+            incr column 100
         }
-    } else {
-        foreach net $spines {
-            while {1} {
-                set clear 1
-                foreach other $taken {
-                    if {abs($other - $column) < $spine_pitch} {set clear 0}
-                }
-                if {$clear} break
-                incr column 100
-            }
-            if {$column > $width - $edge_margin - 500} {error "$cell: no room for the $net spine"}
-            set layout($cell,spine,$net) $column
-            lappend taken $column
-            incr column $spine_pitch
-        }
+        if {$column > $width - $edge_margin - 500} {error "$cell: no room for the $net spine"}
+        set layout($cell,spine,$net) $column
+        lappend taken $column
+        incr column 900
     }
     foreach {net fraction exit} $ports {
         set sx $layout($cell,port,$net)
@@ -677,7 +436,6 @@ proc build_cell {cell spec} {
             }
         }
     }
-    set layout($cell,channels) $channels
     return [list $width $height]
 }
 
@@ -692,16 +450,6 @@ proc use_track {cell channel net x} {
         }
     }
     error "$cell: no $net track in $channel at $x"
-}
-
-# Lowest and highest track of a net, with room for the via pads
-proc net_run {cell channels net} {
-    set ys {}
-    foreach channel $channels {
-        set ty [track_y $cell $channel $net]
-        if {$ty ne ""} {lappend ys $ty}
-    }
-    return [list [expr {[tcl::mathfunc::min {*}$ys] - 200}] [expr {[tcl::mathfunc::max {*}$ys] + 200}]]
 }
 
 proc cell_nets {cell channels} {

@@ -28,10 +28,10 @@ CHECK_TOLERANCE = 0.15      # of the largest predicted move, for the symmetry ch
 CHECK_FLOOR_DEG = 0.02
 
 # Stage 1 and converter 0, and the transistors that check the symmetry: xs3's copy of the
-# pair transistor is six steps on (two stages and the mirror), xc5's of XM1 five steps on.
+# pair transistor is six steps on (two stages and the mirror), xc5's of XMPA five steps on.
 STAGE, CONVERTER = "xs1", "xc0"
 MIRROR = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
-CHECKS = (("xs3", "XM2", "XM1", 6), ("xc5", "XM1", "XM1", 5))
+CHECKS = (("xs3", "XM2", "XM1", 6), ("xc5", "XMPA", "XMPA", 5))
 
 
 class BenchError(RuntimeError):

@@ -9,10 +9,10 @@ RSH ictl vbn sky130_fd_pr__res_generic_m1 w=0.14 l=1
 * HALF-CELL REPLICA
 * A quarter of the cell at a quarter of its tail current (5/4 of the unit, 25 uA), so vrep
 * sits where a ring node sits with the whole tail current in one side
-XMRT rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMRT rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMRP vrep vdd rtail vss sky130_fd_pr__nfet_01v8_lvt w=1.125 l=0.3 as=0.3263 ad=0.3263 ps=2.83 pd=2.83
-XMRLD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.925 l=1.5 as=0.2682 ad=0.2682 ps=2.43 pd=2.43
-XMRLC vrep vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.925 l=1.5 as=0.2682 ad=0.2682 ps=2.43 pd=2.43
+XMRLD vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.925 l=1.5 as=0.2683 ad=0.2683 ps=2.43 pd=2.43
+XMRLC vrep vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.925 l=1.5 as=0.2683 ad=0.2683 ps=2.43 pd=2.43
 
 * OTA BIAS
 * 3/10 of the unit, about 6 uA, so the OTA slews vctl through the 1.3 V that it must fall

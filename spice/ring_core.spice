@@ -12,17 +12,17 @@ xs4 vdd vss a3 b3 a4 b4 vbn vctl delay_cell
 * dummies at the row's ends: off (tail gate at vss), inputs at vss, on no ring node
 xd0 vdd vss vss vss d0p d0n vss vdd delay_cell
 xd5 vdd vss vss vss d5p d5n vss vdd delay_cell
-* converters on vbn: P[k] from stage k+1 (a, b), P[k+4] from the same pair swapped
-xc0 vdd vss vbn a1 b1 p0 diff2cmos
-xc1 vdd vss vbn a2 b2 p1 diff2cmos
-xc2 vdd vss vbn a3 b3 p2 diff2cmos
-xc3 vdd vss vbn a4 b4 p3 diff2cmos
-xc4 vdd vss vbn b1 a1 p4 diff2cmos
-xc5 vdd vss vbn b2 a2 p5 diff2cmos
-xc6 vdd vss vbn b3 a3 p6 diff2cmos
-xc7 vdd vss vbn b4 a4 p7 diff2cmos
+* converters: P[k] from stage k+1 (a, b), P[k+4] from the same pair swapped
+xc0 vdd vss a1 b1 p0 diff2cmos
+xc1 vdd vss a2 b2 p1 diff2cmos
+xc2 vdd vss a3 b3 p2 diff2cmos
+xc3 vdd vss a4 b4 p3 diff2cmos
+xc4 vdd vss b1 a1 p4 diff2cmos
+xc5 vdd vss b2 a2 p5 diff2cmos
+xc6 vdd vss b3 a3 p6 diff2cmos
+xc7 vdd vss b4 a4 p7 diff2cmos
 * end converters of the converter row, so P0 and P6 see the same neighbours as the others:
-* inputs at the rails and vbn at vss hold them static with no current, on no ring node
-xcd0 vdd vss vss vdd vss cd0 diff2cmos
-xcd5 vdd vss vss vdd vss cd5 diff2cmos
+* inp at vdd and inn at vss hold them static with no current, on no ring node
+xcd0 vdd vss vdd vss cd0 diff2cmos
+xcd5 vdd vss vdd vss cd5 diff2cmos
 .ends ring_core
