@@ -1415,6 +1415,249 @@ This is about 3x DR7's planning figure (120 s/us for the whole circuit) and must
 budgeted or cut (fewer converter devices, a 20 ps step, shorter windows). These figures
 were taken with the first converter (9 MOSFETs); the present one has 8.
 
+Converter on vbn
+~~~~~~~~~~~~~~~~
+
+The architecture's converter takes the replica's ``vbn`` and decides on the ring's
+crossing with an nfet_01v8 pair, ahead of a small-swing stage and inverters. We tried
+three families of it on the conv bench and drew the best one into a redrawn core
+(Redrawn core, below). Drawn, it spread the phases more than the released converter
+does, so the released circuit and layout stay, and this section keeps the record. The
+designs are in the history: the mirror design on commit f1c2ae8, the core with it on
+commit 3fa92e2.
+
+Mirror and transimpedance stage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The converter takes ``vbn``, so its tail follows I_CTL. An nfet_01v8
+pair (4/0.5, 2 um2 a device) with an 8/1 tail from ``vbn`` (one I_CTL unit, about 20 uA)
+drives a pfet_01v8 mirror (2/0.15). The diode sits on ``inp``'s drain (``d``) and the copy
+on ``inn``'s drain (``w``), so ``w`` receives the difference of the two drain currents and
+has no share of the tail. An nfet 1/1 from ``vbn`` bleeds about 2.5 uA from each of ``d``
+and ``w``, which keeps the diode on while ``inp``'s device is off.
+
+``w`` is the input of a transimpedance stage: an inverter (0.6/1.2 at L = 0.15) with a
+transmission gate (nfet and pfet, 0.42/0.5, gates at the rails) from its output ``f``
+back to ``w``. The feedback keeps ``w`` near the inverter's own trip point (0.83 to 1.16 V at
+tt), so the inverter's threshold mismatch moves ``w`` and ``f`` together, while ``f``
+swings from 0.55 to 1.39 V. The inverter's nfet has a 12/1 footer from
+``vbn``, which limits its crowbar current at the fast corner. The driver (0.5/3.2 at
+L = 0.15) decides on ``f`` and drives the flip-flop load. Its trip point is set above the
+stage's own to take back the slower turn-on of the mirror, and the footer moves the
+stage's trip point up at the fast corner by about as much as the driver's. With ``vbn``
+at VSS (the end converters ``xcd0`` and ``xcd5`` of ``ring_core``) the tail, the bleeds
+and the footer are off and the converter draws no static current.
+
+The driver's pfet was later widened from 3.2 to 3.6 um, which brought the nominal skew
+inside 25 ps at every corner. Figures are from the schematic converter on
+``benches/conv.sp``, whose wiring is now the drawn core's 26.5 fF a ring node, with the
+delay cell of the drawn core. ``signoff sim signoff/saccade_ring.toml conv --corner
+tt,slow,fast --samples 0`` on commit 3fa92e2 with the 3.6 um driver gives:
+
+======  ==========  =========  =========  =========  ==========
+corner  delay (ps)  rise (ps)  fall (ps)  skew (ps)  current uA
+======  ==========  =========  =========  =========  ==========
+tt      315.6       324.7      306.5      18.2       40.8
+slow    510.6       499.8      521.5      21.7       33.0
+fast    245.0       237.7      252.3      14.6       97.5
+======  ==========  =========  =========  =========  ==========
+
+With the 3.2 um driver and 20 fF of wiring, over the 40 fixed-seed samples,
+``signoff sim signoff/saccade_ring.toml conv --corner CORNER --samples 40 -j 2`` gave:
+
+======  ===========  ===========  ===========  ===============  ==============
+corner  rise sigma   fall sigma   mean sigma   skew             current uA
+======  ===========  ===========  ===========  ===============  ==============
+tt      14.1 ps      18.7 ps      10.5 ps      0.1 to 73.7 ps   36.9 to 44.0
+slow    22.5 ps      36.3 ps      23.1 ps      2.3 to 91.3 ps   31.3 to 35.5
+fast    11.8 ps      18.4 ps      5.3 ps       0.8 to 59.2 ps   79.3 to 107.3
+======  ===========  ===========  ===========  ===============  ==============
+
+The skew row (taken on the nominal run) and the current row are met at each corner
+where they are judged. The delay (312 ps against 150 ps) and the rising-delay sigma
+(14.1 ps against 6 ps) are not, and single samples reach 74 ps of skew at tt.
+The converter draws 95 uA at the fast corner, where the stage's inverter sits at its
+trip point with the lowest thresholds.
+
+Each device's share of the rising-delay sigma was taken on a scratch copy of the bench
+at tt: a 10 mV source in series with the device's gate, the delay's shift scaled to the
+kit's threshold sigma of that device. The sum in quadrature is 15.4 ps against the
+14.1 ps of the 40 samples. Devices under 1% are left out.
+
+=============  =============  ===========  ============  =====
+device         size           Vt sigma     rise (ps)     share
+=============  =============  ===========  ============  =====
+stage nfet     0.6/0.15       35.3 mV      -9.3          36%
+mirror copy    pfet 2/0.15    10.8 mV      8.4           30%
+mirror diode   pfet 2/0.15    10.8 mV      -7.1          21%
+bleed on d     1/1            4.5 mV       -2.5          3%
+pair, each     4/0.5          2.8 mV       2.0 to 2.2    4%
+tail           8/1            1.3 mV       -1.8          1%
+feedback nfet  0.42/0.5       16.1 mV      -1.8          1%
+driver pfet    3.2/0.15       8.5 mV       1.8           1%
+=============  =============  ===========  ============  =====
+
+The pair is inside its budget. The mirror sets half the variance, because its devices
+are small and short for speed. The stage's nfet is not cancelled by the feedback as
+far as expected. Its threshold moves ``w``, and the mirror copy (L = 0.15) and the pair
+see that through their output conductance, and a shift of the stage's trip point against
+the driver's is divided only by the transimpedance times the pair's gm.
+
+A scratch deck at tt with the converter alone, its output on ``output_load`` and ``vbn``
+from an 8/1 diode at 20 uA, gives an input capacitance of 8.3 fF (``.ac`` at 10 MHz
+with both inputs at 1.255 V) and 7.7 fF from the charge into ``inp`` over a 1.09 V rising
+edge. Each ring node carries one ``inp`` and one ``inn``, so about 16 fF a node. The ring's
+frequency and temperature coefficient with this load are under Redrawn core.
+
+Most of the delay is in the mirror. At tt the diode node falls from 1.16 to 0.86 V as
+the pair steers its current across, over about 200 ps, and ``w`` only starts to move
+100 ps after the ring's crossing. ``f`` crosses the driver's trip point about 300 ps
+after the crossing.
+
+Variants that failed
+^^^^^^^^^^^^^^^^^^^^
+
+Sizing runs on the conv bench at tt, schematic, unless they say otherwise.
+
+1. Half-tail PMOS sources on both drains, each drain held by a self-biased inverter
+   (0.5/1 at L = 0.5) and followed by an identical one: 1129 ps, skew 497 ps. The sources
+   (one 2/1 nfet from ``vbn`` into a pfet 2/1 diode, copies 4/1) gave 7.8 uA against
+   9.9 uA from the pair at balance, and a pfet_01v8 inverter at its trip point near
+   0.87 V carries only 0.9 uA, so both nodes sat 0.18 V below the follower's trip point.
+2. Pfet mirror with NMOS cascodes (gates at VDD) into a self-biased inverter at ``w``:
+   990 to 1070 ps. Below the trip point only the inverter's pfet holds ``w``, and near
+   0.9 V it is barely on, so ``w`` fell to 0.31 V and the pair's tail left saturation.
+   A 4/0.5 pfet held ``w`` above 0.55 V but put about 40 fF on it.
+3. The same clamp and follower at L = 0.15 with bleeds: 347 ps at 69 uA. Over 40 samples
+   the rising delay reached 5 ns, because ``w`` swung only 0.1 V and the trip points of
+   the clamp and the follower differ by about 20 mV sigma, so edges were lost.
+4. Transimpedance feedback of one nfet_01v8_lvt (gate at VDD) or two anti-parallel lvt
+   diodes: 430 to 480 ps. The device saturates near 20 uA, so the stage could not hold
+   ``w``, which fell to 0.24 V.
+5. No mirror: ``inn``'s drain on the transimpedance stage with a half-tail source of
+   matched units (tail four nfet 2/1 units, one unit into a pfet diode, two pfet units
+   as the source), ``inp``'s drain on an nfet diode to VDD. At balance the source was
+   within 0.34 uA, but rise 14 ps and fall 251 ps. The tail node follows the higher ring
+   input and falls about 0.24 V before each crossing, so the device that is on loses
+   several uA to the tail's capacitance and the stage decides early. A 3 to 10 fF
+   capacitor from the tail to ``w`` left 117 to 213 ps of skew.
+6. Pair on nfet diode loads to VDD (``x``, ``y`` near 0.85 V) into two inverters with a
+   weak cross-coupled pair: 1000 to 1900 ps. The load on the side that turns off goes
+   into weak inversion and takes hundreds of ps to recover.
+7. The driver at the stage's own ratio (1/2): skew 82, 76 and 23 ps at tt, slow and fast,
+   from the mirror's turn-on. A skewed driver without the footer met skew at tt and slow
+   but gave 107 to 221 ps at fast, where the stage drew 118 uA.
+8. Resistor loads (a separate design pass): the nfet pair on two
+   ``res_high_po_0p35`` loads of 10 um (about 11 kOhm) to VDD, a second nfet pair 2/0.5
+   on those nodes with an lvt PMOS mirror 2/0.5, and three inverters. 582, 722 and 552 ps
+   at tt, slow and fast, skew 297, 224 and 384 ps, 49.6 uA at tt, and a rising-delay
+   sigma of 20.3 ps over 40 samples. The resistor nodes stay within 0.25 V of VDD, so the
+   second stage's output only falls to its tail node (about 0.65 V) and the first inverter
+   decides at a fixed level on a slow node. The first stage alone crossed 61 ps after the
+   ring at 4.9 kOhm and 80 ps at 17 kOhm, and 115 to 120 ps with the second pair on it.
+   Two resistor stages took 197 ps at 66 uA, and cross-coupled lvt PMOS on the second
+   stage either never switched or took 170 ps.
+9. Mirror-free transimpedance stage on ``inp``'s drain alone, fed by a pfet 1/2 source at
+   half the tail (an nfet 4/1 from ``vbn`` into a pfet 1/2 diode), ``inn``'s drain at VDD,
+   stage and driver both 1.2/2.4 at L = 0.15 with 12/1 footers. The rising delay's
+   sensitivities summed in quadrature to 6.3 ps (each device moved by its kit sigma in
+   turn on the nominal bench), but the falling one to 23 ps, with skew of 3, 191 and 6 ps
+   at tt, slow and fast and 56 uA at tt. The single-ended reference does not follow the
+   tail's displacement current (failure 5), and at slow the stage's pfet near its trip
+   point is too weak to hold ``w``.
+10. In the redrawn core, a footer of 3/0.25 in place of 12/1, to take gate area off
+    ``vbn``, left the stage without current and the outputs never switched; 6/0.5 gave
+    140 ps of skew at fast. The 12/1 footer stayed.
+
+Shares of the released converter
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+For comparison, the share of the spacing variance that each transistor of the released
+(fourth) converter and of the delay cell gives, from the model's phase part on the
+extracted core: ``signoff sim signoff/saccade_ring.toml model --corner tt`` on commit
+2dedba5 (spacing sigma 3.14 deg, the same as the CI run on commit cca0922). Each kind of
+transistor counts with all its copies in the ring.
+
+============================  ==============  =======
+transistor                    size            share
+============================  ==============  =======
+converter XMI1N               nfet 0.42/0.15  55.6%
+converter XMPA                lvt 1.2/0.35    21.1%
+converter XMNA                nfet 1/0.5      6.7%
+converter XMNB                nfet 1/0.5      6.5%
+converter XMPB                lvt 1.2/0.35    4.5%
+delay cell XMT1 (tail unit)   nfet 8/1        2.2%
+delay cell XM1 (pair)         lvt 4.5/0.3     1.5%
+delay cell XMLCP (vctl load)  lvt 3.7/1.5     1.3%
+converter XMI2P               pfet 1/0.15     0.4%
+delay cell XMLDP (diode)      lvt 3.7/1.5     0.2%
+others                                        under 0.1% each
+============================  ==============  =======
+
+The mirror design above has no such table on the extracted core: its model bench run
+was stopped with the rest of that CI run. Its shares of the rising-delay sigma on the
+schematic converter are in the table of its own subsection.
+
+Redrawn core
+~~~~~~~~~~~~
+
+The architecture places each stage's two converters beside it, every converter in one
+orientation with a dummy converter at each end of the row, and allows at most 20 fF of
+wire on a ring node. The released core extracts 32.7 fF, and the project row
+``node_wire_cap`` (``node_caps`` bench, ``signoff/ring_core.toml``) now holds the mean to
+20 fF. We redrew the core in three passes (commits 3aac1c6 to 231bdb0):
+
+* The cell builder takes any device list, packs a converter into half a pitch and
+  places kit resistors. The converters sit under their stage in one orientation, P[k-1]
+  on the left and P[k+3] on the right, with a static converter under each dummy cell and
+  every output straight down to the lower edge. A 3.6 um tap band replaced the 9.6 um
+  channel, and the inner link shields and the vss stripes between the ports went.
+  27.2 fF, but a spread of 4.07%: the b nodes took about 0.8 fF more from the vbn line.
+* Link tracks at 3.2 um, each with a line on both sides, and the vbn line 3 um below
+  the b bus: 26.9 fF and a spread of 0.44%, with the planted fault still caught (7.49%).
+* Each input transistor of the delay cell between its input and output ports, and guard
+  rings with met1 on the middle 30% of each side only: 26.5 fF, spread 0.46%.
+
+DRC and LVS passed through ``signoff/ring_core.toml`` after each pass. A ring node then
+carried 10.1 fF inside its own delay cell, 1.3 fF in the next one, 3.0 fF of converter
+inputs, about 3.3 fF in the tap band and about 8.8 fF on its link with its neighbours and
+risers. A bare met4 line costs about 77 aF/um in Magic's rules, so the 51.4 um link alone
+is 4.0 fF. Links drawn over the cells gave 26.9 fF at a spread of 1.19%. The rest of the
+way to 20 fF has to come from the delay cell's own output wiring.
+
+With the mirror converter drawn in, its 16 fF of input a node slowed the core to 173 MHz
+at 19.1 uA, and the capacitor alone could not take that back: at 0.42/0.5 the core reached
+187 MHz and its coefficient at fixed current turned positive (+108, +79 and +130 ppm/K
+at tt, slow and fast, ring bench at 20 and 80 C). We made the tail units 9.6/1 (120 uA
+at 20 uA of I_CTL), the replica's tail 12/1 and the capacitor 2.3/1. The extracted core
+alone then read (``signoff sim signoff/ring_core.toml ring --corner tt,slow,fast
+--samples 0``, commit 3fa92e2; the coefficient from ``--at temp=20,80``):
+
+======  ==========  ==========  ===============  ==========
+corner  I_CTL       f (MHz)     spacing error    ppm/K
+======  ==========  ==========  ===============  ==========
+tt      19.8 uA     191.7       1.16 deg         -240
+slow    23.6 uA     189.5       0.88 deg         -321
+fast    19.0 uA     191.9       0.96 deg         -178
+======  ==========  ==========  ===============  ==========
+
+The coefficient lay inside the architecture's window at every corner, and the clock
+bench read 194.3, 124.5 and 247.9 MHz at F = 64, 0 and 127 and 2.02 mW at tt. The
+systematic spacing error without mismatch rose from 0.06 deg to about 1 deg, against
+0.0005 deg on the schematic core, so it comes from the drawing (P3 to P4 and P7 to P0 carry
+most of it). At F = 0 the clock bench's reference from the operating point still drifted
+after 130 ns, and that commit ran it for 230 ns.
+
+A clean-clone CI run on that commit was stopped after its phases bench: over the 40 tt
+samples the worst spacing error was 12.96 deg (36 of 40 over 3 deg) and the lowest duty
+cycle 42.9%, against 9.66 deg and 47.87% with the released converter. The drawn
+converter's inner nodes carry 11.3 fF (``d``), 16.0 fF (``w``) and 10.0 fF (``f``) of
+wire, read from the extraction. The same capacitors on the schematic converter in the
+conv bench give 628 ps of rising delay at tt and a rising-delay sigma of 33 ps from the
+devices' sensitivities, twice the schematic's. A converter that is to beat the released
+one must therefore be drawn compactly, with its decision nodes short, and be sized with
+its drawn wiring in the bench.
+
 Design failures, causes and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

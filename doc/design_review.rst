@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the
 architecture and working failing cases through them. A second reading of the
-plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20. Each row gives the failing case, its severity, the fix, the
+plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. DR22, DR23 and DR25 to DR28 have no rows yet. Each row gives the failing case, its severity, the fix, the
 test or run that covers it, and where it stands now. "Open" rows are on the
 pending list.
 
@@ -240,3 +240,39 @@ pending list.
      - The node-capacitance bench on the extracted core; the planted layout
        fault
      - Met on the drawn core. The eight ring nodes extract 32.69 to 32.74 fF, a spread of 0.15% against 0.9%, and the planted fault (a4's link one pitch too long) fails the row.
+   * - DR21
+     - Phases at tt over 40 samples: 9.66 deg (37 of 40 outside 3 deg), and 11.97 deg on
+       the core alone at slow and fast. Every converter design decided on a
+       high-impedance node slewing over most of the supply at 20 to 40 uA, behind lvt
+       PMOS inputs or mirrors; the model puts 56% of the spacing variance on the
+       released converter's 0.42/0.15 first inverter and 21% on an lvt input.
+     - blocking
+     - A converter on vbn with an nfet_01v8 pair of about 2 um2 a device, a small-swing
+       gain stage with low-impedance loads, then inverters with no minimum-area device;
+       converters beside their stage with at most 20 fF of wire a ring node.
+     - ``conv`` rows over 40 samples at three corners; ``phases`` over 40 samples;
+       ``ring`` at slow and fast; ``node_wire_cap`` on the drawn core; the model's
+       per-device shares
+     - Open. Three converter families on vbn are recorded (design notes, Converter on
+       vbn). The best on the schematic, a pfet mirror into a transimpedance stage, had a
+       rising-delay sigma of 14.1 ps and met the skew row, but drawn into a redrawn core
+       it gave 12.96 deg and a lowest duty cycle of 42.9% over 40 samples (commit 3fa92e2),
+       because its inner nodes took 10 to 16 fF of wire. The released converter stays.
+       The redrawn core reached 26.5 fF a ring node against 20 fF (design notes, Redrawn
+       core) and was not released either.
+   * - DR24
+     - nfet_01v8's threshold coefficient carries a geometry factor (4.15 at 0.42/0.15,
+       about 1.3 at 1 um2), so a 1 um2 pair alone takes the whole input budget, and a
+       later device on a 10 mV/ps node needs 30 to 50 uA.
+     - major
+     - Input pair of about 2 um2 a device; each later device's threshold sigma over its
+       node's slope at most 2 ps; converters at most 50 uA; power planned at 2.0 mW.
+     - ``conv`` at three corners over 40 samples with its current printed; ``clock``
+       power at tt; the model's shares
+     - Open. The 4/0.5 pair moved the rising delay by 2.0 to 2.2 ps a device at its kit
+       sigma, inside its share. The later devices did not hold 2 ps: in the mirror design
+       the mirror moved it by 7 to 8 ps a device and the stage's 0.6/0.15 nfet by 9 ps
+       (schematic), at 40.8 uA. The core that carried it drew 2.02 mW at tt with 120 uA
+       tails. The pfet_01v8's threshold near 1 V at 10 uA (1.21 V VSG at 2/0.5, 1.29 V at
+       slow) leaves no accurate mirror or reference that fits under the ring's crossing,
+       which lies at 1.04 V at tt and 0.86 V at slow.
