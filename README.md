@@ -45,8 +45,9 @@ run `make test` on a clean clone of commit 577c05c, and the CI runs on commits 6
 cca0922 gave the same value for every transistor row below. The model's rows and its phase part come
 from the CI run on commit cca0922, whose model bench fits its ring points with capacitor
 loads and adds the phase part. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
-(the same circuit). Rows and parts still
-open stand in `signoff/pending` with their reasons.
+(the same circuit). A clean-clone CI run on commit 391b925, whose circuit, layout and
+benches equal those of commit 2dedba5, gave the same value for every row below. Rows and
+parts still open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -71,9 +72,16 @@ open stand in `signoff/pending` with their reasons.
 | ring_duty_min, ring_duty_max (project rows) | 46%, 54% | 47.63%, 54.03% (one sample at slow) | core alone, slow and fast, 10 samples each | min met, max open |
 | core_phase_spacing | at most 3 deg | 0.058 deg at worst, at 191.9 to 192.1 MHz | extracted core alone, all three | met |
 | node_cap_spread (project row) | at most 0.9% | 0.15% (32.7 fF a ring node) | extracted core | met |
+| node_wire_cap (project row) | at most 20 fF | 32.7 fF a ring node | extracted core | open |
 | model_agreement | at most 0.5% | 0.041 / 0.034 / 0.037% | model against the whole circuit, tt / slow / fast | met |
 | phase model (no row) | | spacing sigma 3.14 / 4.23 / 2.79 deg; at tt a median worst of 40 of 9.59 deg and 93.5% of instances over 3 deg, against 9.66 deg and 37 of 40 samples; 94 to 96% of the spacing variance from the converters, most from their first-inverter NMOS | model with moves from the extracted core, tt / slow / fast | built |
 | phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -88.1 dBc/Hz, 7.44 ps at worst, upper estimates from `.noise` (design notes, Noise) | all three | missed, gates nothing |
+
+A converter on vbn with an nfet_01v8 input pair and a core redrawn around it were
+built and measured but not released. Drawn, the best of them spread the phases to 12.96
+deg and the duty cycle down to 42.9% over the 40 tt samples, so the released converter
+and layout stay. The design notes keep the three converter families and the three layout
+passes with their runs (Converter on vbn, Redrawn core).
 
 The planted faults tn_bits_swapped and tn_msb_weight are caught on ptat_dac_bits and the
 layout fault link_pitch_too_long on node_cap_spread. freq_msb_inverted is a listed miss,
@@ -148,6 +156,9 @@ same bench in the CI run on commit 577c05c where it was different.
 | ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
 | planted faults | clock at tt, dac at 3 corners twice, node capacitances | | | about 2.5 min |
 
+The whole of `.ci/run` on a clean clone of commit 391b925, with an empty HOME and nothing
+else running on the 8-core machine, took 154.0 CPU-minutes (152.8 user and 1.2 system)
+and 22.5 minutes of wall time. The per-bench figures above were not taken again in that run.
 The whole of `.ci/run` on commit cca0922 took 159.9 CPU-minutes and 23.1 minutes of wall
 time. That is over the 150 CPU-minutes that the architecture plans: the benches that did
 not change since commit 577c05c ran 20 to 53% slower than in its run (117.7 CPU-minutes,
