@@ -158,7 +158,9 @@ same bench in the CI run on commit 577c05c where it was different.
 
 The whole of `.ci/run` on a clean clone of commit 391b925, with an empty HOME and nothing
 else running on the 8-core machine, took 154.0 CPU-minutes (152.8 user and 1.2 system)
-and 22.5 minutes of wall time. The per-bench figures above were not taken again in that run.
+and 22.5 minutes of wall time, and a second one on commit 9276285 (text changes only) took
+131.3 CPU-minutes and 19.5 minutes. The per-bench figures above were not taken again in
+those runs.
 The whole of `.ci/run` on commit cca0922 took 159.9 CPU-minutes and 23.1 minutes of wall
 time. That is over the 150 CPU-minutes that the architecture plans: the benches that did
 not change since commit 577c05c ran 20 to 53% slower than in its run (117.7 CPU-minutes,
