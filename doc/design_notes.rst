@@ -1648,7 +1648,8 @@ systematic spacing error without mismatch rose from 0.06 deg to about 1 deg, aga
 most of it). At F = 0 the clock bench's reference from the operating point still drifted
 after 130 ns, and that commit ran it for 230 ns.
 
-A clean-clone CI run on that commit was stopped after its phases bench: over the 40 tt
+A clean-clone CI run on that commit was stopped before it finished, once its phases
+bench had run: over the 40 tt
 samples the worst spacing error was 12.96 deg (36 of 40 over 3 deg) and the lowest duty
 cycle 42.9%, against 9.66 deg and 47.87% with the released converter. The drawn
 converter's inner nodes carry 11.3 fF (``d``), 16.0 fF (``w``) and 10.0 fF (``f``) of
