@@ -109,6 +109,36 @@ def settling_error(read_mhz, reference_mhz, tolerance=SETTLE_TOLERANCE):
     return error
 
 
+def settle_time(time, values, final, tolerance, start):
+    """Time from start until values stay within tolerance (relative) of final to the end of the record.
+
+    Raises MeasureError where the record ends outside the band or never reaches start.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise MeasureError("time and values differ in length or are empty")
+    if not np.isfinite(final) or final == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"no final value to settle to: {final!r}")
+    if time[-1] <= start:
+        raise MeasureError(f"the record ends at {time[-1] * 1e9:.1f} ns, before {start * 1e9:.1f} ns")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if outside.size and outside[-1] == time.size - 1:
+        raise MeasureError(f"not settled: the record ends {100 * (values[-1] / final - 1):+.3f}% "
+                           f"from {final:.6g}")
+    if not outside.size or time[outside[-1] + 1] <= start:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def cycle_frequencies(time, wave, vdd):
+    """Frequency of each period (Hz) between rising mid-supply crossings, at the period's end."""
+    edges = crossings(time, wave, vdd / 2)
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising edges: not oscillating")
+    return edges[1:], 1.0 / np.diff(edges)
+
+
 # PHASES AND DUTY
 
 def _lag(edges_from, edges_to, cycle):

@@ -146,3 +146,64 @@ def test_bracket_reads_against_its_references(tmp_path):
     write(tmp_path / "bracket_ref127.data", ref_time, {"v(p0)": sine(ref_time, np.full(ref_time.shape, 232.3))[0]})
     with pytest.raises(MeasureError, match="not settled"):
         figures.bracket(tmp_path, VDD)
+
+
+# SETTLE TIME
+
+def _exponential(tau, final=20e-6, start=0.2e-6, stop=2e-6, step=1e-9, sign=-1):
+    time = np.arange(0, stop, step)
+    values = final * (1 + sign * np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, values
+
+
+def test_settle_time_of_an_exponential_known_answer():
+    time, values = _exponential(0.1e-6)
+    # 1% of final at tau ln(100) = 0.4605 us after the step
+    assert measure.settle_time(time, values, 20e-6, 0.01, 0.2e-6) == pytest.approx(0.4605e-6, abs=2e-9)
+    assert measure.settle_time(time, values, 20e-6, 0.002, 0.2e-6) == pytest.approx(0.6215e-6, abs=2e-9)
+
+
+def test_settle_time_from_above_and_below_agree():
+    below = measure.settle_time(*_exponential(0.1e-6, sign=-1), 20e-6, 0.01, 0.2e-6)
+    above = measure.settle_time(*_exponential(0.1e-6, sign=1), 20e-6, 0.01, 0.2e-6)
+    assert above == pytest.approx(below, abs=2e-9)
+
+
+def test_settle_time_counts_the_last_excursion():
+    time, values = _exponential(0.05e-6)
+    values[time > 1.2e-6] *= 1.02
+    values[time > 1.3e-6] /= 1.02
+    assert measure.settle_time(time, values, 20e-6, 0.01, 0.2e-6) == pytest.approx(1.1e-6, abs=2e-9)
+
+
+def test_settle_time_already_inside_reads_zero():
+    time, values = _exponential(0.01e-6, start=0.0)
+    assert measure.settle_time(time, values, 20e-6, 0.01, 0.5e-6) == 0.0
+
+
+@pytest.mark.parametrize("final", [0.0, float("nan"), 10e-6])
+def test_settle_time_that_cannot_be_decided_fails(final):
+    time, values = _exponential(0.1e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, final, 0.01, 0.2e-6)
+
+
+def test_settle_time_of_a_short_or_garbled_record_fails():
+    time, values = _exponential(0.1e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, 20e-6, 0.01, 3e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values[:-1], 20e-6, 0.01, 0.2e-6)
+    values[10] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, 20e-6, 0.01, 0.2e-6)
+
+
+def test_cycle_frequencies_known_answer():
+    time = np.arange(0, 100e-9, 10e-12)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * 192e6 * time)
+    ends, frequencies = measure.cycle_frequencies(time, wave, 1.8)
+    assert frequencies == pytest.approx(192e6, rel=1e-4)
+    assert np.all(np.diff(ends) == pytest.approx(1 / 192e6, rel=1e-4))
+    with pytest.raises(MeasureError):
+        measure.cycle_frequencies(time, np.full(time.shape, 1.8), 1.8)
