@@ -120,5 +120,16 @@ let settle = (ptat_in - t90)*1e6
 let ctat_settle = (ctat_in - t90)*1e6
 echo "settle_us = $&settle"
 echo "ctat_settle_us = $&ctat_settle"
+
+* TRIMMED START-UP
+* The 31 copies stand for the DACs at full scale. Their time to 0.3% of the final value
+* is the start-up time of a trimmed part, where the PTAT and CTAT loops are slower than
+* the ring and the frequency DAC.
+meas tran ptat_fs_in when ptat_error=0.003 cross=last
+meas tran ctat_fs_in when ctat_error=0.003 cross=last
+let ptat_fs_settle = (ptat_fs_in - t90)*1e6
+let ctat_fs_settle = (ctat_fs_in - t90)*1e6
+echo "ptat_fs_settle_us = $&ptat_fs_settle"
+echo "ctat_fs_settle_us = $&ctat_fs_settle"
 .endc
 .end
