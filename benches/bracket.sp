@@ -1,10 +1,11 @@
-* saccade-ring bracket bench: start from a supply ramp, then F = 0 and F = 127, each read against its operating point
+* saccade-ring bracket bench: F = 0 read after a supply ramp against its operating point, F = 127 from its operating point
 .include ../spice/saccade_ring.spice
 .include fixture.spice
 
-* Each read starts 0.3 us after the ramp or 0.1 us after the code step and takes 5 periods.
-* ramp=0 with code=N runs the same sample from its operating point at F = N.
-.param t_ramp=200n t_high=560n t_stop=690n
+* The F = 0 read starts 0.3 us after the ramp and takes 5 periods. ramp=0 with code=N runs
+* the same sample from its operating point at F = N. F = 127 is read from its operating point
+* alone: it only has to lie above the target, and a run that does not oscillate there is a latch.
+.param t_ramp=200n t_stop=560n
 .param ramp=1 code=0
 
 * SUPPLY AND REFERENCE
@@ -12,8 +13,8 @@ vdd vdd 0 pwl(0 {(1-ramp)*vdd} {t_ramp} {vdd})
 xref iref 0 reference
 
 * CODES
-xcode f6 f5 f4 f3 f2 f1 f0 0 code_steps first={ramp ? 0 : code} second={ramp ? 127 : code}
-+ third={ramp ? 127 : code} t_ramp={t_ramp} t1={t_high} t2={t_stop} ramp={ramp}
+xcode f6 f5 f4 f3 f2 f1 f0 0 code_steps first={ramp ? 0 : code} second={ramp ? 0 : code}
++ third={ramp ? 0 : code} t_ramp={t_ramp} t1={t_stop} t2={t_stop} ramp={ramp}
 xtemp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 0 temperature_code tn=0 tp=0
 
 * DEVICE UNDER TEST AND LOADS
@@ -39,7 +40,7 @@ ikick 0 xdut.xcore.a1 pulse(0 2u {ramp ? 150n : 1n} 100p 100p 1n 1)
 .control
 * uic: the ramp starts unpowered. The operating point at VDD = 0 can land on a false
 * root of res_xhigh_po, with R1's top at kilovolts, which no powered-down part holds.
-tran 10p 690n 0 50p uic
+tran 10p 560n 0 50p uic
 set wr_singlescale
 set wr_vecnames
 wrdata bracket.data v(vdd) v(p0) v(f6) v(f0)

@@ -76,6 +76,18 @@ def _settled_read(folder, bench, time, waves, windows, code, vdd, periods=PERIOD
     return read, error
 
 
+def startup_time(time, waves, windows, reference_mhz, vdd):
+    """Time from the end of the ramp until every period of P0 at F = 64 stays within 0.2% of its operating point.
+
+    The F = 64 span must end inside the band, so a ring still settling when the code steps gives no figure.
+    """
+    start, stop = _window(windows, 64)
+    t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
+    ends, hertz = measure.cycle_frequencies(t, wave, vdd)
+    return measure.settle_time(ends, hertz, 1e6 * reference_mhz, measure.SETTLE_TOLERANCE,
+                               _ramp_end(time, waves["v(vdd)"]))
+
+
 def clock(folder, vdd):
     time, waves = measure.read_wrdata(folder / "clock.data", ["v(vdd)", *OUTPUTS, "v(f6)", "v(f0)", "i(vdd)"])
     windows = _windows(time, waves, vdd)
@@ -83,6 +95,8 @@ def clock(folder, vdd):
     for name, code in (("freq_mhz", 64), ("f_low_mhz", 0), ("f_high_mhz", 127)):
         figures[name], error = _settled_read(folder, "clock", time, waves, windows, code, vdd)
         figures[f"settle_error_f{code}_pct"] = 100 * error
+
+    figures["startup_us"] = 1e6 * startup_time(time, waves, windows, _reference(folder, "clock", 64, vdd), vdd)
 
     t, outputs = _cut(time, waves, *_window(windows, 64))
     figures["outputs_ok"] = measure.outputs_ok(t, outputs, vdd, PERIODS)
@@ -92,18 +106,29 @@ def clock(folder, vdd):
 
 
 def bracket(folder, vdd, target=192.0):
+    """F = 0 read after the ramp and settled, F = 127 from its operating point.
+
+    A sample whose ring never starts after the ramp, or whose F = 127 operating point does not
+    oscillate (a latch), does not bracket; neither is a bench failure.
+    """
     time, waves = measure.read_wrdata(folder / "bracket.data", ["v(vdd)", "v(p0)", "v(f6)", "v(f0)"])
     windows = _windows(time, waves, vdd)
     figures = {}
-    for name, code in (("f_low_mhz", 0), ("f_high_mhz", 127)):
-        start, stop = _window(windows, code)
-        t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
-        if measure.crossings(t, wave, vdd / 2).size < 3:
-            # a sample that never started does not bracket; there is no read to settle
-            figures[name] = 0.0
-            continue
-        figures[name], error = _settled_read(folder, "bracket", time, waves, windows, code, vdd, BRACKET_PERIODS)
-        figures[f"settle_error_f{code}_pct"] = 100 * error
+    start, stop = _window(windows, 0)
+    t, (wave,) = _cut(time, waves, start, stop, ["v(p0)"])
+    if measure.crossings(t, wave, vdd / 2).size < 3:
+        figures["f_low_mhz"] = 0.0
+    else:
+        figures["f_low_mhz"], error = _settled_read(folder, "bracket", time, waves, windows, 0, vdd,
+                                                    BRACKET_PERIODS)
+        figures["settle_error_f0_pct"] = 100 * error
+
+    ref_time, ref = measure.read_wrdata(folder / "bracket_ref127.data", ["v(p0)"])
+    if measure.crossings(ref_time, ref["v(p0)"], vdd / 2).size < BRACKET_PERIODS + 1:
+        figures["f_high_mhz"], figures["latched_f127"] = 0.0, 1.0
+    else:
+        figures["f_high_mhz"] = measure.frequency_mhz(ref_time, ref["v(p0)"], vdd, BRACKET_PERIODS)
+        figures["latched_f127"] = 0.0
     figures["bracketed"] = float(0 < figures["f_low_mhz"] < target < figures["f_high_mhz"])
     return figures
 

@@ -81,6 +81,29 @@ def test_settled_clock_record_passes(tmp_path):
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
 
 
+@pytest.mark.parametrize("error", [0.02, -0.02])
+def test_startup_time_known_answer_from_below_and_above(tmp_path, error):
+    # 2% off at the end of the ramp with a 50 ns time constant: within 0.2% after 50 ns x ln 10,
+    # read at the end of the first period wholly inside (one period is 5.2 ns)
+    clock_record(tmp_path, f64_error=error, tau=0.05e-6)
+    result = figures.clock(tmp_path, VDD)
+    assert result["startup_us"] == pytest.approx(0.1151, abs=0.008)
+
+
+def test_startup_time_of_a_ring_settled_before_the_ramp_ends_is_zero(tmp_path):
+    clock_record(tmp_path)
+    assert figures.clock(tmp_path, VDD)["startup_us"] == 0.0
+
+
+def test_startup_time_against_a_reference_outside_the_band_fails(tmp_path):
+    clock_record(tmp_path)
+    time, waves = measure.read_wrdata(tmp_path / "clock.data", ["v(vdd)", "v(p0)", "v(f6)", "v(f0)"])
+    windows = figures._windows(time, waves, VDD)
+    assert figures.startup_time(time, waves, windows, 192.0, VDD) == 0.0
+    with pytest.raises(MeasureError, match="not settled"):
+        figures.startup_time(time, waves, windows, 192.6, VDD)
+
+
 def test_slow_ring_is_read_over_the_periods_its_window_holds(tmp_path):
     # 120 MHz at F = 64 fits only 7 periods between 0.5 us and the step at 570 ns
     clock_record(tmp_path, code_mhz=CODE_MHZ | {64: 120.0})
@@ -117,34 +140,57 @@ def test_garbled_reference_fails(tmp_path):
         figures.clock(tmp_path, VDD)
 
 
+def bracket_record(folder, f0_mhz, ref0_mhz, ref127_mhz):
+    time = np.arange(0, 560e-9, STEP)
+    low = np.zeros(time.shape)
+    p0 = sine(time, np.full(time.shape, f0_mhz))[0] if f0_mhz else np.full(time.shape, 1.2)
+    write(folder / "bracket.data", time, {"v(vdd)": VDD * np.clip(time / RAMP, 0, 1), "v(p0)": p0,
+                                          "v(f6)": low, "v(f0)": low})
+    ref_time = np.arange(0, 65e-9, STEP)
+    for value, mhz in ((0, ref0_mhz), (127, ref127_mhz)):
+        wave = sine(ref_time, np.full(ref_time.shape, mhz))[0] if mhz else np.full(ref_time.shape, 1.59)
+        write(folder / f"bracket_ref{value}.data", ref_time, {"v(p0)": wave})
+
+
 def test_bracket_that_never_starts_does_not_bracket(tmp_path):
-    time = np.arange(0, 765e-9, STEP)
-    code = np.where(time < 610e-9, 0, 127)
-    columns = {"v(vdd)": VDD * np.clip(time / RAMP, 0, 1), "v(p0)": np.full(time.shape, 1.2),
-               "v(f6)": np.where(code == 127, VDD, 0.0), "v(f0)": np.where(code == 127, VDD, 0.0)}
-    write(tmp_path / "bracket.data", time, columns)
+    bracket_record(tmp_path, 0, 150.0, 230.0)
     result = figures.bracket(tmp_path, VDD)
-    assert result == {"f_low_mhz": 0.0, "f_high_mhz": 0.0, "bracketed": 0.0}
+    assert result == {"f_low_mhz": 0.0, "f_high_mhz": pytest.approx(230.0, rel=2e-4),
+                      "latched_f127": 0.0, "bracketed": 0.0}
 
 
 def test_bracket_reads_against_its_references(tmp_path):
-    time = np.arange(0, 765e-9, STEP)
-    code = np.where(time < 610e-9, 0, 127)
-    mhz = np.where(code == 0, 150.0, 230.0)
-    columns = {"v(vdd)": VDD * np.clip(time / RAMP, 0, 1), "v(p0)": sine(time, mhz)[0],
-               "v(f6)": np.where(code == 127, VDD, 0.0), "v(f0)": np.where(code == 127, VDD, 0.0)}
-    write(tmp_path / "bracket.data", time, columns)
-    ref_time = np.arange(0, 130e-9, STEP)
-    for value, ref_mhz in ((0, 150.0), (127, 230.0)):
-        write(tmp_path / f"bracket_ref{value}.data", ref_time, {"v(p0)": sine(ref_time, np.full(ref_time.shape, ref_mhz))[0]})
+    bracket_record(tmp_path, 150.0, 150.0, 230.0)
     result = figures.bracket(tmp_path, VDD)
     assert result["bracketed"] == 1.0
     assert result["f_low_mhz"] == pytest.approx(150.0, rel=2e-4)
     assert result["f_high_mhz"] == pytest.approx(230.0, rel=2e-4)
+    assert result["latched_f127"] == 0.0
 
-    # the same record against a reference 1% higher is not settled
-    write(tmp_path / "bracket_ref127.data", ref_time, {"v(p0)": sine(ref_time, np.full(ref_time.shape, 232.3))[0]})
+    # the same record against an F = 0 reference 1% higher is not settled
+    bracket_record(tmp_path, 150.0, 151.5, 230.0)
     with pytest.raises(MeasureError, match="not settled"):
+        figures.bracket(tmp_path, VDD)
+
+
+def test_bracket_below_or_above_the_target_does_not_bracket(tmp_path):
+    for low, high in ((195.0, 230.0), (150.0, 190.0)):
+        bracket_record(tmp_path, low, low, high)
+        assert figures.bracket(tmp_path, VDD)["bracketed"] == 0.0
+
+
+def test_bracket_latched_at_f127_is_reported_and_does_not_bracket(tmp_path):
+    bracket_record(tmp_path, 150.0, 150.0, 0)
+    result = figures.bracket(tmp_path, VDD)
+    assert result["latched_f127"] == 1.0
+    assert result["f_high_mhz"] == 0.0
+    assert result["bracketed"] == 0.0
+
+
+def test_bracket_without_its_f127_reference_fails(tmp_path):
+    bracket_record(tmp_path, 150.0, 150.0, 230.0)
+    (tmp_path / "bracket_ref127.data").unlink()
+    with pytest.raises(MeasureError):
         figures.bracket(tmp_path, VDD)
 
 
