@@ -4,7 +4,7 @@ Design notes
 The circuit is a bias core (``ptat_core``, ``ctat_gen``), three current DACs whose currents sum
 into I_CTL, and the ring core (``replica_bias``, four ``delay_cell`` stages and eight ``diff2cmos``
 converters). The ring core is drawn, and every whole-circuit bench simulates its extraction beside
-the schematics of the bias and the DACs. Figures are from the schematic unless they say extracted
+the bias and DAC schematics. Figures are from the schematic unless they say extracted
 or model, and each names its run. A scratch deck or copy of a bench was run by hand and is not
 committed. Sizes are W/L in um.
 
@@ -97,7 +97,7 @@ Design failures:
   bottom of R1, vbe and r, and fail when e2 or r lies outside 0.3 to 1.2 V. Any bench that starts
   from the operating point with these cells needs the same nodesets.
 - **Probe inside the cells.** The first cells held ``vloop``, an ideal source inside the IP. The
-  benches now split the net in their own copy, and the margins did not change.
+  benches split the net in their own copy, with the same margins.
 - **Ammeter ringing.** Trapezoidal integration rang the mirror currents by 2.5% at fast (39.6 us
   of settling), so the start-up bench uses Gear integration.
 
@@ -142,8 +142,8 @@ Design failures:
   positive" (bin ``pshort_model.41``). Long devices keep a width of 1 um or more.
 - **Separate operating points.** 128 ``op`` analyses took 31 s at tt and 43 of 129 points needed
   gmin stepping under signoff's ``ngbehavior=hsa``. One dc sweep with nodesets replaced them.
-- **Bench always at 1.8 V.** A ``.param vdd=1.8`` after signoff's header wins in ngspice. The deck
-  now takes the corner's vdd.
+- **Bench always at 1.8 V.** A late ``.param vdd=1.8`` overrode signoff's header. The deck now takes
+  the corner's vdd.
 
 Frequency DAC
 -------------
@@ -203,8 +203,8 @@ freq_inl_lsb    0.0016  0.0062  0.0010
 ==============  ======  ======  ======
 
 With ``--corner tt --samples 40 -j 2`` ``freq_dnl_lsb`` spans 0.015 to 0.235 (sigma 0.048), a
-3 sigma of 0.231 LSB against at most 0.45. At ss, 1.62 V, 0 C the units keep 0.42 V of VSD
-against a Vdsat of 0.26 V.
+3 sigma of 0.231 LSB against at most 0.45, and ``freq_i64_ua`` 20.104 to 20.231 uA. At ss, 1.62 V,
+0 C the units keep 0.42 V of VSD against a Vdsat of 0.26 V and the stack bias 0.19 V.
 
 Ramp hold
 ~~~~~~~~~
@@ -290,17 +290,16 @@ estimated wire. Every whole-circuit bench simulates its extraction with capacita
   ring node. The end converters (inp at VDD, inn at VSS) draw no current and give P0 and P6 the
   same layout neighbours as the others. P[k] comes from stage k+1's (outp, outn) and P[k+4] from
   the same pair swapped.
-- Each output in the benches drives ``output_load``, a ``sky130_fd_sc_hd__dfxtp_1`` clock pin
-  behind 50 um of met1 in three RC sections, estimated at 45 Ohm and 5 fF.
+- In the benches each output drives ``output_load``, a ``sky130_fd_sc_hd__dfxtp_1`` clock pin behind
+  50 um of met1 in three RC sections, estimated at 45 Ohm and 5 fF.
 
 Sizing for the drawn wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cut was sized on the schematic with 3 fF of wire a ring node, its capacitor set from a
-one-cell transient (``cell`` bench, 640.4 ps against 651 ps for T/8, DR1). The drawn links and
-converter taps put 32 fF on each node, and that cell ran at 123.4 MHz on the extracted core at
-20 uA. We sized the cell again on the extracted core, each variant drawn, extracted and run with
-``signoff sim signoff/saccade_ring.toml ring --corner tt --samples 0 --at temp=20,80``.
+one-cell transient (``cell`` bench, 640.4 ps against 651 ps for T/8, DR1). With the drawn 32 fF a
+node it ran at 123.4 MHz at 20 uA, so we sized the cell again, each variant drawn, extracted and
+run with ``ring --corner tt --samples 0 --at temp=20,80``.
 
 - With 32 fF of fixed wire the lvt capacitor's rise with temperature no longer outweighs the fall
   of the loads' ``|Vt|``, so the loads' overdrive is the lever left. L = 1.5 raises it to about
@@ -312,10 +311,10 @@ converter taps put 32 fF on each node, and that cell ran at 123.4 MHz on the ext
   range. The ``nfet_01v8_lvt`` pair gains about 0.2 V there, and at 4.5/0.3 with a 1.6/1 capacitor
   the ring moved +11.3%/V at ss (0 C, 22 uA). The fourth converter's wider inputs later took the
   capacitor to 1.3/1.
-- The tails' VDS follows VDD while the ``ictl`` diode's does not, which carries about two thirds
-  of the supply share (an ideal tail on the first-cut cell left 2.6%/V of 6.3%/V at tt, scratch
-  deck). Longer units (6/1.5 and 8/2 in place of the 4/1 of that time) brought the ring to 3.1 and
-  0.3%/V at tt but its coefficient to -528 and -698 ppm/K, past the temperature plan's -500 ppm/K.
+- The tails' VDS follows VDD while the ``ictl`` diode's does not, which carries about two thirds of
+  the supply share (an ideal tail on the first-cut cell left 2.6%/V of 6.3%/V at tt, scratch deck).
+  Longer units (6/1.5, 8/2) cut it to 3.1 and 0.3%/V at tt but took the coefficient to -528 and
+  -698 ppm/K.
 
 Frequency and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,10 +332,9 @@ slow    190.81 MHz  188.35 MHz  -215   0.17%           1.69%       47, 12, 0  -2
 fast    192.96 MHz  192.17 MHz  -68    0.30%           1.71%       51, 1, 0   -37 ppm/K
 ======  ==========  ==========  =====  ==============  ==========  =========  ===============
 
-With the 1.6/1 capacitor the same ring run read -172, -231 and -93 ppm/K, because the capacitor is
-the cell's temperature lever. tt sits on the edge of the temperature plan's -150 to -500 ppm/K and
-fast is outside it. A sample whose ring comes out positive at fast needs TP, which the model's
-silicon case shows to be weak (DR4).
+With the 1.6/1 capacitor, the cell's temperature lever, the same run read -172, -231 and -93 ppm/K.
+tt sits on the edge of the temperature plan's -150 to -500 ppm/K and fast is outside it, and a
+sample whose ring comes out positive there needs TP, which the silicon case shows to be weak (DR4).
 
 Replica loop
 ~~~~~~~~~~~~
@@ -358,12 +356,11 @@ through a 1:1 nfet mirror (1/0.5), and two inverters (0.42/0.84 and 0.8/1 at L =
 ``out``. The ring nodes swing from about 0.6 V to 1.72 V at tt, so each input turns fully on at
 its low level without a bias, and ``diff2cmos`` keeps its five ports.
 
-``benches/conv.sp`` drives one delay cell from an ideal trapezoid with the ring's swing at the
-corner (1.17, 1.09 and 0.96 V at slow, tt and fast), so the cell under test gives the converter
-the ring's own edge. The converter hangs on that cell's outputs beside the next cell and a swapped
-converter, with 32 fF of wire on each node. The sigma is taken on the rising delay, because the
-phases are read on rising edges. ``signoff sim signoff/saccade_ring.toml conv --corner
-tt,slow,fast --samples 0`` (schematic converter and delay cell):
+``benches/conv.sp`` drives one delay cell from an ideal trapezoid with the ring's swing (1.17,
+1.09 and 0.96 V at slow, tt and fast), so the cell under test gives the converter the ring's own
+edge, with the next cell, a swapped converter and 32 fF of wire on each node. The sigma is taken
+on the rising delay, because the phases are read on rising edges. ``conv --corner tt,slow,fast
+--samples 0`` (schematic converter and delay cell):
 
 ======  ==========  =========  =========  =========  ==========
 corner  delay (ps)  rise (ps)  fall (ps)  skew (ps)  current uA
@@ -381,8 +378,7 @@ directions, so the spread is an input offset. 10 mV in series with ``inp`` moves
 Every variant slews its high-impedance node over most of the supply with 10 to 40 uA into a few
 fF, which takes 300 ps or more. The converters set the phase spacing (Model, Phases and duty).
 
-Four converter designs were carried through the benches, and none met the converter rows. The
-three before this one, with a second round of variants, failed for these causes:
+Four converter designs were carried through the benches, and none met the converter rows:
 
 - **First design, an NMOS pair with an lvt PMOS mirror.** Duty 48.0% at slow and 53.1% at fast,
   because the tail current rose with the supply (8.6 to 31.9 uA) and the mirror node rose slowly
@@ -407,9 +403,8 @@ maximum step, and reads spacing, duty and frequency over the last 10 periods.
 - **Positive coefficient.** The first ring (lvt loads 2/0.5, nfet capacitor to VSS) ran at
   +1160 ppm/K, because its swing follows the loads' ``|Vt|``. The lvt PMOS capacitor to VDD and
   longer loads fixed it.
-- **Minimum width and windows.** Cell devices are kept at 1.68 um or more, so the replica is an
-  exact W/4 copy. A window too short for ss read "not oscillating", so windows hold 10 periods
-  down to 110 MHz.
+- **Minimum width and windows.** Cell devices keep 1.68 um or more for an exact W/4 replica, and
+  windows hold 10 periods down to 110 MHz, because a shorter one read "not oscillating" at ss.
 - **vctl stuck after a ramp.** vctl followed VDD through its decoupling and the 1 uA OTA tail
   slewed it at under 1 V/us, and vbn stayed high at ss behind a pass nfet. Fixed with a 4 uA tail,
   0.14 pF in place of 0.85 pF on vctl (lvt, because a regular ``pfet_01v8`` sat in depletion) and
@@ -423,10 +418,9 @@ maximum step, and reads spacing, duty and frequency over the last 10 periods.
 
 Open items: the converter misses conv_delay (349 ps at tt), conv_delay_sigma (21.9 ps) and
 conv_skew (26.2 ps at slow), and its mismatch sets phase_spacing and ring_spacing. The ring's
-coefficient at fixed current leaves fast outside the temperature window. The trimmed frequency
-moves 6.4 to 8.6%/V with the supply against 4%/V. The replica draws 25 uA and its OTA about 12 uA,
-against the plan's "under 15 uA". The dummies are off, and their tails could take vbn for 120 uA
-if the layout needs them biased.
+coefficient leaves fast outside the temperature window, and the trimmed frequency moves 6.4 to
+8.6%/V with the supply against 4%/V. The replica draws 25 uA and its OTA about 12 uA, against the
+plan's "under 15 uA". The dummies are off, and their tails could take vbn for 120 uA.
 
 Latch at high current
 ---------------------
@@ -459,7 +453,7 @@ inn, outp, outn, inp. ``diff2cmos`` is half a pitch wide.
 
 - From the top down the core holds the link channel, the delay-cell row (dummy, stage 1, 2, 4, 3,
   dummy, every cell flipped so the inputs face the links), the tap channel and the converter row,
-  with the replica on the right. It measured 11521 um2 with the first-cut cells.
+  with the replica on the right (11521 um2 with the first-cut cells).
 - Every link, the crossed return included, is a met4 segment of 57.8 um (2.52 pitches), set by the
   longest link from stage 2 to stage 3. The ports repeat every quarter pitch, so a segment covers
   the same met3 wherever it starts. The segments lie on six tracks between vss shields, and vss
@@ -504,8 +498,9 @@ Noise
 
 The phase noise and jitter figures are estimates from ``.noise``, because ngspice has no periodic
 noise analysis. The ``noise`` bench runs transients of the ring core as signed off (frequency,
-stage-1 waveform, d ln f / d ln I_CTL) and ``.noise`` of a copy of one delay cell held at the
-core's balanced operating point and of vctl. ``saccade_ring/noise.py`` applies the ISF model of
+stage-1 waveform, d ln f / d ln I_CTL), an ``.ac`` for the node capacitance, and ``.noise`` of
+vctl and of a copy of one delay cell held at the core's balanced operating point, whose outputs
+carry what a ring node carries. ``saccade_ring/noise.py`` applies the ISF model of
 Hajimiri and Lee with the ISF in its closed form f'/(f'^2 + f''^2), exact for a sine. A wave with
 flat parts makes it spike, and the bench then prints ``isf_flat_parts = 1`` and its figures are
 upper estimates. The bias noise enters as frequency modulation at the offset.
@@ -529,9 +524,10 @@ The drawn cell's wave is flat for about a fifth of its period, so every figure h
 estimate. Masking the flat parts moves the ISF RMS at tt from 1.21 to between 0.39 and 0.74
 (scratch script). The bench's I_CTL (20, 20.8 and 19.6 uA) was picked for an earlier converter, so
 its ring runs above 192 MHz. Both stretch rows (-105 dBc/Hz and 2.5 ps) are missed by far. On the
-first-cut cell at tt (scratch run) the bias set the total at 1 MHz, two thirds of it flicker noise
-of the replica's tail and the ictl diode, and the pair's channel noise set the jitter. The estimate
-leaves out the cells' own tail flicker noise and the noise of I_CTL from the DACs.
+first-cut cell at tt (scratch run) the bias set the total at 1 MHz (66% of the vctl noise there was
+flicker noise of the replica's tail and the ictl diode), and the pair's channel noise set the
+jitter (69% of the node noise). The estimate leaves out the cells' own tail flicker noise and the
+noise of I_CTL from the DACs.
 
 Design failures: the cell held at the crossing level, below the balanced one, read 11% less node
 capacitance at slow (at the balanced point the cell and the core agree within 0.1%), the bias
@@ -572,12 +568,26 @@ both low, the replica margin was 76.9 deg, the reference margin 52.0 deg, the st
 at 186.4 to 197.8 MHz at the ring bench's currents (extracted core), its spacing within 0.064 deg.
 
 ``make trim-mismatch`` (run with ``--jobs 4``) trims each of ten fixed-seed tt samples on its own
-and sweeps it. On commit e5bc13a with the extracted core every sample met both trim rows, at worst
-0.58% at 1.8 V (sample 4) and 2.26% over the full range (sample 6). The samples took F = 38 to 57,
-TN = 4 to 11 and TP = 0, from untrimmed slopes of -89 to -238 ppm/K. On commit 2fdc16e, with the
-first-cut converter, sample 9 gave no figure, because the TP probe at F = 36, TP = 16, 20 C landed
-on a false operating point of ctat_gen (R2's node -13.8 kV from VEB). That false root is still
-reachable (open).
+and sweeps it. On commit e5bc13a with the extracted core every sample met both trim rows:
+
+======  ===========  ==========  ==  ==  ==  ===============
+sample  error 1.8 V  error full  F   TN  TP  untrimmed ppm/K
+======  ===========  ==========  ==  ==  ==  ===============
+1       0.16%        1.79%       49  7   0   -145
+2       0.17%        1.83%       52  5   0   -116
+3       0.24%        2.03%       38  11  0   -238
+4       0.58%        2.24%       57  4   0   -89
+5       0.27%        2.04%       47  8   0   -184
+6       0.48%        2.26%       40  10  0   -231
+7       0.47%        2.16%       50  6   0   -141
+8       0.52%        2.17%       53  5   0   -126
+9       0.30%        2.04%       45  8   0   -174
+10      0.17%        1.72%       54  5   0   -106
+======  ===========  ==========  ==  ==  ==  ===============
+
+On commit 2fdc16e, with the first-cut converter, sample 9 gave no figure, because the TP probe at
+F = 36, TP = 16, 20 C landed on a false operating point of ctat_gen (R2's node -13.8 kV from VEB).
+That false root is still reachable (open).
 
 Design failures:
 
@@ -592,7 +602,7 @@ Design failures:
 - **Bracket sample 35 stopped** ("timestep too small"), because the operating point at VDD = 0 sat
   on a false root with e2 at -17 kV. Ramp runs now start unpowered with ``uic``.
 - **Trim bench without the kit's compatibility mode.** libngspice reads no start-up file, so the
-  session sends signoff's start-up lines before it loads the circuit.
+  session sends signoff's start-up lines first.
 
 Start-up and settling after the ramp
 ------------------------------------
@@ -641,8 +651,7 @@ I_CTL through a fit of the ring core at fixed current:
 
 with x = ln(I_CTL / I0), dT = T - 50 C and dV = VDD - 1.8 V. I_Z holds the F DAC's base mirror and
 whatever the temperature DACs leak at code 0. The ring's terms carry x because its own coefficient
-moves with its current. ``saccade_ring/model.py`` holds the equations and fits, and
-``saccade_ring/model_bench.py`` is the ``model`` bench (tests in ``tests/test_model.py``).
+moves with its current (code in ``saccade_ring/model.py`` and ``model_bench.py``).
 
 Every parameter comes from block runs at the corner being judged, in one ngspice process. The DAC
 terms come from the bias cells and the three DACs into a ``ring_core``'s ``ictl`` port, with
@@ -690,7 +699,8 @@ Monte Carlo of the equations on 4000 instances (seed 1) gives the medians.
 The CI run on commit cca0922 (clean clone, ``make test``) gives the model with moves from the
 extracted core beside the transistors of the same run, 40 whole-circuit samples at tt and 10 core
 samples at slow and at fast (extracted core). The model's worst of 40 and duty extremes are
-medians over groups of 40 instances, and its core ran at 191.99, 192.06 and 191.67 MHz.
+medians over groups of 40 instances, and its core ran at 191.99, 192.06 and 191.67 MHz (19.03,
+19.76 and 18.06 uA).
 
 ===========================  ==========  ==========  ==========
 model                        tt          slow        fast
@@ -701,6 +711,7 @@ instances over 3 deg         93.5%       98.5%       88.4%
 duty cycle, lowest of 40     48.32%      48.43%      47.31%
 duty cycle, highest of 40    53.90%      55.15%      52.99%
 duty cycle, mean             51.08%      51.81%      50.14%
+duty sigma                   0.99%       1.18%       1.00%
 converters' share            94.8%       96.3%       94.3%
 first-inverter NMOS XMI1N    55.6%       69.2%       42.8%
 input XMPA                   21.1%       17.7%       22.1%
@@ -725,18 +736,16 @@ Design failures:
 - **DAC currents from false operating points at slow.** With every bit off, the operating point
   gave an F DAC current of 5.8 uA and negative TN and TP currents, and the model learnt a TP gain
   of the wrong sign. Each step now comes from two codes well inside every DAC.
-- **Phase part on a schematic fixture.** Moves read from schematic cells with 32 fF a node
-  predicted 6.1 deg as the median worst of 40, against 9.66 deg on the extracted core, because the
-  drawn converter is not the schematic one (XMI1N's move at 1 sigma was 24 ps on the extracted
-  core against 9.7 ps in the fixture). The bench reads every move from the netlist's own core.
+- **Phase part on a schematic fixture.** Moves read from schematic cells predicted 6.1 deg as the
+  median worst of 40, against 9.66 deg, because the drawn converter is not the schematic one (XMI1N
+  moves 24 ps at 1 sigma extracted, 9.7 ps in the fixture). Moves now come from the netlist's core.
 
 Converter on vbn and redrawn core (not released)
 ------------------------------------------------
 
-The architecture's converter takes the replica's ``vbn`` and decides on the ring's crossing with
-an ``nfet_01v8`` pair ahead of a small-swing stage, beside its stage with at most 20 fF of wire a
-ring node. We tried three families on the conv bench and drew the best one into a redrawn core.
-In a clean-clone CI run on commit 3fa92e2, stopped before it finished once its phases bench had
+The architecture's converter takes ``vbn`` and decides with an ``nfet_01v8`` pair ahead of a
+small-swing stage, beside its stage with at most 20 fF of wire a ring node. We tried three
+families on the conv bench and drew the best one into a redrawn core. In a clean-clone CI run on commit 3fa92e2, stopped before it finished once its phases bench had
 run, the worst spacing error over the 40 tt samples was 12.96 deg (36 of 40 over 3 deg) and the
 lowest duty cycle 42.9%, against 9.66 deg and 47.87% with the released converter, so the released
 circuit and layout stay. The designs are in the history (the mirror converter on commit f1c2ae8,
@@ -764,9 +773,8 @@ The other two families failed on the schematic:
   23 ps of falling sensitivity, with 191 ps of skew at slow. Its single-ended reference does not
   follow the tail's displacement current, and at slow the stage's pfet is too weak to hold ``w``.
 
-Within the mirror family, self-biased inverters or cascodes on the drains (990 to 1129 ps), a clamp
-and follower that lost edges, lvt feedback that saturates near 20 uA, nfet diode loads (1000 to
-1900 ps), an unskewed driver (82 ps of skew) and a smaller footer all failed.
+In the mirror family, self-biased drains (990 to 1129 ps), a clamp and follower that lost edges, lvt
+feedback, diode loads (1000 to 1900 ps), an unskewed driver (82 ps of skew) and a small footer failed.
 
 Redrawn core
 ~~~~~~~~~~~~
@@ -775,8 +783,8 @@ The released core extracts 32.7 fF of wire a ring node against the 20 fF of the 
 ``node_wire_cap`` (``node_caps`` bench, ``signoff/ring_core.toml``). We redrew the core in three
 passes (commits 3aac1c6 to 231bdb0), with DRC and LVS passed after each:
 
-- Converters packed into half a pitch under their stage in one orientation and a 3.6 um tap band
-  in place of the 9.6 um channel gave 27.2 fF, but a spread of 4.07% from the vbn line.
+- Converters in half a pitch under their stage in one orientation, with a 3.6 um tap band for the
+  9.6 um channel, gave 27.2 fF at a spread of 4.07% from the vbn line.
 - Link tracks at 3.2 um and the vbn line 3 um below the b bus gave 26.9 fF at 0.44%, with the
   planted fault still caught (7.49%).
 - The delay cell's input transistors between their ports and guard rings with met1 on the middle
@@ -793,6 +801,5 @@ rose to about 1 deg, against 0.0005 deg on the schematic core.
 The wider spread comes from the drawn converter's inner nodes, which carry 11.3 fF (``d``),
 16.0 fF (``w``) and 10.0 fF (``f``) of wire in the extraction. With those capacitors the conv bench
 gives 628 ps of rising delay at tt and 33 ps of sigma from the devices' sensitivities, twice the
-schematic's. A converter that is to beat the released one must be drawn compactly and sized with
-its drawn wiring in the bench. The mirror design has no share table on the extracted core,
-because its model bench was stopped with the rest of that CI run.
+schematic's, so a converter that is to beat the released one must be drawn compactly and sized
+with its drawn wiring in the bench. Its model bench was stopped with that CI run.
