@@ -97,20 +97,15 @@ xlf1 ldf ldf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * starting values for each operating point. signoff runs ngspice with ngbehavior=hsa, under
 * which every point of a dc sweep starts afresh; from nothing, about a third of the points needed
-* gmin stepping (25 to 37 s a run). With these hints none does (about 12 s). Nodes inside the
-* blocks: the bits' switch sources sK, the diode and base switch sources, the dumps, and
-* the nodes of idac_freq's line driver.
-.nodeset v(vbp)={vdd-1.2} v(vbc)={vdd-1.2} v(iref)=0.8 v(outp)=0.6 v(ldp)=0.6 v(outc)=0.6 v(ldc)=0.6
+* gmin stepping. With these hints none does. Nodes inside the temperature DACs: the bits' switch
+* sources sK and the dumps.
+.nodeset v(vbp)={vdd-1.2} v(vbc)={vdd-1.2} v(iref)={vdd-0.75} v(outp)=0.6 v(ldp)=0.6 v(outc)=0.6 v(ldc)=0.6
 + v(outf)=0.7 v(ldf)=0.7
 + v(xptat.s0)=1.1 v(xptat.s1)=1.1 v(xptat.s2)=1.1 v(xptat.s3)=1.1 v(xptat.s4)=1.1 v(xptat.dump)=0.7
 + v(xctat.s0)=1.1 v(xctat.s1)=1.1 v(xctat.s2)=1.1 v(xctat.s3)=1.1 v(xctat.s4)=1.1 v(xctat.dump)=0.7
-+ v(xfreq.sd)=1.1 v(xfreq.sb)=1.1 v(xfreq.s0)=1.1 v(xfreq.s1)=1.1 v(xfreq.s2)=1.1 v(xfreq.s3)=1.1
-+ v(xfreq.s4)=1.1 v(xfreq.s5)=1.1 v(xfreq.s6)=1.1 v(xfreq.dump)=0.7
-+ v(xfreq.line)={vdd-1.27} v(xfreq.a)={vdd-1.27} v(xfreq.u)={vdd-0.5} v(xfreq.y)=1.35 v(xfreq.ym)=0.7
-+ v(xfreq.z)={vdd-1.15} v(xfreq.nb)=0.7 v(xfreq.pb)={vdd-1.25} v(xfreq.qd)=0 v(xfreq.det)=0
 
 .control
-save i(vmp) i(vmc) i(vmf) v(code) v(tc)
+save i(vmp) i(vmc) i(vmf) v(code) v(tc) v(iref)
 dc vcode 0 127 1
 * a sweep that stopped short leaves fewer than 128 points: then no figure is printed
 let npts = length(v(code))
@@ -143,9 +138,11 @@ if npts = 128
   let steps = ifr[1,127] - ifr[0,126]
   let freq_dnl_lsb = vecmax(abs(steps - flsb)) / flsb
   let freq_inl_lsb = vecmax(abs(ifr - ifr[0] - fcode * flsb)) / flsb
+  let iref_pin_v = vecmin(v(iref))
   print ptat_zero_ua ptat_lsb_ua ptat_fs_ua ptat_bit_error_pct
   print ctat_zero_ua ctat_lsb_ua ctat_fs_ua ctat_bit_error_pct
   print freq_i0_ua freq_i64_ua freq_i127_ua freq_lsb_ua freq_dnl_lsb freq_inl_lsb
+  print iref_pin_v
 else
   echo dac bench: the sweep gave $&npts points, not 128, so no figure is printed
 end

@@ -1,4 +1,4 @@
-"""Figures of the clock, phases and bracket benches, from their waveform files.
+"""Figures of the clock, phases, bracket and DAC ramp benches, from their waveform files.
 
 Run after a deck as `python3 -m saccade_ring.figures BENCH FOLDER VDD`.
 """
@@ -20,6 +20,10 @@ BRACKET_PERIODS = 5
 # Waits before a read: after the end of the supply ramp, and after a code step
 AFTER_RAMP = 0.3e-6
 AFTER_STEP = 0.1e-6
+
+# Band around the frequency DAC's final current, and the codes of the DAC ramp bench
+DAC_BAND = 0.01
+DAC_CODES = (64, 127)
 
 # F[6] and F[0] tell the bench codes apart: F = 64, 0 and 127 read as 64, 0 and 65
 READS_AS = {64: 64, 0: 0, 127: 65}
@@ -108,6 +112,26 @@ def bracket(folder, vdd, target=192.0):
     return figures
 
 
+def dac_ramp(folder, vdd):
+    """Time from the end of the supply ramp until each DAC's output stays within DAC_BAND of its operating point."""
+    names = [f"i(vm{code})" for code in DAC_CODES]
+    time, waves = measure.read_wrdata(folder / "dac_ramp.data", ["v(vdd)", *names])
+    rest_time, rest = measure.read_wrdata(folder / "dac_ramp_op.data", names)
+    ramp_end = _ramp_end(time, waves["v(vdd)"])
+    figures = {}
+    for code, name in zip(DAC_CODES, names):
+        final = rest[name][0]
+        # The run from the operating point must stay put, or its first value is no final value
+        drift = np.max(np.abs(rest[name] / final - 1)) if final else np.inf
+        if not drift <= DAC_BAND / 10:
+            raise MeasureError(f"F = {code}: the run from the operating point moves by {100 * drift:.3g}% "
+                               f"within {rest_time[-1] * 1e9:.1f} ns")
+        figures[f"final_f{code}_ua"] = 1e6 * final
+        figures[f"settle_f{code}_us"] = 1e6 * measure.settle_time(time, waves[name], final, DAC_BAND, ramp_end)
+    figures["settle_us"] = max(figures[f"settle_f{code}_us"] for code in DAC_CODES)
+    return figures
+
+
 def phases(folder, vdd):
     time, waves = measure.read_wrdata(folder / "phases.data", OUTPUTS)
     figures = measure.phase_figures(time, [waves[name] for name in OUTPUTS], vdd, PERIODS)
@@ -128,7 +152,7 @@ def table(folder, vdd):
     return "\n".join(lines)
 
 
-BENCHES = {"clock": clock, "bracket": bracket, "phases": phases}
+BENCHES = {"clock": clock, "bracket": bracket, "phases": phases, "dac_ramp": dac_ramp}
 
 
 def main(argv):

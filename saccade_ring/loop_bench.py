@@ -28,14 +28,13 @@ class Loop:
     extracted: tuple = ()  # (model, gate, other channel node) of each device above, in the parent's flat extraction
 
 
-# OTA output devices (for iref, the reference's switch), moved off the driven net onto the port that the bench probes
+# OTA output devices, moved off the driven net onto the port that the bench probes
 LOOPS = {
     "ptat": Loop("ptat_core", "vbp", ("xpb", "xnb"), "benches/ptat_loop.sp"),
     "ctat": Loop("ctat_gen", "vbc", ("xpb", "xnb"), "benches/ctat_loop.sp"),
     "replica": Loop("replica_bias", "vctl", ("xmo2", "xmom2"), "benches/replica_loop.sp", parent="ring_core",
                     extracted=(("sky130_fd_pr__pfet_01v8_lvt", "vctl", "xbias_otail"),
                                ("sky130_fd_pr__nfet_01v8", "xbias_omir", "vss"))),
-    "iref": Loop("idac_freq", "iref", ("xmsr",), "benches/iref_loop.sp"),
 }
 
 _NGSPICE_ERROR = re.compile(

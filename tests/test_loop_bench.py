@@ -216,7 +216,7 @@ def test_carry_port_needs_the_split_first():
 
 def product_cells():
     """The cells inlined one after another, as signoff hands them to the bench."""
-    names = ("ptat_core", "ctat_gen", "idac_freq", "replica_bias", "delay_cell", "diff2cmos", "ring_core")
+    names = ("ptat_core", "ctat_gen", "replica_bias", "delay_cell", "diff2cmos", "ring_core")
     text = "\n".join((loop_bench.ROOT / "spice" / f"{name}.spice").read_text() for name in names)
     return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
 
@@ -251,29 +251,6 @@ def test_the_replica_loop_refuses(old, new, message):
     assert old in text
     with pytest.raises(BenchError, match=message):
         open_loop(text.replace(old, new), loop_bench.LOOPS["replica"])
-
-
-def test_the_iref_loop_opens_at_the_reference_switch():
-    lines = open_loop(product_cells(), loop_bench.LOOPS["iref"]).split("\n")
-    assert ".subckt idac_freq vdd vss iref f6 f5 f4 f3 f2 f1 f0 out ota" in lines
-    assert any(line.startswith("xmsr ota vss sd vdd ") for line in lines)
-    assert any(line.startswith("xms z iref ms vss ") for line in lines)
-    assert any(line.startswith("xcp iref vss ") for line in lines)
-    # the sense device and the pin's discharge and charge helpers stay on the pin
-    on_pin = sorted(line.split()[0] for line in lines if line.startswith("xm") and "iref" in line.split())
-    assert on_pin == ["xmchg", "xmdis", "xms"]
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("xmsr iref vss sd", "xmsr sd vss iref", "xmsr in idac_freq has its drain on sd, not iref"),
-    ("xmsr iref vss sd", "xmsref iref vss sd", "0 devices named xmsr"),
-    ("xmdis iref qd", "xmsr iref qd", "2 devices named xmsr"),
-])
-def test_the_iref_loop_refuses(old, new, message):
-    text = product_cells()
-    assert old in text
-    with pytest.raises(BenchError, match=message):
-        open_loop(text.replace(old, new), loop_bench.LOOPS["iref"])
 
 
 # DECK FIGURES
