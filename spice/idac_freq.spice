@@ -1,10 +1,10 @@
 .subckt idac_freq vdd vss iref f6 f5 f4 f3 f2 f1 f0 out
 
 * REFERENCE
-* lvt, so that the pin stays near 0.7 V at slow. xmbase gives the base current, IREF at every
-* code. xmfold and the sink each copy twice, so the ladder takes four times IREF.
+* lvt, so that the pin stays near 0.7 V at slow. xmfold and the sink each copy twice, so the
+* ladder takes four times IREF. xmbase gives the base current less what xmnb adds.
 xmpin iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xmbase out iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xmbase out iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=3 as=2.392 ad=2.392 ps=17.08 pd=17.08
 xmfold fold iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xmfd fold fold vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
 * Wide, because n6 sits near 0.2 V at slow and the sink must stay saturated there
@@ -16,8 +16,12 @@ xmsink n6 fold vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 as=69.6 ad=69.6 ps=480.
 * two terminals moves almost no current. A dump diode beside xmlo would sit below pinch-off
 * at slow while it carries the whole ladder current.
 * The ladder's LSB is twice the output's, so xmout is half of xmlo.
-xmlo lo lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=3 as=34.8 ad=34.8 ps=240.58 pd=240.58
-xmout out lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=3 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xmlo lo lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xmout out lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* xmnb keeps 5 uA in lo at every code. Without it lo idles at zero current at F = 0 and
+* recovers from a step to a low code only by the diode's subthreshold current, which left
+* the output 3.5% high 0.1 us after a step from 64 to 0 at slow.
+xmnb lo fold vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * LADDER
 * Units of nfet_01v8 w=3.4 l=5.8 with their gates at VDD, 40 uA out of n6. The channel charge
@@ -31,7 +35,7 @@ xmout out lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=3 as=17.4 ad=17.4 ps=120
 xmu6 m6 vdd n6 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmo6 lo f6 m6 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmd6 vdd f6_b m6 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xms6 n5 vdd n6 vss sky130_fd_pr__nfet_01v8 w=3.455 l=5.8 as=1.002 ad=1.002 ps=7.49 pd=7.49
+xms6 n5 vdd n6 vss sky130_fd_pr__nfet_01v8 w=3.45 l=5.8 as=1 ad=1 ps=7.48 pd=7.48
 xmip6 f6_b f6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmin6 f6_b f6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -39,7 +43,7 @@ xmin6 f6_b f6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xmu5 m5 vdd n5 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmo5 lo f5 m5 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmd5 vdd f5_b m5 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xms5 n4 vdd n5 vss sky130_fd_pr__nfet_01v8 w=3.53 l=5.8 as=1.024 ad=1.024 ps=7.64 pd=7.64
+xms5 n4 vdd n5 vss sky130_fd_pr__nfet_01v8 w=3.525 l=5.8 as=1.022 ad=1.022 ps=7.63 pd=7.63
 xmip5 f5_b f5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmin5 f5_b f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -47,7 +51,7 @@ xmin5 f5_b f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xmu4 m4 vdd n4 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmo4 lo f4 m4 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmd4 vdd f4_b m4 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xms4 n3 vdd n4 vss sky130_fd_pr__nfet_01v8 w=3.62 l=5.8 as=1.05 ad=1.05 ps=7.82 pd=7.82
+xms4 n3 vdd n4 vss sky130_fd_pr__nfet_01v8 w=3.615 l=5.8 as=1.048 ad=1.048 ps=7.81 pd=7.81
 xmip4 f4_b f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmin4 f4_b f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -55,7 +59,7 @@ xmin4 f4_b f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xmu3 m3 vdd n3 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmo3 lo f3 m3 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmd3 vdd f3_b m3 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xms3 n2 vdd n3 vss sky130_fd_pr__nfet_01v8 w=3.68 l=5.8 as=1.067 ad=1.067 ps=7.94 pd=7.94
+xms3 n2 vdd n3 vss sky130_fd_pr__nfet_01v8 w=3.67 l=5.8 as=1.064 ad=1.064 ps=7.92 pd=7.92
 xmip3 f3_b f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmin3 f3_b f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -63,7 +67,7 @@ xmin3 f3_b f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xmu2 m2 vdd n2 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmo2 lo f2 m2 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmd2 vdd f2_b m2 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xms2 n1 vdd n2 vss sky130_fd_pr__nfet_01v8 w=3.71 l=5.8 as=1.076 ad=1.076 ps=8 pd=8
+xms2 n1 vdd n2 vss sky130_fd_pr__nfet_01v8 w=3.69 l=5.8 as=1.07 ad=1.07 ps=7.96 pd=7.96
 xmip2 f2_b f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmin2 f2_b f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -71,7 +75,7 @@ xmin2 f2_b f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xmu1 m1 vdd n1 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmo1 lo f1 m1 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
 xmd1 vdd f1_b m1 vss sky130_fd_pr__nfet_01v8 w=3.4 l=5.8 as=0.986 ad=0.986 ps=7.38 pd=7.38
-xms1 n0 vdd n1 vss sky130_fd_pr__nfet_01v8 w=3.92 l=5.8 as=1.137 ad=1.137 ps=8.42 pd=8.42
+xms1 n0 vdd n1 vss sky130_fd_pr__nfet_01v8 w=3.7 l=5.8 as=1.073 ad=1.073 ps=7.98 pd=7.98
 xmip1 f1_b f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmin1 f1_b f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
