@@ -4,8 +4,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CONTROL CURRENT
-* 20 uA into ictl with 10 MOhm || 1 pF, as in the ring bench
-ictl vdd ictl 20u
+* 20 uA into ictl with 10 MOhm || 1 pF, as in the ring bench. The highest code current of
+* each corner is set with --at ictl.
+.param ictl = 20u
+ictl vdd ictl {ictl}
 rctl ictl vss 10meg
 cctl ictl vss 1p
 
@@ -56,8 +58,9 @@ let vi = ac2.v(vctl)
 let ii = ac2.i(vloop)
 let loop = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
 let loopmag = mag(loop)
-if loopmag[0] < 10
-  echo "Error: low-frequency loop gain only $&loopmag[0]"
+let low_gain = loopmag[0]
+if low_gain < 10
+  echo "Error: low-frequency loop gain only $&low_gain"
   quit 1
 end
 set wr_singlescale

@@ -24,6 +24,10 @@ AFTER_STEP = 0.1e-6
 # F[6] and F[0] tell the bench codes apart: F = 64, 0 and 127 read as 64, 0 and 65
 READS_AS = {64: 64, 0: 0, 127: 65}
 
+# The latch bench judges the last 25 ns of each 50 ns run, about three periods at the lowest code current at slow
+LATCH_WINDOW = 25e-9
+LATCH_PERIODS = 2
+
 
 def _windows(time, waves, vdd):
     return measure.code_windows(time, {64: waves["v(f6)"], 1: waves["v(f0)"]}, vdd)
@@ -115,6 +119,21 @@ def phases(folder, vdd):
         "freq_mhz": 1e-6 / figures["period_s"]}
 
 
+def latch(folder, vdd):
+    """Whether the core oscillates at the lowest and the highest code current, and its lowest node level at the highest."""
+    figures = {"oscillates": 0}
+    for current in ("low", "high"):
+        time, waves = measure.read_wrdata(folder / f"latch_{current}.data", measure.RING_NODES)
+        nodes = [waves[name] for name in measure.RING_NODES]
+        running = measure.ring_oscillates(time, nodes[:4], nodes[4:], vdd, LATCH_WINDOW)
+        figures["oscillates"] += int(running)
+        figures[f"low_level_{current}_current_v"] = measure.lowest_level(time, nodes, LATCH_WINDOW)
+        if running:
+            figures[f"freq_{current}_current_mhz"] = 1e-6 / measure.period(time, nodes[0] - nodes[4], 0.0, LATCH_PERIODS)
+    figures["low_level_v"] = figures["low_level_high_current_v"]
+    return figures
+
+
 def table(folder, vdd):
     """Frequency, then each output's phase from P0, spacing to the next output and duty cycle."""
     time, waves = measure.read_wrdata(folder / "phases.data", OUTPUTS)
@@ -128,7 +147,7 @@ def table(folder, vdd):
     return "\n".join(lines)
 
 
-BENCHES = {"clock": clock, "bracket": bracket, "phases": phases}
+BENCHES = {"clock": clock, "bracket": bracket, "phases": phases, "latch": latch}
 
 
 def main(argv):

@@ -171,6 +171,18 @@ def split_flat(netlist, parent, devices, net, port=PORT):
     return "\n".join(lines)
 
 
+def deck_defaults(body):
+    """The deck's own .param lines, then the rest of it.
+
+    They go ahead of signoff's header, because ngspice keeps the last value given, so a
+    parameter that a run sets with --at overrides the deck's default.
+    """
+    lines = logical_lines(body)
+    defaults = [line for line in lines if line.lstrip().lower().startswith(".param")]
+    rest = [line for line in lines if not line.lstrip().lower().startswith(".param")]
+    return "".join(line + "\n" for line in defaults), "\n".join(rest)
+
+
 def flat_names(deck):
     """Probes below the parent's instance, x1.x2.n, renamed as the flat extraction names them, x1.x2_n."""
     return re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)", r"\1.\2_\3", deck, flags=re.IGNORECASE)
@@ -286,7 +298,8 @@ def run(name):
     if is_flat(text, loop):
         body = flat_names(body)
     deck = folder / f"{name}_loop.sp"
-    deck.write_text(f'{title}\n.include "{header.resolve()}"\n.include "loop_cells.spice"\n{body}')
+    defaults, body = deck_defaults(body)
+    deck.write_text(f'{title}\n{defaults}.include "{header.resolve()}"\n.include "loop_cells.spice"\n{body}')
 
     # SIMULATION
     data = folder / "loop_gain.txt"

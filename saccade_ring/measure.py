@@ -139,6 +139,59 @@ def cycle_frequencies(time, wave, vdd):
     return edges[1:], 1.0 / np.diff(edges)
 
 
+# RING NODES
+
+RING_NODES = [f"v(xring.{side}{stage})" for side in "ab" for stage in range(1, 5)]
+# A differential below this share of the supply is not counted as a swing, so that a ring
+# at rest with a few millivolts of ripple reads as still.
+SWING_SHARE = 0.05
+
+
+def _window(time, waves, window):
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or window <= 0 or time[-1] - time[0] < window:
+        raise MeasureError(f"the record is shorter than the {window * 1e9:.1f} ns window")
+    inside = time >= time[-1] - window
+    cut = [np.asarray(wave, dtype=float) for wave in waves]
+    if any(wave.shape != time.shape for wave in cut):
+        raise MeasureError("time and a node wave differ in length")
+    if not all(np.all(np.isfinite(wave[inside])) for wave in cut):
+        raise MeasureError("a node wave is not finite")
+    return time[inside], [wave[inside] for wave in cut]
+
+
+def swing_cycles(wave, band):
+    """Whole cycles of a differential wave, counted between excursions beyond +band and -band."""
+    state = 0
+    turns = 0
+    for value in wave:
+        if value > band and state <= 0:
+            turns += state < 0
+            state = 1
+        elif value < -band and state >= 0:
+            turns += state > 0
+            state = -1
+    return turns // 2
+
+
+def ring_oscillates(time, positive, negative, vdd, window, cycles=2):
+    """True where every stage's differential (positive minus negative node) makes cycles whole cycles in the window."""
+    if len(positive) != len(negative) or not positive:
+        raise MeasureError(f"{len(positive)} positive and {len(negative)} negative nodes")
+    _, nodes = _window(time, list(positive) + list(negative), window)
+    stages = len(positive)
+    band = SWING_SHARE * vdd
+    return all(swing_cycles(nodes[k] - nodes[stages + k], band) >= cycles for k in range(stages))
+
+
+def lowest_level(time, waves, window):
+    """Lowest value of any wave over the last window seconds."""
+    if not waves:
+        raise MeasureError("no node waves")
+    _, nodes = _window(time, waves, window)
+    return float(min(wave.min() for wave in nodes))
+
+
 # PHASES AND DUTY
 
 def _lag(edges_from, edges_to, cycle):

@@ -350,3 +350,19 @@ def test_the_extracted_replica_loop_refuses(old, new, message):
 def test_flat_names():
     deck = "let a = v(xring.xbias.vrep)\nlet b = v(xring.vbn)-v(xring.xbias.otail)\n"
     assert loop_bench.flat_names(deck) == "let a = v(xring.xbias_vrep)\nlet b = v(xring.vbn)-v(xring.xbias_otail)\n"
+
+
+# DECK DEFAULTS
+
+def test_deck_defaults_go_ahead_of_the_rest():
+    body = "vdd vdd 0 {vdd}\n.param ictl = 20u\n+ gain=2\nictl vdd ictl {ictl}\n.PARAM other=1\n.control\nop\n.endc"
+    defaults, rest = loop_bench.deck_defaults(body)
+    assert defaults == ".param ictl = 20u  gain=2\n.PARAM other=1\n"
+    assert rest == "vdd vdd 0 {vdd}\nictl vdd ictl {ictl}\n.control\nop\n.endc"
+
+
+def test_deck_without_parameters_keeps_every_line():
+    body = "vdd vdd 0 1.8\n* .param in a comment stays\nr1 a b 1k"
+    defaults, rest = loop_bench.deck_defaults(body)
+    assert defaults == ""
+    assert rest == body

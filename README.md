@@ -70,6 +70,8 @@ parts still open stand in `signoff/pending` with their reasons.
 | conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 349 ps, 21.9 ps, 26.2 ps (slow) | tt, 40 tt samples, all three | open |
 | ring_spacing (project row) | at most 3 deg | 11.97 deg, 18 of 20 outside | core alone, slow and fast, 10 samples each | open |
 | ring_duty_min, ring_duty_max (project rows) | 46%, 54% | 47.63%, 54.03% (one sample at slow) | core alone, slow and fast, 10 samples each | min met, max open |
+| latch_free (project row) | both code currents oscillate | 2 at tt and fast; 1 at slow, where the highest code current latches in 4 of 4 samples | core alone, all three, 4 samples each | open |
+| ring_low_level (project row) | at least 0.45 V | 0.312 / 0.347 (latched) / 0.519 V at worst | core alone at the highest code current, tt / slow / fast, 4 samples each | open |
 | core_phase_spacing | at most 3 deg | 0.058 deg at worst, at 191.9 to 192.1 MHz | extracted core alone, all three | met |
 | node_cap_spread (project row) | at most 0.9% | 0.15% (32.7 fF a ring node) | extracted core | met |
 | node_wire_cap (project row) | at most 20 fF | 32.7 fF a ring node | extracted core | open |
@@ -155,6 +157,11 @@ same bench in the CI run on commit 577c05c where it was different.
 | loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.2 min |
 | ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
 | planted faults | clock at tt, dac at 3 corners twice, node capacitances | | | about 2.5 min |
+
+The latch bench is newer than those runs. Its 12 runs (4 samples at each corner, two 50 ns
+transients each from the operating point) took 2.0 CPU-minutes in one `signoff sim
+signoff/saccade_ring.toml latch --corner tt,slow,fast --samples 4 -j 2`, about 10 s a run,
+with a load average of 1.2 on the machine before the run, so it may read high.
 
 The whole of `.ci/run` on a clean clone of commit 391b925, with an empty HOME and nothing
 else running on the 8-core machine, took 154.0 CPU-minutes (152.8 user and 1.2 system)
