@@ -36,6 +36,11 @@ xload7 p7 vdd 0 output_load
 ikick 0 xdut.xcore.a1 pulse(0 2u {ramp ? 150n : 1n} 100p 100p 1n 1)
 
 .save v(vdd) v(p0) v(f6) v(f0)
+* BIAS HINTS
+* For the references' operating points. Gmin stepping can pass through a false root of
+* res_xhigh_po (an ngspice error in ctat_gen's R2 at fast), so source stepping alone is used.
+.nodeset v(xdut.xptat.e2)=0.7 v(xdut.xptat.q2e)=0.65 v(xdut.vbe)=0.7 v(xdut.xctat.r)=0.7
+.options gminsteps=0
 .options method=gear klu
 .control
 * uic: the ramp starts unpowered. The operating point at VDD = 0 can land on a false

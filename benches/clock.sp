@@ -4,6 +4,8 @@
 
 * Each read starts 0.3 us after the ramp or 0.1 us after a code step and takes 10 periods.
 * ramp=0 with code=N runs the same circuit from its operating point at F = N.
+* Every reference runs 130 ns, because a ring started from its operating point near 126 MHz
+* still reads 0.6% fast over its last 10 periods of a 90 ns run.
 .param t_ramp=200n t_low=570n t_high=780n t_stop=935n
 .param ramp=1 code=64
 
@@ -34,6 +36,11 @@ xload7 p7 vdd 0 output_load
 ikick 0 xdut.xcore.a1 pulse(0 2u {ramp ? 150n : 1n} 100p 100p 1n 1)
 
 .save v(vdd) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(f6) v(f0) i(vdd)
+* BIAS HINTS
+* For the references' operating points. Gmin stepping can pass through a false root of
+* res_xhigh_po (an ngspice error in ctat_gen's R2 at fast), so source stepping alone is used.
+.nodeset v(xdut.xptat.e2)=0.7 v(xdut.xptat.q2e)=0.65 v(xdut.vbe)=0.7 v(xdut.xctat.r)=0.7
+.options gminsteps=0
 .options method=gear klu
 .control
 * uic: the ramp starts unpowered. The operating point at VDD = 0 can land on a false
@@ -48,7 +55,7 @@ destroy all
 alterparam ramp=0
 alterparam code=64
 reset
-tran 10p 90n 0 50p
+tran 10p 130n 0 50p
 wrdata clock_ref64.data v(p0)
 destroy all
 alterparam code=0
