@@ -433,15 +433,58 @@ plan's "under 15 uA". The dummies are off, and their tails could take vbn for 12
 Latch at high current
 ---------------------
 
-The ring has a second DC state at ss, 1.62 V, 0 C and 30 uA (F = 127 with TN = TP = 0). Started
-from its operating point with 10 mV between a1 and b1 (``.ic`` of 0.975 and 0.965 V, scratch copy
-of the ring deck), the core alone holds a1 at 1.59 V, while at 15, 19.8 and 25 uA it oscillates.
-The swing at 30 uA is 1.32 V, so a stage whose inputs both sit at the low level, about 0.3 V, has
-its lvt pair below threshold and both outputs at VDD, and it holds the next stage in turn. The
-bracket bench's F = 127 reference, which starts from the operating point with a 2 uA kick, stays in
-this state in sample 1. This is open. The swing at high current must stay below about VDD minus the
-pair's threshold, or the ring needs a start that leaves this state. The architecture's latch row is
-not built yet.
+At ss, 1.62 V, 0 C the ring has a second DC state at high current. The swing grows with the
+current, and once the ring nodes' low level falls to about 0.30 V a stage whose inputs both sit
+low has its lvt pair below threshold and both outputs at VDD, which holds the next stage in turn.
+The released core oscillated with its low level near 0.37 V and latched near 0.30 V.
+
+The ``latch`` bench runs the core alone from its operating point, with the same small asymmetry
+as the ring bench and no kick, at the lowest code current (F = 0, TN = TP = 0) and the highest
+(F = 127, TN = TP = 31). It prints how many of the two oscillate (``oscillates``) and the lowest
+level of the eight ring nodes over the last 25 ns at the highest current (``low_level_v``). The
+currents were read from a whole-circuit operating point on the extracted core: 10.1 uA at every
+corner, and 42.4, 40.6 and 45.4 uA at tt, slow and fast. Two 50 ns runs per sample cost about
+10 s. With the released core (extracted, 4 samples a corner):
+
+======  ==========  =====================  ====================================
+corner  oscillates  low_level_v (V)        note
+======  ==========  =====================  ====================================
+tt      2           0.312 to 0.328
+slow    1           0.347 to 0.363         latched at the highest current in 4 of 4
+fast    2           0.519 to 0.538
+======  ==========  =====================  ====================================
+
+Both rows, ``latch_free`` (2) and ``ring_low_level`` (at least 0.45 V), are open. The whole
+circuit from its operating point at F = 127, TN = TP = 0 (28.5 uA at slow) latched in 2 of 2
+mismatch samples of the bracket bench, which keeps ``slow_start_bracket`` open.
+
+At slow the ring's low level is already 0.37 V at 20 uA and 0.29 V at 25 uA, the most that the
+trim asks for there. A limit that acts only above the trim's current therefore cannot bring the
+level to 0.45 V at slow. Forcing vctl in a scratch copy of the latch deck showed that 0.45 V at
+slow needs the tails at 25 uA or less with vctl at 0.1 V or below.
+
+Two limits were designed and not released:
+
+- **Current knee on ictl.** A copy of 3/10 of the ICTL current into a triode nfet (0.42/5.4, gate
+  at VDD) turned on a shunt (8/1) that took the excess off ictl above the knee, with a 5 x 5 MOS
+  capacitor for the limit loop's pole. It removed the latch at every corner (low level 0.49 to
+  0.53 V at tt, 0.28 to 0.33 V at slow, extracted core) and kept the replica loop at 74 deg or
+  more. But its knee fell from 25.9 uA at 0 C to 18.1 uA at 100 C at slow, because the triode
+  resistance rises and the shunt's threshold falls with temperature, so it cut the operating
+  current at 80 C and the ring read -1252 ppm/K at fixed current against -215 ppm/K. A knee from
+  a reference that rises with temperature would be needed.
+- **Floor on the replica's target.** A floor level from the difference of two lvt nfet VGS at one
+  current and different densities (about 0.18 V), and a second pfet_01v8_lvt pair (48/0.5) that
+  pulled vctl below vrep when vrep fell under it, with a current cap where vctl ran out of room.
+  On the schematic it removed the latch at every corner (low level 0.43 to 0.46 V at tt, 0.25 to
+  0.28 V at slow) and kept the coefficient negative, but at slow it acted at the operating current
+  already (the ring 5.3% faster at 20 C), one bracket sample stopped on an ngspice error in
+  ``res_xhigh_po`` during the F = 127 operating point, and the replica loop bench refuses a point
+  whose vctl and vrep differ by more than 50 mV, so the loop with the floor on has no margin
+  figure. A floor quiet at the operating current would need a much sharper knee.
+
+The fix that remains is in the delay cell at slow, a lower latch boundary or a smaller swing at
+high current, which the temperature plan constrains (Ring core, Frequency and temperature).
 
 Layout
 ------
