@@ -67,6 +67,7 @@ parts still open stand in `signoff/pending` with their reasons.
 | freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.231 LSB | tt, 40 samples | met |
 | iref_pin_headroom (project row) | at least 0.4 V | not run in CI yet | all three | |
 | freq_dac_settle (project row) | at most 0.2 us | not run in CI yet | all three | |
+| freq_dac_supply (project row) | at most 1.0 %/V | not run in CI yet; 2.52 / 9.71 / 2.37 %/V with `signoff sim` on the schematic | all three | open |
 | ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.09% at worst | all three | met |
 | conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 349 ps, 21.9 ps, 26.2 ps (slow) | tt, 40 tt samples, all three | open |
 | ring_spacing (project row) | at most 3 deg | 11.97 deg, 18 of 20 outside | core alone, slow and fast, 10 samples each | open |
@@ -157,6 +158,7 @@ same bench in the CI run on commit 577c05c where it was different.
 | noise | 3 corners | two 55 ns ring-core transients, .ac and two .noise of one cell | 9 s (7 s) | 0.4 min (0.3) |
 | loops, startup | 3 corners each | .ac, 40 us of bias | 1 to 4 s | 0.2 min |
 | dac_ramp | 3 corners | two DACs alone, 1 us from a ramp, then 10 ns from the operating point | not measured on an idle machine | |
+| dac_supply | 3 corners | nine DACs alone, one operating point | not measured on an idle machine | |
 | ring_core configuration | DRC, LVS, extraction, ring at 3 corners | | | about 1 min |
 | planted faults | clock at tt, dac at 3 corners twice, node capacitances | | | about 2.5 min |
 
