@@ -67,7 +67,7 @@ parts still open stand in `signoff/pending` with their reasons.
 | freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.231 LSB | tt, 40 samples | met |
 | iref_pin_headroom (project row) | at least 0.4 V | not run in CI yet | all three | |
 | freq_dac_settle (project row) | at most 0.2 us | not run in CI yet | all three | |
-| freq_dac_supply (project row) | at most 1.0 %/V | not run in CI yet; 2.52 / 9.71 / 2.37 %/V with `signoff sim` on the schematic | all three | open |
+| freq_dac_supply (project row) | at most 1.0 %/V | not run in CI yet; 19.41 / 26.08 / 15.92 %/V with `signoff sim` on the schematic | all three | open |
 | ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.09% at worst | all three | met |
 | conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 349 ps, 21.9 ps, 26.2 ps (slow) | tt, 40 tt samples, all three | open |
 | ring_spacing (project row) | at most 3 deg | 11.97 deg, 18 of 20 outside | core alone, slow and fast, 10 samples each | open |
