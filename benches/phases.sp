@@ -28,6 +28,7 @@ xload7 p7 vdd 0 output_load
 
 * res_xhigh_po has false operating points at kilovolts; start the bias near its true one
 .nodeset v(xdut.xptat.e2)=0.7 v(xdut.xptat.q2e)=0.65 v(xdut.vbe)=0.7 v(xdut.xctat.r)=0.7
+.options rshunt=1e12
 
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
 .options method=gear klu

@@ -25,9 +25,10 @@ STOP = "80n"
 PINS = [f"f{k}" for k in range(7)] + [f"tn{k}" for k in range(5)] + [f"tp{k}" for k in range(5)]
 RING_START = ".ic v(xdut.xcore.a1)=1.5 v(xdut.xcore.b1)=1.0"
 # res_xhigh_po has false operating points at kilovolts, which gmin stepping lands on and
-# nodesets do not always move. Source stepping alone rises from zero and cannot pass through them.
+# nodesets do not always move. Source stepping rises from zero, and 1 TOhm from every node to
+# ground (rshunt) kept it off them in the clock bench where it alone did not.
 BIAS_HINTS = ".nodeset v(xdut.xptat.e2)=0.7 v(xdut.xptat.q2e)=0.65 v(xdut.vbe)=0.7 v(xdut.xctat.r)=0.7"
-OPERATING_POINT = ".options gminsteps=0"
+OPERATING_POINT = ".options gminsteps=0 rshunt=1e12"
 
 
 def deck(header, netlist):

@@ -1,27 +1,42 @@
 .subckt idac_freq vdd vss iref f6 f5 f4 f3 f2 f1 f0 out
 
 * REFERENCE
-* lvt, so that the pin stays near 0.7 V at slow. xmfold and the sink each copy twice, so the
-* ladder takes four times IREF. xmbase gives the base current less what xmnb adds.
-xmpin iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xmbase out iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=3 as=2.392 ad=2.392 ps=17.08 pd=17.08
-xmfold fold iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xmfd fold fold vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
-* Wide, because n6 sits near 0.2 V at slow and the sink must stay saturated there
-xmsink n6 fold vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 as=69.6 ad=69.6 ps=480.58 pd=480.58
+* The pin diode and its copies are pfet_01v8 and their cascodes lvt, all gated from the pin.
+* The lower Vt of the cascodes leaves each copy about 0.35 V of VSD that does not follow
+* VDD. With lvt copies the same cascodes left them at the edge of triode.
+* xmbase gives the base current less what xmnb adds. xmfold is 4% over twice the pin diode,
+* so the ladder keeps about 42 uA at fast, where its split error grows at lower overdrive.
+xmpin iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmbase xb iref vdd vdd sky130_fd_pr__pfet_01v8 w=11.7 l=1 as=3.393 ad=3.393 ps=23.98 pd=23.98
+xmbc out iref xb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmfold xf iref vdd vdd sky130_fd_pr__pfet_01v8 w=33.3 l=1 as=9.657 ad=9.657 ps=67.18 pd=67.18
+xmfc fold iref xf vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
+
+* FOLD AND SINK
+* Each NMOS copy is a pair with one gate, nfet_01v8 below and nfet_01v8_lvt above. The lvt
+* device holds the lower drain near 0.1 V in the diode and in every copy alike, because
+* n6 follows VDD and sits only about 0.2 V above VSS at slow and 1.62 V.
+xmfd nfd fold vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xmfdc fold fold nfd vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+xmsink ns fold vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 as=69.6 ad=69.6 ps=480.58 pd=480.58
+xmsc n6 fold ns vss sky130_fd_pr__nfet_01v8_lvt w=240 l=1 as=69.6 ad=69.6 ps=480.58 pd=480.58
 
 * TERMINALS
 * The dump is VDD and the output terminal sits one lvt VSG below it, above the ladder's
 * pinch-off at every corner. Every switch is then saturated, so the difference between the
 * two terminals moves almost no current. A dump diode beside xmlo would sit below pinch-off
 * at slow while it carries the whole ladder current.
-* The ladder's LSB is twice the output's, so xmout is half of xmlo.
+* The ladder's LSB is twice the output's, so xmout is about half of xmlo.
 xmlo lo lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
-xmout out lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xmout xo lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30.5 l=1.5 as=8.845 ad=8.845 ps=61.58 pd=61.58
+* Gated from the pin like the other PMOS cascodes. xmout's VSD then changes with the code but
+* not with VDD.
+xmoc out iref xo vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * xmnb keeps 5 uA in lo at every code. Without it lo idles at zero current at F = 0 and
 * recovers from a step to a low code only by the diode's subthreshold current, which left
 * the output 3.5% high 0.1 us after a step from 64 to 0 at slow.
-xmnb lo fold vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xmnb nnb fold vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xmnbc lo fold nnb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 
 * LADDER
 * Units of nfet_01v8 w=3.4 l=5.8 with their gates at VDD, 40 uA out of n6. The channel charge
