@@ -153,17 +153,22 @@ MOST-only current division technique", Bult and Geelen, IEEE JSSC, 1992) with ev
 VDD, so no bias line in the block moves with the supply and nothing is held during a ramp. The
 transfer is I_out = IREF (1 + F/64), as in the released PMOS array.
 
-- An lvt PMOS diode (``xmpin``) carries the 10 uA that the reference sinks out of IREF.
+- A pfet_01v8 diode (``xmpin``) carries the 10 uA that the reference sinks out of IREF.
   ``xmbase`` copies the base current into ``out``.
-- ``xmfold`` copies twice IREF into an NMOS diode and ``xmsink`` doubles it again, so 40 uA leave
-  the ladder's input node ``n6``. The reference leaves through the pin, so a sink at the ladder
-  needs a PMOS and an NMOS copy, not one mirror.
+- ``xmfold`` copies twice IREF into an NMOS diode and ``xmsink`` doubles it again, so about
+  40 uA leave the ladder's input node ``n6``. The reference leaves through the pin, so a sink at
+  the ladder needs a PMOS and an NMOS copy, not one mirror.
 - Each bit is one unit and a switch pair whose on gate sits at VDD like the ladder's. The out
   switches drain into ``lo``, the dump switches into VDD, and a two-unit termination runs from
   ``n0`` to VDD.
-- An lvt diode at ``lo`` takes the out current and ``xmout`` (half its size, because the ladder's
-  LSB is twice the output's) mirrors it once into ``out``. ``xmnb`` keeps 5 uA in ``lo`` at every
-  code, and ``xmbase`` is smaller by the 2.5 uA that this adds.
+- An lvt diode at ``lo`` takes the out current and ``xmout`` (about half its size, because the
+  ladder's LSB is twice the output's) mirrors it once into ``out``. ``xmnb`` keeps 5 uA in ``lo``
+  at every code, and ``xmbase`` is smaller by the 2.5 uA that this adds.
+- Every copy is cascoded so that its drain does not follow VDD. The PMOS copies carry
+  pfet_01v8_lvt cascodes gated from the pin (``xmbc``, ``xmfc``, ``xmoc``); the lower Vt of the
+  cascode leaves each pfet_01v8 copy about 0.35 V of VSD. The NMOS diode, the sink and ``xmnb``
+  are each an nfet_01v8 under an nfet_01v8_lvt on one gate, which holds the lower drain near
+  0.1 V in the diode and the copies alike, because ``n6`` sits only about 0.2 V above VSS at slow.
 
 The switches are saturated at every corner, because ``lo`` sits one lvt VSG below VDD and the
 dump is VDD itself, both above the ladder's pinch-off. The voltage between the two terminals,
@@ -172,109 +177,123 @@ which changes with the code, then moves almost no current. In triode the ladder 
 therefore do not hold the terminals at equal voltage as the architecture asks. With saturated
 switches the kit's model gives each leg 1.0 to 1.9% more than the ladder below its node, more at
 higher temperature, so the series units (``xms6`` to ``xms1``, w=3.45 to 3.7) are widened to
-cancel it midway between slow and fast. The residual carries are about -0.24 LSB at slow and
-+0.19 LSB at fast.
+cancel it midway between slow and fast.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 55
+   :widths: 22 28 50
 
    * - device
      - size
      - reason
    * - ``xmpin``
-     - pfet_01v8_lvt 12/3
-     - pin at 0.725 V at slow (a pfet_01v8 diode gives about 0.42 V), little gate on the pin
-   * - ``xmfd``, ``xmsink``
-     - nfet_01v8 120/1, 240/1
-     - ``n6`` near 0.2 V at slow, sink still saturated
+     - pfet_01v8 16/1
+     - pfet_01v8, so that lvt cascodes on its gate leave the copies saturated; wide, because the
+       pin sits at 0.438 V at slow against its 0.4 V floor
+   * - ``xmbase``, ``xmfold``
+     - pfet_01v8 11.7/1, 33.3/1
+     - base current less what ``xmnb`` adds; 4% over twice the pin, which keeps the ladder near
+       42 uA at fast, where its split error grows
+   * - cascodes ``xmbc``, ``xmfc``, ``xmoc``
+     - pfet_01v8_lvt 16/0.5, 32/0.5, 40/0.5
+     - wide and short for a low VSG, which sets the copies' VSD
+   * - ``xmfd``, ``xmsink``, ``xmnb`` and their lvt tops
+     - nfet_01v8 120/1, 240/1, 30/1, tops of equal size
+     - equal lower drains (about 0.1 V) in the diode and the copies
    * - ladder units
      - nfet_01v8 3.4/5.8
-     - 0.73 V of overdrive at slow at 40 uA, area from the DNL, length from draining the channel charge after a ramp
+     - area from the DNL, length from draining the channel charge after a ramp
    * - ``xmlo``, ``xmout``
-     - pfet_01v8_lvt 60/1.5, 30/1.5
+     - pfet_01v8_lvt 60/1.5, 30.5/1.5
      - low VSG keeps ``lo`` above pinch-off at slow, short for a fast ``lo``
-   * - ``xmnb``
-     - nfet_01v8 30/1
-     - 5 uA standing in ``lo``
 
-Figures of the schematic DAC (it has no layout), from ``signoff sim
-signoff/saccade_ring.toml dac --corner CORNER --samples 40 -j 2`` and ``dac_ramp --corner
-CORNER`` on commit 6e31666. The supply current is an operating point of the block alone at
-F = 64 in a scratch deck, counting the 10 uA out of IREF and the output current.
+Figures of the schematic DAC (it has no layout), from ``signoff sim signoff/saccade_ring.toml
+dac --corner CORNER --samples 40 -j 2``, ``dac_ramp`` and ``dac_supply`` with the netlist of
+commit 3dc1f77 (runs before that commit, which added comments only). ``dac_supply`` spans
+the corner's own vdd less and plus 0.18 V, so slow is judged over 1.44 to 1.80 V; over 1.62 to
+1.98 V the worst code moves 2.52, 2.92 and 3.95 %/V at tt, slow and fast (scratch decks of
+three DACs on one swept supply).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 32 17 17 17 17
 
    * - figure
      - tt
      - slow
      - fast
-     - released tt / slow / fast
+     - uncascoded ladder, tt / slow / fast
    * - I_out at F = 0 / 64 / 127 (uA)
-     - 10.10 / 20.27 / 30.16
-     - 9.69 / 19.17 / 28.48
-     - 10.54 / 21.36 / 31.75
-     - 10.08 / 20.16 / 30.09 at tt
+     - 9.96 / 19.96 / 29.77
+     - 9.75 / 19.38 / 28.93
+     - 10.23 / 20.67 / 30.79
+     - 20.27 / 19.17 / 21.36 at F = 64
    * - freq_dnl_lsb, 3-sigma of 40
-     - 0.267
-     - 0.432
-     - 0.395
-     - 0.231 / 0.245 / 0.206
+     - 0.248
+     - 0.412
+     - 0.411
+     - 0.267 / 0.432 / 0.395
    * - freq_inl_lsb, nominal
-     - 0.41
-     - 0.55
-     - 0.77
-     - 0.002 to 0.006
+     - 0.145
+     - 0.689
+     - 0.523
+     - 0.414 / 0.554 / 0.774
    * - iref_pin_v (V)
-     - 1.010
-     - 0.725
-     - 1.352
-     - 
+     - 0.670
+     - 0.438
+     - 0.971
+     - 1.010 / 0.725 / 1.352
    * - dac_ramp settle_us (1% band)
-     - 0.123
-     - 0.113
-     - 0.146
-     - 
-   * - supply current at F = 64 (uA)
-     - 96.3
-     - 93.2
-     - 99.2
-     - 
+     - 0.074
+     - 0.108
+     - 0.096
+     - 0.123 / 0.113 / 0.146
+   * - dac_supply (%/V, worst code)
+     - 2.52
+     - 9.71
+     - 2.37
+     - 19.41 / 26.08 / 15.92
 
-The output at F = 64 and 127 ends the ramp 1.4 (slow) to 1.8 (fast) times its final value,
-because the pin and ``lo`` lag the supply, and falls into the 1% band without undershoot. After a
-step from F = 64 to 0 at slow the output is 0.0001% off at 0.1 us (scratch deck of the block).
-There is no loop at the IREF pin, so the ``iref_loop`` bench and its row went.
+With the drains of ``xmsink``, ``xmout``, ``xmnb``, ``xmfold`` and ``xmbase`` held one at a time
+in scratch decks, the uncascoded ladder's 18.0 %/V at F = 64 and tt split into 6.6, 6.2, 1.6,
+1.5 and 0.9 %/V; the ladder itself moves less than 0.1 %/V. About 1 %/V of what is left in the
+cascoded DAC is the bench reference's 10 MOhm, because the pin sits one VSG below VDD. The
+sigma of I_out at F = 64 over 40 tt samples rose from 0.347 to 0.576 uA with the smaller pin
+mirrors. There is no loop at the IREF pin, so the ``iref_loop`` bench and its row went.
 
 Design failures, each with its cause and fix:
 
 - **Released PMOS array starved after the ramp.** Its 255 unit gates made a 43 pF line that rode
   up with VDD, and the line driver's ramp hold and the falling line starved the output for 110 ns
-  (tt) to 260 ns (slow); three hold designs each failed at one corner (commit 2dedba5 and earlier,
-  see git history). Fixed by the ladder, whose gates sit at VDD.
-- **Dump diode beside ``lo``.** At slow it sat at 0.85 V with the whole ladder current, below
-  pinch-off, and gave 0.43 LSB of DNL at the first step. The dump now goes to VDD.
-- **Terminal diodes too small (w=8 l=2, units 4/12).** At F = 0 ``lo`` rose to 1.76 V against
-  1.02 V on the dump, so bit 0 weighed twice its share (1.35 LSB at tt). Wider diodes fixed it.
-- **Long units (2.5/20).** DNL sigma 0.012 LSB, but the LSB end drained its channel charge only by
-  subthreshold current and F = 127 was still 3.3% low 1 us after the ramp. Shorter units fixed it.
-- **Small units at 10 or 20 uA (0.7/4.8, 1.7/5.8).** 3-sigma DNL of 0.78 LSB at tt, and 0.494 LSB
-  at slow. Doubling width and current together halves the mismatch at the same drain time.
-- **Two unit sizes.** The carry at the size boundary moved by +0.72 LSB at slow and -0.64 LSB at
-  fast, so every unit has one size.
-- **No standing current in ``lo``.** The output was 3.5% high 0.1 us after a step from F = 64 to 0
-  at slow, because ``lo`` idled at zero current. ``xmnb`` fixed it.
+  (tt) to 260 ns (slow); three hold designs each failed at one corner (commit 2dedba5 and
+  earlier). Fixed by the ladder, whose gates sit at VDD.
+- **Uncascoded mirrors.** The first ladder (commit 6e31666) moved 16 to 26 %/V with the supply,
+  and the trim bench at tt read 185.5 MHz at 1.62 V and 199.1 MHz at 1.98 V at the trimmed codes
+  (against 191.6 MHz at 1.8 V), which breaks the full-range trim. Longer mirrors alone only
+  reached 12 %/V. The cascodes fixed most of it.
+- **Cascodes on the wrong level.** lvt copies under lvt cascodes from the pin sat at the edge of
+  triode (3.6 to 4.0 %/V). Cascode gates on a level shift of ``lo`` closed a loop through
+  ``fold`` with a second operating point at zero current (0.28 uA at fast, F = 0).
+- **Dump diode beside ``lo``.** At slow it sat below pinch-off with the whole ladder current and
+  gave 0.43 LSB of DNL at the first step. The dump now goes to VDD.
+- **Terminal diodes too small.** At F = 0 ``lo`` rose to 1.76 V against 1.02 V on the dump, so
+  bit 0 weighed twice its share (1.35 LSB at tt). Wider diodes fixed it.
+- **Long units (2.5/20).** The LSB end drained its channel charge only by subthreshold current,
+  and F = 127 was still 3.3% low 1 us after the ramp. Shorter units fixed it.
+- **Small units or two unit sizes.** 0.7/4.8 units gave 0.78 LSB of 3-sigma DNL, and a size
+  boundary moved its carry by +0.72 LSB at slow and -0.64 LSB at fast.
+- **No standing current in ``lo``.** The output was 3.5% high 0.1 us after a step from F = 64 to
+  0 at slow, because ``lo`` idled at zero current. ``xmnb`` fixed it.
 
 Open points:
 
-- The transfer moves by -4.4% (slow, F = 127) to +6.5% (fast) against the released one, because
-  the lvt mirrors see other drain voltages than their diodes. The trim and the model fit their own
-  currents.
-- The INL is 0.4 to 0.8 LSB against 0.01 LSB released, mostly the output mirror's gain change
-  between low and high codes.
-- The DNL's 3-sigma at slow is 0.432 LSB against 0.45.
+- ``freq_dac_supply`` (at most 1.0 %/V) is missed: 2.5 to 9.7 %/V.
+- The pin has 38 mV of margin at slow, and the DNL's 3-sigma is 0.41 LSB at slow and fast
+  against 0.45.
+- The new nodes made the whole circuit's operating point harder to reach: source stepping in
+  the clock bench at tt passed through a false root of ``res_xhigh_po`` until the benches got
+  hints for the DAC's nodes and 1 TOhm from every node to ground (Start-up and settling after
+  the ramp).
 
 Ring core
 ---------

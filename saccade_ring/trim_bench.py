@@ -18,10 +18,11 @@ TRIM_VDD = 1.8
 SWEEP_TEMPS = (0, 20, 40, 60, 80, 100)
 SWEEP_VDDS = (1.62, 1.8, 1.98)
 # From its operating point the ring's period settles within 0.005% by 45 ns at every corner,
-# so five periods after that give the frequency and the run stops at 80 ns.
+# so five periods after that give the frequency. The run stops at 90 ns, which holds five
+# periods down to 111 MHz; the trim's F = 32 probe reads near 134 MHz at slow.
 PERIODS = 5
 EARLIEST = 45e-9
-STOP = "80n"
+STOP = "90n"
 PINS = [f"f{k}" for k in range(7)] + [f"tn{k}" for k in range(5)] + [f"tp{k}" for k in range(5)]
 RING_START = ".ic v(xdut.xcore.a1)=1.5 v(xdut.xcore.b1)=1.0"
 # res_xhigh_po has false operating points at kilovolts, which gmin stepping lands on and
