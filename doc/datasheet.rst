@@ -8,8 +8,9 @@ current, the sum of a 7-bit frequency DAC fed from an outside 10 uA reference an
 5-bit DACs that weight a PTAT and a CTAT current. A two-point trim at 20 and 80 C sets the
 three codes, so that the weighted currents cancel the ring's own temperature coefficient.
 
-This first issue holds the figures of the CI run on commit 577c05c. Rows still open are
-marked open and stand among the caveats.
+This issue holds the figures of the CI run on commit 9f08580, with the ladder frequency DAC.
+The plots and the code-step table come from the CI run on commit 577c05c, with the released
+PMOS-array DAC. Rows still open are marked open and stand among the caveats.
 
 Features
 --------
@@ -49,8 +50,8 @@ Pin        Direction Description
 ========== ========= =====================================================================
 VDD, VSS   supply    one domain, 1.62 to 1.98 V
 IREF       input     10 uA reference, sunk by the outside source. The pin must stay at
-                     least 0.4 V above VSS. It sits at 0.82 V at tt (0.71 V at slow,
-                     0.91 V at fast)
+                     least 0.4 V above VSS. It sits at 0.67 V at tt (0.44 V at slow,
+                     0.97 V at fast)
 F[6:0]     input     frequency code, binary, F = 64 at the centre
 TN[4:0]    input     weight of the PTAT current, which corrects a negative temperature
                      coefficient
@@ -82,12 +83,13 @@ Electrical characteristics
 Typ is the tt figure and min or max the worst over the corners or samples named. The
 runs are:
 
-* CI: ``make test`` on a clean clone of commit 577c05c; the CI run on commit cca0922 gave
-  the same transistor figures, and the model's rows and its phase part come from it. Every whole-circuit figure comes
+* CI: ``make test`` on a clean clone of commit 9f08580, the model's rows and its phase part
+  included. Every whole-circuit figure comes
   from the drawn core, extracted with its capacitance, beside the schematics of the bias
   and the DACs (extracted core). The converter bench runs one schematic converter.
-* trim-mismatch: ``make trim-mismatch`` on commit e5bc13a (the same circuit), ten
-  fixed-seed tt samples, each trimmed on its own. It is recorded outside CI.
+* trim-mismatch: ``make trim-mismatch`` on commit e5bc13a (the released PMOS-array DAC), ten
+  fixed-seed tt samples, each trimmed on its own. It is recorded outside CI and has not been
+  run again with the ladder DAC.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +107,7 @@ runs are:
    * - Frequency, untrimmed
      - F = 64, TN = TP = 0, tt
      - 
-     - 199.05
+     - 197.70
      - 
      - MHz
      - 182.4 to 201.6
@@ -114,7 +116,7 @@ runs are:
    * - Frequency at F = 0
      - TN = TP = 0, tt
      - 
-     - 126.40
+     - 125.33
      - 
      - MHz
      - at most 144
@@ -123,7 +125,7 @@ runs are:
    * - Frequency at F = 127
      - TN = TP = 0, tt
      - 
-     - 256.06
+     - 254.36
      - 
      - MHz
      - at least 240
@@ -132,8 +134,8 @@ runs are:
    * - Trimmed error, 1.8 V
      - 0 to 100 C, each corner trimmed on its own
      - 
-     - 0.26
-     - 0.30
+     - 0.24
+     - 0.38
      - %
      - at most 1.0
      - CI, extracted core
@@ -141,26 +143,26 @@ runs are:
    * - Trimmed error, full range
      - 1.62 to 1.98 V, 0 to 100 C
      - 
-     - 1.97
-     - 1.97
+     - 2.08
+     - 2.11
      - %
      - at most 2.5
      - CI, extracted core
      - met
    * - Trimmed error on mismatch samples
-     - 10 tt samples, 1.8 V / full range
+     - 10 tt samples, 1.8 V / full range, released frequency DAC
      - 
      - 
      - 0.58 / 2.26
      - %
      - 1.0 / 2.5
      - trim-mismatch, extracted core
-     - met
+     - not run again
    * - Adjacent-phase spacing error
      - 40 tt samples, from 45 deg
      - 
      - 
-     - 9.66
+     - 9.12
      - deg
      - at most 3
      - CI, extracted core
@@ -169,25 +171,25 @@ runs are:
      - every output, 40 tt samples
      - 47.87
      - 
-     - 53.72
+     - 54.20
      - %
      - 46 to 54
      - CI, extracted core
-     - met
+     - open (max)
    * - Adjacent-phase spacing sigma
-     - kit threshold mismatch, tt / slow / fast
+     - kit threshold mismatch, tt / fast
      - 2.79
      - 3.14
-     - 4.23
+     - 
      - deg
      - 
      - CI, model (moves from the extracted core)
      - 
    * - Duty-cycle sigma
-     - kit threshold mismatch, tt / slow / fast
+     - kit threshold mismatch, tt / fast
      - 0.99
      - 0.99
-     - 1.18
+     - 1.00
      - %
      - 
      - CI, model (moves from the extracted core)
@@ -200,20 +202,20 @@ runs are:
      - 
      - 8 at every corner
      - CI, extracted core
-     - open at slow
+     - met
    * - Start-up and bracket
-     - slow, 40 samples, F = 0 and 127
+     - slow, 40 samples, F = 0 after a ramp and F = 127
      - 
      - 
      - 
      - 
      - 38 of 40
      - CI, extracted core
-     - open, no figure
+     - open, 20 of 40
    * - Power
      - F = 64, tt, outputs loaded
      - 
-     - 1.84
+     - 1.81
      - 
      - mW
      - at most 2.2
@@ -228,9 +230,45 @@ runs are:
      - at most 20
      - CI, schematic
      - met
+   * - Start-up, untrimmed
+     - 0.2 us ramp to 0.2% of final frequency, F = 64, TN = TP = 0
+     - 
+     - 0.110
+     - 0.121
+     - us
+     - at most 0.5
+     - CI, extracted core
+     - met
+   * - Start-up, trimmed
+     - PTAT / CTAT DAC outputs at full scale to 0.3%, 1 us ramp
+     - 
+     - 4.21 / 2.11
+     - 5.35 / 2.77
+     - us
+     - 
+     - CI, schematic
+     - 
+   * - Frequency DAC settling
+     - output to 1% after a 0.2 us ramp, F = 64 and 127
+     - 
+     - 0.074
+     - 0.108
+     - us
+     - at most 0.2
+     - CI, schematic
+     - met
+   * - Frequency DAC supply sensitivity
+     - worst of F = 0, 64, 127, corner VDD +/- 0.18 V
+     - 
+     - 2.52
+     - 9.71
+     - %/V
+     - at most 1.0
+     - CI, schematic
+     - open
    * - Loop phase margin
-     - PTAT / CTAT / replica / reference loop
-     - 88.7 / 62.7 / 76.9 / 63.1
+     - PTAT / CTAT / replica
+     - 88.7 / 62.7 / 76.9
      - 
      - 
      - deg
@@ -240,7 +278,7 @@ runs are:
    * - Frequency DAC DNL
      - 3 sigma, 40 tt samples
      - 
-     - 0.231
+     - 0.248
      - 
      - LSB
      - at most 0.45
@@ -292,14 +330,14 @@ runs are:
      - CI, extracted
      - met
    * - Model against transistors
-     - trimmed frequency, 0 to 100 C, 1.8 V
+     - trimmed frequency, 0 to 100 C, 1.8 V, tt / fast
      - 
-     - 0.041
-     - 0.041
+     - 0.079
+     - 0.165
      - %
      - at most 0.5
      - CI, model
-     - met
+     - open, no figure at slow
    * - Phase noise at 1 MHz (stretch)
      - upper estimate from .noise
      - 
@@ -328,7 +366,7 @@ current (-150, -215 and -68 ppm/K at tt, slow and fast), so TN does the main cor
 and TP covers a part whose slope comes out positive.
 
 =========== ======= ======== =============================================================
-Code        Range   Centre   Step near 192 MHz (model of the CI run)
+Code        Range   Centre   Step near 192 MHz (model, CI on 577c05c)
 =========== ======= ======== =============================================================
 F[6:0]      0..127  64       0.58%, 0.60% and 0.56% of frequency at tt, slow and fast
 TN[4:0]     0..31   0        +21.7, +18.6 and +26.6 ppm/K of slope
@@ -346,19 +384,19 @@ The trim (``saccade_ring/trim.py``) uses only frequencies measured at 20 and 80 
 4. The fitted codes are measured once at 20 and 80 C, and the temperature code and F are
    corrected from the residual slope and offset.
 
-On a tester the measurements come from a frequency counter. In the CI run the untrimmed
-slope was -155, -224 and -37 ppm/K at tt, slow and fast, and the trim chose F = 48, 47
-and 51 with TN = 7, 12 and 1 and TP = 0.
+On a tester the measurements come from a frequency counter. In the CI run on commit 9f08580 the
+untrimmed slope at the first F was -16, -73 and +96 ppm/K at tt, slow and fast, and the trim
+chose F = 57, 58 and 46 with TN = 1, 5 and 0 and TP = 0, 0 and 4.
 
 .. figure:: f_temperature.png
 
-   Frequency against temperature before trim (model of the CI run) and after trim at
-   1.62, 1.8 and 1.98 V (trim bench of the CI run, extracted core), from ``make plots``.
+   Frequency against temperature before trim (model of the CI run on commit 577c05c) and
+   after trim at 1.62, 1.8 and 1.98 V (trim bench of that run, extracted core), from ``make plots``.
 
 .. figure:: f_code.png
 
-   Frequency against F with TN = TP = 0 at 27 C, from the model of the CI run
-   (``make model-records`` and ``make plots``).
+   Frequency against F with TN = TP = 0 at 27 C, from the model of the CI run on commit
+   577c05c (``make model-records`` and ``make plots``).
 
 Phases and duty cycle
 ---------------------
@@ -383,33 +421,34 @@ of it from their first-inverter NMOS (43 to 69%) and their input XMPA (18 to 22%
 
 .. figure:: phases.png
 
-   Spacing error and duty-cycle range of each sample over the mismatch set (CI run,
-   extracted core), from ``make plots``.
+   Spacing error and duty-cycle range of each sample over the mismatch set (CI run on
+   commit 577c05c, extracted core), from ``make plots``.
 
 Start-up and settling
 ---------------------
 
-The bias cores start on their own from a supply ramp. The frequency is planned to settle
-within 0.2% of its final value 0.3 us after the end of a 0.2 us supply ramp and 0.1 us
-after a code step. The clock bench reads each code at those times and refuses a read
-that differs by more than 0.2% from the same code started from its operating point. At
-tt and fast the reads after the ramp at F = 64 and after each code step agreed within
-0.03%. At slow the read at F = 64 was 23.0% low (149.47 against 194.09 MHz), because the
-reference line of the frequency DAC is still settling after the ramp, and at tt a read
-at the F = 0 current 0.3 us after a ramp is 0.59% low. A count on a tester should start
-no earlier than 0.1 us after a code change. How long the slow corner takes after a ramp
-has not been measured.
+The bias cores start on their own from a supply ramp, and the frequency DAC, whose ladder
+gates sit at VDD, reaches 1% of its final current 0.07 to 0.11 us after the ramp. With
+TN = TP = 0 the whole circuit is within 0.2% of its final frequency 0.110, 0.117 and
+0.121 us after the end of a 0.2 us ramp at tt, slow and fast, and within 0.1 us of a code
+step (CI run). A trimmed part starts more slowly, because the PTAT and CTAT currents follow
+their bias loops: at full scale they reach 0.3% of their final values 4.2 and 2.1 us (tt)
+and 5.3 and 2.8 us (slow) after VDD reaches 90% of a 1 us ramp. A count on a tester should
+start no earlier than 0.1 us after a code change and, for a trimmed part, about 6 us after
+power-up.
 
-At ss, 1.62 V and 0 C with the F = 127 current and TN = TP = 0 (about 30 uA), the ring can
-rest in a stuck state from its operating point, with alternate stages off. At the
-currents that the trim chooses it starts from a small asymmetry.
+At ss, 1.62 V and 0 C with the F = 127 current (TN = TP = 0, about 29 uA), the ring can
+rest from its operating point in a stuck state with alternate stages off; this happened in
+20 of 40 mismatch samples, and in every sample of the core alone at the highest code
+current (F = 127, TN = TP = 31). At the currents that the trim chooses it starts from a
+small asymmetry.
 
 Power
 -----
 
-The IP draws 1.84 mW at tt, 1.8 V and 27 C with F = 64 and every output loaded, against
+The IP draws 1.81 mW at tt, 1.8 V and 27 C with F = 64 and every output loaded, against
 the specification's 2.2 mW. The four 100 uA ring tails take about 0.72 mW of it, and the
-converters with their loads most of the rest. At fast the clock bench reads 2.46 mW.
+converters with their loads most of the rest. At fast the clock bench reads 2.42 mW (CI run).
 
 Phase noise and jitter
 ----------------------
@@ -434,19 +473,21 @@ Caveats
 * The phase noise and jitter are upper estimates from ``.noise``, not from a periodic
   analysis.
 * The output load is an estimate of 50 um of met1 and one flip-flop clock pin.
-* At the trimmed codes the frequency moves 6.4 to 8.6%/V over the corners, against the
-  4%/V that the plan allows, though the full-range row is met.
+* At the trimmed codes the frequency moves 7.9 to 9.8%/V over the corners, against the
+  4%/V that the plan allows, though the full-range row is met. The frequency DAC alone
+  moves 2.4 to 9.7%/V of its current, against its 1%/V row.
 
 Open items
 ----------
 
 The rows below are open, and stand in ``signoff/pending`` under these names:
 
-* ``phase_spacing`` (converter mismatch)
-* ``slow_start_bracket`` and ``function_corners`` at slow (settling after the ramp)
+* ``phase_spacing`` and ``duty_cycle_max`` (converter mismatch)
+* ``slow_start_bracket``, ``latch_free`` and ``ring_low_level`` (latch at high current)
 * ``conv_delay``, ``conv_delay_sigma`` and ``conv_skew``
 * ``ring_spacing`` and ``ring_duty_max`` (core alone at slow and fast)
-* ``freq_msb_inverted`` (a planted fault that is not caught while its read is refused)
+* ``freq_dac_supply`` and ``model_agreement`` at slow (the frequency DAC against supply)
+* ``node_wire_cap`` (drawn core)
 
-The items ``supply``, ``settling_slow``,
-``ring_stuck_slow``, ``temperature_window`` and ``trim_false_root`` are listed there too.
+The items ``supply``, ``temperature_window``, ``trim_false_root``, ``ci_cost`` and
+``trim_mismatch`` are listed there too.

@@ -474,8 +474,9 @@ fast    2           0.519 to 0.538
 ======  ==========  =====================  ====================================
 
 Both rows, ``latch_free`` (2) and ``ring_low_level`` (at least 0.45 V), are open. The whole
-circuit from its operating point at F = 127, TN = TP = 0 (28.5 uA at slow) latched in 2 of 2
-mismatch samples of the bracket bench, which keeps ``slow_start_bracket`` open.
+circuit from its operating point at F = 127, TN = TP = 0 (28.9 uA at slow) latched in 20 of 40
+samples of the bracket bench in the CI run on commit 2d800c1, which keeps
+``slow_start_bracket`` open.
 
 At slow the ring's low level is already 0.37 V at 20 uA and 0.29 V at 25 uA, the most that the
 trim asks for there. A limit that acts only above the trim's current therefore cannot bring the
@@ -615,7 +616,9 @@ The clean-clone CI run on commit dc5c694 spent 104 CPU-s on each bracket sample 
 1.8 CPU-minutes per simulated us at a 50 ps step on one thread with KLU. A 10 ps step changes the
 period by 0.15% against 50 ps and by 0.03% against 25 ps, so the trim and phases benches use 25 ps
 and the ramp benches 50 ps (device bypass moved it by 1.3%). The period settles within 0.005% by
-about 45 ns, so the trim bench reads five periods after 45 ns and stops at 80 ns.
+about 45 ns, so the trim bench reads five periods after 45 ns. It stops at 90 ns, because with
+the ladder DAC the trim's F = 32 probe at slow reads near 134 MHz, whose five periods did not fit
+in 80 ns (CI run on commit 2d800c1).
 
 The clock and bracket benches run the circuit from a supply ramp and then, in the same deck and
 sample, from the operating point at each code (``alterparam ramp=0`` and ``reset``).
@@ -638,7 +641,8 @@ both low, the replica margin was 76.9 deg, the reference margin 52.0 deg, the st
 at 186.4 to 197.8 MHz at the ring bench's currents (extracted core), its spacing within 0.064 deg.
 
 ``make trim-mismatch`` (run with ``--jobs 4``) trims each of ten fixed-seed tt samples on its own
-and sweeps it. On commit e5bc13a with the extracted core every sample met both trim rows:
+and sweeps it. On commit e5bc13a with the extracted core and the released PMOS-array DAC every sample met both
+trim rows. It has not been run again with the ladder DAC.
 
 ======  ===========  ==========  ==  ==  ==  ===============
 sample  error 1.8 V  error full  F   TN  TP  untrimmed ppm/K
@@ -677,34 +681,62 @@ Design failures:
 Start-up and settling after the ramp
 ------------------------------------
 
-The bias cores start on their own from a supply ramp. The frequency DAC's hold keeps its
-reference line from riding up with VDD, and the reference loop then brings the line to its
-operating voltage (Frequency DAC, Ramp hold). The first-cut core alone, fed by an ideal 20 uA, was
-within 1% of its final frequency 154 ns (tt), 202 ns (slow) and 161 ns (fast) from the start of a
-0.2 us ramp (scratch deck), which has not been repeated with the drawn cell's load on vctl.
+The bias cores start on their own from a supply ramp, and the frequency DAC's output follows
+the supply with no hold (Frequency DAC). The replica loop then takes vctl from VDD to its
+operating point, and the ring starts within a few nanoseconds of the DAC's current. The clock
+bench times the start-up as ``startup_us``: from the end of its 0.2 us ramp until every period
+of P0 at F = 64, TN = TP = 0 stays within 0.2% of the same circuit started from its operating
+point. The row ``startup_time`` holds it to 0.5 us at every corner.
 
-In the CI run on commit 577c05c every read at F = 64 and every read after a code step settles at
-tt and fast. The faults below are open. The slow reads fail because the reference line is still
-settling (Frequency DAC, Ramp hold), and the bracket's F = 127 reference also meets the latch
-(Latch at high current).
+In the CI run on commit 2d800c1 (whole circuit, extracted core, schematics of the other blocks):
 
-- At slow the clock bench's F = 64 read 0.3 us after the ramp is 149.47 MHz against 194.09 MHz
-  from the operating point (-23.0%), so function_corners has no slow figure.
-- At slow the bracket's F = 0 read after the ramp is +19.3% off in sample 1 (139.88 against
-  117.26 MHz), so no sample of slow_start_bracket returns a figure.
-- At tt the F = 0 current read 0.3 us after a ramp is -0.59% off (126.42 against 127.17 MHz). The
-  planted fault freq_msb_inverted puts F = 64 on that current, so its run is refused rather than
-  caught.
-- One output did not toggle in an earlier slow clock run (``outputs_ok = 7``), not yet traced.
-- The architecture's frequency DAC ramp row and start-up time row are not built yet.
+======  ==========  ========  ==========  ===========  =======================================
+corner  startup_us  F = 64    F = 0       F = 127      settle error at F = 64 / 0 / 127 (%)
+======  ==========  ========  ==========  ===========  =======================================
+tt      0.110       197.70    125.33      254.36       +0.001 / -0.017 / -0.005
+slow    0.117       189.35    115.74      222.47       -0.000 / -0.130 / -0.014
+fast    0.121       207.24    137.04      262.29       +0.001 / -0.012 / -0.014
+======  ==========  ========  ==========  ===========  =======================================
+
+(frequencies in MHz). Every read settles at every corner, so function_corners is met at slow,
+and the planted F[6] fault now gives a settled read near the F = 0 frequency, which
+function_typical rejects, so it is caught. At slow every
+bracket sample's F = 0 read after the ramp settles (-0.01% in the samples read), and 20 of 40
+samples bracket; the other 20 latch at F = 127 (Latch at high current).
+
+A trimmed part starts more slowly, because the PTAT and CTAT loops cross over near 0.2 MHz.
+The ``startup`` bench times the two bias currents at full scale (31 unit copies) to 0.3% of
+their final values from VDD at 90% of a 1 us ramp:
+
+==========  =========================  ==========================
+corner      PTAT at full scale (us)    CTAT at full scale (us)
+==========  =========================  ==========================
+tt          4.21                       2.11
+slow        5.35                       2.77
+fast        3.52                       1.86
+==========  =========================  ==========================
+
+(``startup`` bench in the same CI run, schematic, at each corner's own supply.) The datasheet
+gives both times.
+
+The reads after a code step settle within 0.1 us at every corner. References from the
+operating point run 130 ns in the clock bench, because a ring near 126 MHz started from its
+operating point still read 0.6% fast over the last 10 periods of a 90 ns run, which made the
+planted F[6] fault's read look unsettled instead of wrong. Their operating points use source
+stepping from hints for the bias and the DAC, with 1 TOhm from every node to ground
+(``rshunt``), because gmin stepping at fast, and source stepping from the bias hints alone
+with the cascoded DAC at tt, passed through false roots of ``res_xhigh_po`` in ``ctat_gen``
+and stopped the run with ngspice errors.
 
 Design failures:
 
-- **Ring did not start after the ramp.** The undriven unit gates followed VDD up and only the
-  outside 10 uA pulled them down (0.23 V/us), so vctl stayed at VDD for microseconds. A start-up
-  branch on iref did not release, and a smaller unit cost the DNL. The line is now driven and held.
-- **Read before settling.** The clock bench once read 185.0 MHz at F = 64 against 193.8 MHz from
-  the operating point, which a check between adjacent windows passed. The comparison now catches it.
+- **Ring did not start after the ramp (first cut).** The undriven PMOS-array gates followed VDD
+  up and only the outside 10 uA pulled them down, so vctl stayed at VDD for microseconds. The
+  line driver that followed starved the output for 110 to 260 ns instead (Frequency DAC). The
+  ladder DAC has no such line.
+- **Read before settling.** The clock bench once read 185.0 MHz at F = 64 against 193.8 MHz
+  from the operating point, which a check between adjacent windows passed. Every read is now
+  compared with its own operating point in the same deck.
 
 Model
 -----

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the
 architecture and working failing cases through them. A second reading of the
-plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. DR22, DR23 and DR25 to DR28 have no rows yet. Each row gives the failing case, its severity, the fix, the
+plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. Each row gives the failing case, its severity, the fix, the
 test or run that covers it, and where it stands now. "Open" rows are on the
 pending list.
 
@@ -25,7 +25,7 @@ pending list.
        identical MOS capacitor in each cell, sized from a one-cell transient.
      - ``clock`` at tt (function_typical, span_low, span_high); the one-cell
        delay in the design notes
-     - Met. With the drawn core's 32 fF of wire a node the cell was sized again (five 8/1 tail units, 100 uA, a 1.6/1 capacitor): function_typical, span_low and span_high are met at tt on the whole circuit with the extracted core (design notes, Sizing for the drawn wiring).
+     - Met. With the drawn core's 32 fF of wire a node the cell was sized again (five 8/1 tail units, 100 uA, a 1.3/1 capacitor): function_typical, span_low and span_high are met at tt on the whole circuit with the extracted core (design notes, Sizing for the drawn wiring).
    * - DR2
      - Extracted core with the cells in the order dummy, 1, 2, 3, 4, dummy: the
        crossed return spans three pitches and loads stage 4 about 8% more, so
@@ -153,7 +153,7 @@ pending list.
        after a 0.2 us ramp and 0.1 us after a code step at every corner; the
        w=1 l=20 unit returns for the DNL.
      - ``clock`` and ``bracket`` settling checks; ``dac`` (freq_dac_dnl)
-     - Partly fixed. The w=1 l=20 unit is back with a driven line, and freq_dac_dnl is 0.231 LSB (3-sigma, 40 tt samples). Every read at F = 64 and every read after a code step settles at tt and fast. At slow the read after the ramp is still off (-23.0% at F = 64 on the clock bench), and at tt the F = 0 current read after a ramp is -0.59% off (pending, settling_slow).
+     - Fixed by the ladder DAC, which has no gate line (DR22, DR27). Every read after the ramp and after a code step settles at every corner, and freq_dac_dnl is 0.248 LSB (CI run on commit 9f08580).
    * - DR11
      - Trim at slow: gmin stepping put ctat_gen's R2 node at -11.5 kV at
        F = 68, TP = 16, 20 C, so both trim rows had no slow figure.
@@ -171,7 +171,7 @@ pending list.
        share recorded.
      - ``trim`` at three corners (error_full_pct); the block shares in the
        design notes
-     - Open. At the trimmed codes the frequency moves 6.4 to 8.6%/V over the corners (CI on 577c05c), against 4%/V, though trim_full_range is met at every corner. At ss the ring alone moved 11.3%/V at fixed current with the lvt pair, against about 60%/V with the regular pair that starved its tails (design notes, Sizing for the drawn wiring).
+     - Open. At the trimmed codes the frequency moves 7.9 to 9.8%/V over the corners (CI on 9f08580), against 4%/V, though trim_full_range is met at every corner (at most 2.11%). The ring at fixed current moves 6.1 to 7.8%/V, the frequency DAC 2.4 to 4.0%/V of current and the PTAT core 7.7%/V at tt (pending, supply).
    * - DR13
      - Bracket at slow, sample 35 stopped with "timestep too small" at a Q2
        base, so the row could not be judged.
@@ -196,7 +196,7 @@ pending list.
        its loop closed through the pin; the pin at least 0.4 V above VSS.
      - ``clock`` and ``bracket`` settling checks; ``iref_loop``
        (iref_loop_stability)
-     - Partly fixed. A flipped-voltage follower with a 40:1 sink drives the line and a pfet follower holds it through the ramp. iref_loop_stability reads 66.4, 63.2 and 64.3 deg, the pin sits at 0.71 to 0.91 V and the driver takes 0.14 mW at tt. Settling at slow stays open, with three hold designs recorded in the design notes.
+     - Superseded. The line driver, its hold and the reference loop went with the PMOS array; the ladder DAC has no line and no loop at the pin, so the iref_loop bench and row went too (DR27). The pin sits at 0.438 V at slow.
    * - DR16
      - The ring crosses 0.36 to 0.49 V below VDD, near the lvt ``|Vt|``, so a
        converter with PMOS inputs is starved (550 ps).
@@ -260,6 +260,36 @@ pending list.
        because its inner nodes took 10 to 16 fF of wire. The released converter stays.
        The redrawn core reached 26.5 fF a ring node against 20 fF (design notes, Redrawn
        core) and was not released either.
+   * - DR22
+     - Start-up at slow: almost no I_CTL until about 260 ns after the ramp (110 ns at tt),
+       because the IREF line driver's ramp hold and the falling 43 pF line starved the
+       frequency DAC; F = 64 read 140 MHz 0.3 us after the ramp against 194 MHz from the
+       operating point, so function_corners and slow_start_bracket had no figure and the
+       freq_msb_inverted fault was not caught.
+     - blocking
+     - A frequency DAC with no line that moves with VDD and no hold (an nfet_01v8 ladder
+       with its gates at VDD, DR27), its output within 1% of final within 0.2 us of the
+       ramp; the whole circuit within 0.2% within 0.5 us.
+     - ``dac_ramp`` (freq_dac_settle) and ``clock`` (startup_time) at three corners;
+       ``bracket`` at slow; the freq_msb_inverted fault
+     - Met for the start-up: the ladder DAC settles to 1% in 0.074, 0.108 and 0.096 us
+       (freq_dac_settle), the whole circuit to 0.2% in 0.110, 0.117 and 0.121 us
+       (startup_time) at tt, slow and fast, function_corners is met at slow and the planted
+       fault is caught (CI run on commit 2d800c1). slow_start_bracket stays open for the
+       latch at F = 127 (DR23).
+   * - DR23
+     - Latch at high current: at slow with F = 127 the ring's low level falls below the lvt
+       pair's threshold and the core started from its operating point holds alternate
+       stages off (three of four samples at F = 127, TN = TP = 31).
+     - blocking
+     - The ring nodes' lowest level at least 0.45 V at the highest code current at every
+       corner, by a limit on the replica's target or the tail current (DR25).
+     - ``latch`` bench (latch_free, ring_low_level) at three corners over 4 samples;
+       ``bracket`` at slow (latched_f127)
+     - Open. The released core latches at slow at the highest current in 4 of 4 samples
+       (low level 0.347 to 0.363 V), and the whole circuit at F = 127, TN = TP = 0 in 2 of
+       2 bracket samples. Two limits removed the latch but were not released (design notes,
+       Latch at high current).
    * - DR24
      - nfet_01v8's threshold coefficient carries a geometry factor (4.15 at 0.42/0.15,
        about 1.3 at 1 um2), so a 1 um2 pair alone takes the whole input budget, and a
@@ -276,3 +306,52 @@ pending list.
        tails. The pfet_01v8's threshold near 1 V at 10 uA (1.21 V VSG at 2/0.5, 1.29 V at
        slow) leaves no accurate mirror or reference that fits under the ring's crossing,
        which lies at 1.04 V at tt and 0.86 V at slow.
+   * - DR25
+     - The latch margin was planned on vctl; a vctl clamp halves the vctl load's current
+       and leaves the ring latched, and sizing the loads for the margin turns the ring's
+       coefficient positive.
+     - major
+     - The margin on the ring nodes' lowest level (0.45 V at the highest code current),
+       acting only above the trim's current, with the replica loop stable with the limit
+       on and off; the coefficient measured again.
+     - ``latch`` (ring_low_level); ``ring`` at 20 and 80 C; ``replica_loop`` at 20 uA and
+       at the highest current
+     - Open. At slow the low level is 0.37 V at 20 uA and 0.29 V at 25 uA, so no limit
+       acting above the trim's current reaches 0.45 V there. A current knee failed on its
+       temperature drift (-1252 ppm/K at slow, 80 C) and a floor on the replica's target
+       acted at the operating current at slow (design notes, Latch at high current).
+   * - DR26
+     - Start-up at trimmed codes is set by the PTAT and CTAT loops (1% only at 4.3 us at
+       slow), so an untrimmed 0.5 us start-up time would be false for a trimmed part.
+     - major
+     - Two start-up times: untrimmed (whole circuit, 0.5 us) and trimmed (PTAT and CTAT
+       outputs at full scale to 0.3%, from ``startup``).
+     - ``startup`` (ptat_fs_settle_us, ctat_fs_settle_us) and ``clock`` (startup_us) at
+       three corners
+     - Met. The ``startup`` bench gives 4.21, 5.35 and 3.52 us (PTAT) and 2.11, 2.77 and
+       1.86 us (CTAT) at tt, slow and fast against 0.110 to 0.121 us untrimmed, and the
+       datasheet gives both.
+   * - DR27
+     - DAC options: nfet mirror units gain no matching over PMOS units at the same area, a
+       VSS-referenced line needs a driver again, a PMOS ladder runs its LSB end in weak
+       inversion at slow, and a pfet_01v8 diode leaves the IREF pin on its 0.4 V floor.
+     - major
+     - An nfet_01v8 ladder with its gates at VDD, its input a copy of IREF, its output
+       mirrored once into I_CTL, and an lvt diode at IREF.
+     - ``dac`` over 40 samples at three corners (freq_dac_dnl, iref_pin_headroom);
+       ``dac_ramp``; ``dac_supply`` (freq_dac_supply)
+     - Built with three departures (design notes, Frequency DAC): the dump goes to VDD
+       rather than to a terminal held equal, because the switches are saturated; the
+       ladder's input takes a PMOS and an NMOS copy; the pin diode is pfet_01v8 16/1 under
+       lvt cascodes (0.438 V at slow). freq_dac_dnl (0.248 LSB), iref_pin_headroom and
+       freq_dac_settle are met; freq_dac_supply is open (2.4 to 9.7 %/V against 1.0).
+   * - DR28
+     - CI budget: a slower host ran the benches about 1.5 times slower, and the new
+       converters, DAC and reads would add to the 109 CPU-minutes.
+     - major
+     - Close CI at 100 CPU-minutes on an idle machine; the bracket's F = 127 figure from its
+       operating-point run with no code step; reads kept early.
+     - The README's cost table from a clean-clone CI run with nothing else running
+     - Open. The bracket no longer steps to F = 127, but the clean-clone CI run on commit
+       9f08580 took 151.1 CPU-minutes and 22.9 minutes (nothing else running), with the
+       latch, dac_ramp and dac_supply benches added (pending, ci_cost).

@@ -41,45 +41,51 @@ Python product code (`saccade_ring/trim.py`).
 
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
-run `make test` on a clean clone of commit 577c05c, and the CI runs on commits 6569edb and
-cca0922 gave the same value for every transistor row below. The model's rows and its phase part come
-from the CI run on commit cca0922, whose model bench fits its ring points with capacitor
-loads and adds the phase part. The trim-mismatch record comes from `make trim-mismatch` on commit e5bc13a
-(the same circuit). A clean-clone CI run on commit 391b925, whose circuit, layout and
-benches equal those of commit 2dedba5, gave the same value for every row below. Rows and
-parts still open stand in `signoff/pending` with their reasons.
+run `make test` on a clean clone of commit 9f08580. The trim-mismatch record comes from
+`make trim-mismatch` on commit e5bc13a, with the released PMOS-array frequency DAC; it has
+not been run again with the ladder DAC. Rows and parts still open stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
-| function_typical, F = 64 | 182.4 to 201.6 MHz | 199.05 MHz | tt | met |
-| span_low, F = 0 | at most 144 MHz | 126.40 MHz | tt | met |
-| span_high, F = 127 | at least 240 MHz | 256.06 MHz | tt | met |
-| function_corners | 8 outputs | 8 at tt and fast; at slow the read after the ramp is 23% off its operating point, so the run is refused | all three | open at slow |
-| power, F = 64 | at most 2.2 mW | 1.84 mW | tt | met |
-| trim_nominal_supply | at most 1.0% | 0.26 / 0.17 / 0.30% | tt / slow / fast | met |
-| trim_full_range | at most 2.5% | 1.97 / 1.69 / 1.71% | tt / slow / fast | met |
-| trim on 10 tt mismatch samples, each trimmed on its own (`make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.58% / 2.26% at worst, 10 of 10 met | tt, 10 samples | met |
-| phase_spacing | at most 3 deg | 9.66 deg, 37 of 40 samples outside | tt, 40 samples | open |
-| duty_cycle_min, duty_cycle_max | 46 to 54% | 47.87 to 53.72% | tt, 40 samples | met |
-| slow_start_bracket | 95% of 40 samples | no figure: every read after the ramp differs from its operating point by more than 0.2% | slow, 40 samples | open |
+| function_typical, F = 64 | 182.4 to 201.6 MHz | 197.70 MHz | tt | met |
+| span_low, F = 0 | at most 144 MHz | 125.33 MHz | tt | met |
+| span_high, F = 127 | at least 240 MHz | 254.36 MHz | tt | met |
+| function_corners | 8 outputs | 8, every read settled | all three | met |
+| power, F = 64 | at most 2.2 mW | 1.81 mW | tt | met |
+| trim_nominal_supply | at most 1.0% | 0.24 / 0.14 / 0.38% | tt / slow / fast | met |
+| trim_full_range | at most 2.5% | 2.08 / 2.11 / 1.88% | tt / slow / fast | met |
+| trim on 10 tt mismatch samples (`make trim-mismatch`, outside CI, released DAC) | 1.0% / 2.5% | 0.58% / 2.26% at worst, 10 of 10 met | tt, 10 samples | not run again |
+| phase_spacing | at most 3 deg | 9.12 deg, 37 of 40 samples outside | tt, 40 samples | open |
+| duty_cycle_min, duty_cycle_max | 46 to 54% | 47.87 to 54.20% (one sample above 54%) | tt, 40 samples | min met, max open |
+| slow_start_bracket | 95% of 40 samples | 50%: every F = 0 read settles, 20 samples latch at F = 127 | slow, 40 samples | open |
 | ptat / ctat / replica loop stability | at least 45 deg | 88.7 / 62.7 / 76.9 deg at worst | all three | met |
-| ptat_startup, ctat_startup (project row) | at most 20 us | 4.3 / 2.0 us at worst | all three | met |
-| freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.231 LSB | tt, 40 samples | met |
-| iref_pin_headroom (project row) | at least 0.4 V | not run in CI yet | all three | |
-| freq_dac_settle (project row) | at most 0.2 us | not run in CI yet | all three | |
-| freq_dac_supply (project row) | at most 1.0 %/V | not run in CI yet; 19.41 / 26.08 / 15.92 %/V with `signoff sim` on the schematic | all three | open |
+| ptat_startup, ctat_startup (project rows) | at most 20 us | 4.3 / 2.0 us at worst | all three | met |
+| startup_time (project row) | at most 0.5 us | 0.110 / 0.117 / 0.121 us | tt / slow / fast | met |
+| freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.248 LSB | tt, 40 samples | met |
+| iref_pin_headroom (project row) | at least 0.4 V | 0.438 V at worst (slow) | all three | met |
+| freq_dac_settle (project row) | at most 0.2 us | 0.074 / 0.108 / 0.096 us | tt / slow / fast | met |
+| freq_dac_supply (project row) | at most 1.0 %/V | 2.52 / 9.71 / 2.37 %/V | tt / slow / fast | open |
 | ptat_dac_bits, ctat_dac_bits (project rows) | at most 5% | 0.09% at worst | all three | met |
 | conv_delay, conv_delay_sigma, conv_skew (project rows) | 150 ps, 6 ps, 25 ps | 349 ps, 21.9 ps, 26.2 ps (slow) | tt, 40 tt samples, all three | open |
 | ring_spacing (project row) | at most 3 deg | 11.97 deg, 18 of 20 outside | core alone, slow and fast, 10 samples each | open |
 | ring_duty_min, ring_duty_max (project rows) | 46%, 54% | 47.63%, 54.03% (one sample at slow) | core alone, slow and fast, 10 samples each | min met, max open |
 | latch_free (project row) | both code currents oscillate | 2 at tt and fast; 1 at slow, where the highest code current latches in 4 of 4 samples | core alone, all three, 4 samples each | open |
 | ring_low_level (project row) | at least 0.45 V | 0.312 / 0.347 (latched) / 0.519 V at worst | core alone at the highest code current, tt / slow / fast, 4 samples each | open |
-| core_phase_spacing | at most 3 deg | 0.058 deg at worst, at 191.9 to 192.1 MHz | extracted core alone, all three | met |
+| core_phase_spacing | at most 3 deg | 0.058 deg at worst | extracted core alone, all three | met |
 | node_cap_spread (project row) | at most 0.9% | 0.15% (32.7 fF a ring node) | extracted core | met |
 | node_wire_cap (project row) | at most 20 fF | 32.7 fF a ring node | extracted core | open |
-| model_agreement | at most 0.5% | 0.041 / 0.034 / 0.037% | model against the whole circuit, tt / slow / fast | met |
-| phase model (no row) | | spacing sigma 3.14 / 4.23 / 2.79 deg; at tt a median worst of 40 of 9.59 deg and 93.5% of instances over 3 deg, against 9.66 deg and 37 of 40 samples; 94 to 96% of the spacing variance from the converters, most from their first-inverter NMOS | model with moves from the extracted core, tt / slow / fast | built |
+| model_agreement | at most 0.5% | 0.079 / no figure / 0.165% | model against the whole circuit, tt / slow / fast | open at slow |
+| phase model (no row) | | spacing sigma 3.14 / 2.79 deg at tt / fast; at tt a median worst of 40 of 9.59 deg and 93.5% of instances over 3 deg; 94 to 95% of the spacing variance from the converters | model with moves from the extracted core | built |
 | phase_noise, period_jitter (stretch) | -105 dBc/Hz, 2.5 ps | -88.1 dBc/Hz, 7.44 ps at worst, upper estimates from `.noise` (design notes, Noise) | all three | missed, gates nothing |
+
+The frequency DAC is now an nfet_01v8 current-division ladder with its gates at VDD and
+cascoded mirrors (design notes, Frequency DAC). It needs no hold after a supply ramp, so
+every read after the ramp settles at every corner and the whole circuit reaches 0.2% of
+its final frequency within 0.12 us. Its output still moves 2.4 to 9.7 %/V with the supply,
+and at 1.62 V and slow its step current bends with temperature, which leaves the model's
+fit without a figure at slow. The ring's latch at the highest code current at slow is open
+after two limit designs that were not released (design notes, Latch at high current).
 
 A converter on vbn with an nfet_01v8 input pair and a core redrawn around it were
 built and measured but not released. Drawn, the best of them spread the phases to 12.96
@@ -87,13 +93,13 @@ deg and the duty cycle down to 42.9% over the 40 tt samples, so the released con
 and layout stay. The design notes keep the three converter families and the three layout
 passes with their runs (Converter on vbn, Redrawn core).
 
-The planted faults tn_bits_swapped and tn_msb_weight are caught on ptat_dac_bits and the
-layout fault link_pitch_too_long on node_cap_spread. freq_msb_inverted is a listed miss,
-because the read it produces after the ramp is refused as unsettled. The model's silicon
-case, with res_xhigh_po's temperature coefficients, closes the trim within 0.46% at 1.8 V
-at every corner. The datasheet is `doc/datasheet.rst`, with its plots in `doc/`. The
-design notes keep the block-level runs, and the design review table keeps the faults found
-in the plan and in the first cut.
+The planted faults tn_bits_swapped and tn_msb_weight are caught on ptat_dac_bits,
+freq_msb_inverted on function_typical, and the layout fault link_pitch_too_long on
+node_cap_spread. The model's silicon case, with res_xhigh_po's temperature coefficients,
+closes the trim within 0.39% at 1.8 V at tt and 0.28% at fast. The datasheet is
+`doc/datasheet.rst`, with its plots in `doc/`; its plots and the model's code steps come
+from the earlier CI run named there. The design notes keep the block-level runs, and the
+design review table keeps the faults found in the plan and in the first cut.
 
 ## Sign-off
 
@@ -167,16 +173,14 @@ transients each from the operating point) took 2.0 CPU-minutes in one `signoff s
 signoff/saccade_ring.toml latch --corner tt,slow,fast --samples 4 -j 2`, about 10 s a run,
 with a load average of 1.2 on the machine before the run, so it may read high.
 
-The whole of `.ci/run` on a clean clone of commit 391b925, with an empty HOME and nothing
-else running on the 8-core machine, took 154.0 CPU-minutes (152.8 user and 1.2 system)
-and 22.5 minutes of wall time, and a second one on commit 9276285 (text changes only) took
-131.3 CPU-minutes and 19.5 minutes. The per-bench figures above were not taken again in
-those runs.
-The whole of `.ci/run` on commit cca0922 took 159.9 CPU-minutes and 23.1 minutes of wall
-time. That is over the 150 CPU-minutes that the architecture plans: the benches that did
-not change since commit 577c05c ran 20 to 53% slower than in its run (117.7 CPU-minutes,
-17.1 minutes; 112.4 CPU-minutes on commit 6569edb), with nothing else of ours on the
-machine, so the host was slower. The model bench's phase part costs about 3.5
-CPU-minutes, and fitting its ring points with capacitor loads saved about 2.4. The
-item stands in `signoff/pending` as `ci_cost`. A 2-core machine would need about 80
-minutes at this speed, inside its 120.
+The whole of `.ci/run` on a clean clone of commit 9f08580, with an empty HOME and nothing
+else running on the 8-core machine, took 151.1 CPU-minutes (150.0 user and 1.1 system)
+and 22.9 minutes of wall time; the run on commit 2d800c1 took 138.0 CPU-minutes and 22.3
+minutes. Since the table was taken the bracket reads F = 127 from its operating point with
+no code step (0.56 us from the ramp), the clock's F = 64 reference runs 130 ns, a trim point
+runs 90 ns, the iref_loop bench went, and the latch, dac_ramp and dac_supply benches came in;
+the per-bench figures were not taken again. Earlier clean-clone runs of the released circuit
+on the same host took 109 to 159.9 CPU-minutes, so the host's speed varies by about 1.5
+times. The architecture's budget is 100 CPU-minutes, and the item stands in
+`signoff/pending` as `ci_cost`. A 2-core machine would need about 80 minutes at this speed,
+inside its 120.
