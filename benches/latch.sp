@@ -4,8 +4,9 @@
 * CODE CURRENTS
 * F = 0 with TN = TP = 0, and F = 127 with TN = TP = 31, at each corner's supply and
 * temperature. Whole-circuit operating point of the bias and the three DACs summed into the
-* extracted core (the model bench's DAC deck): 10.08 and 42.44 uA at tt, 10.07 and 40.55 uA
-* at slow, 10.09 and 45.37 uA at fast. The corners differ in supply, which picks them.
+* extracted core (the model bench's DAC deck) with the released PMOS-array frequency DAC: 10.08
+* and 42.44 uA at tt, 10.07 and 40.55 uA at slow, 10.09 and 45.37 uA at fast. The ladder DAC
+* gives 39.4 uA at slow (0 C), which latches as well. The corners differ in supply, which picks them.
 .param ictl_low = 10.1u
 .param ictl_high = {vdd < 1.7 ? 40.6u : (vdd > 1.9 ? 45.4u : 42.4u)}
 .param high = 0
