@@ -6,7 +6,8 @@
 * temperature. Whole-circuit operating point of the bias and the three DACs summed into the
 * extracted core (the model bench's DAC deck) with the released PMOS-array frequency DAC: 10.08
 * and 42.44 uA at tt, 10.07 and 40.55 uA at slow, 10.09 and 45.37 uA at fast. The ladder DAC
-* gives 39.4 uA at slow (0 C), which latches as well. The corners differ in supply, which picks them.
+* gives 39.4 uA at slow (0 C), still above the 30 uA at which the core was seen latched there.
+* The corners differ in supply, which picks them.
 .param ictl_low = 10.1u
 .param ictl_high = {vdd < 1.7 ? 40.6u : (vdd > 1.9 ? 45.4u : 42.4u)}
 .param high = 0
