@@ -87,9 +87,9 @@ runs are:
   included. Every whole-circuit figure comes
   from the drawn core, extracted with its capacitance, beside the schematics of the bias
   and the DACs (extracted core). The converter bench runs one schematic converter.
-* trim-mismatch: ``make trim-mismatch`` on commit e5bc13a (the released PMOS-array DAC), ten
-  fixed-seed tt samples, each trimmed on its own. It is recorded outside CI and has not been
-  run again with the ladder DAC.
+* trim-mismatch: ``make trim-mismatch`` on commit daa9721 (the circuit of the CI run), ten
+  fixed-seed tt samples, each trimmed on its own. It is recorded outside CI. Sample 8 stalled
+  in its sweep and has no figure.
 
 .. list-table::
    :header-rows: 1
@@ -150,14 +150,14 @@ runs are:
      - CI, extracted core
      - met
    * - Trimmed error on mismatch samples
-     - 10 tt samples, 1.8 V / full range, released frequency DAC
+     - 10 tt samples, 1.8 V / full range
      - 
      - 
-     - 0.58 / 2.26
+     - 0.32 / 2.17
      - %
      - 1.0 / 2.5
      - trim-mismatch, extracted core
-     - not run again
+     - 9 of 10 met, one without a figure
    * - Adjacent-phase spacing error
      - 40 tt samples, from 45 deg
      - 

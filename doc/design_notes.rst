@@ -642,7 +642,7 @@ at 186.4 to 197.8 MHz at the ring bench's currents (extracted core), its spacing
 
 ``make trim-mismatch`` (run with ``--jobs 4``) trims each of ten fixed-seed tt samples on its own
 and sweeps it. On commit e5bc13a with the extracted core and the released PMOS-array DAC every sample met both
-trim rows. It has not been run again with the ladder DAC.
+trim rows:
 
 ======  ===========  ==========  ==  ==  ==  ===============
 sample  error 1.8 V  error full  F   TN  TP  untrimmed ppm/K
@@ -657,6 +657,26 @@ sample  error 1.8 V  error full  F   TN  TP  untrimmed ppm/K
 8       0.52%        2.17%       53  5   0   -126
 9       0.30%        2.04%       45  8   0   -174
 10      0.17%        1.72%       54  5   0   -106
+======  ===========  ==========  ==  ==  ==  ===============
+
+With the ladder DAC (``make trim-mismatch`` on commit daa9721, the circuit of the CI run on
+commit 9f08580) nine samples met both trim rows, at worst 0.32% at 1.8 V and 2.17% over the
+full range. Sample 8 stopped advancing after 18 of its 30 points (its 1.8 V, 0 C sweep point ran
+for over 17 CPU-minutes) and was stopped by hand, so it has no figure. The cause was not traced.
+
+======  ===========  ==========  ==  ==  ==  ===============
+sample  error 1.8 V  error full  F   TN  TP  untrimmed ppm/K
+======  ===========  ==========  ==  ==  ==  ===============
+1       0.16%        1.92%       59  0   2   +36
+2       0.32%        1.77%       55  1   0   -19
+3       0.08%        1.87%       62  0   2   +48
+4       0.27%        2.14%       55  2   0   -42
+5       0.32%        1.70%       53  2   0   -38
+6       0.15%        1.87%       57  1   0   -19
+7       0.14%        1.80%       61  0   3   +65
+8       no figure
+9       0.20%        1.97%       46  4   0   -89
+10      0.28%        2.17%       57  2   0   -43
 ======  ===========  ==========  ==  ==  ==  ===============
 
 On commit 2fdc16e, with the first-cut converter, sample 9 gave no figure, because the TP probe at

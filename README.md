@@ -42,8 +42,7 @@ Python product code (`saccade_ring/trim.py`).
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
 run `make test` on a clean clone of commit 9f08580. The trim-mismatch record comes from
-`make trim-mismatch` on commit e5bc13a, with the released PMOS-array frequency DAC; it has
-not been run again with the ladder DAC. Rows and parts still open stand in
+`make trim-mismatch` on commit daa9721, the same circuit. Rows and parts still open stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
@@ -55,7 +54,7 @@ not been run again with the ladder DAC. Rows and parts still open stand in
 | power, F = 64 | at most 2.2 mW | 1.81 mW | tt | met |
 | trim_nominal_supply | at most 1.0% | 0.24 / 0.14 / 0.38% | tt / slow / fast | met |
 | trim_full_range | at most 2.5% | 2.08 / 2.11 / 1.88% | tt / slow / fast | met |
-| trim on 10 tt mismatch samples (`make trim-mismatch`, outside CI, released DAC) | 1.0% / 2.5% | 0.58% / 2.26% at worst, 10 of 10 met | tt, 10 samples | not run again |
+| trim on 10 tt mismatch samples (`make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.32% / 2.17% at worst, 9 of 10 met; sample 8 stalled in its sweep and has no figure | tt, 10 samples | 9 of 10 met |
 | phase_spacing | at most 3 deg | 9.12 deg, 37 of 40 samples outside | tt, 40 samples | open |
 | duty_cycle_min, duty_cycle_max | 46 to 54% | 47.87 to 54.20% (one sample above 54%) | tt, 40 samples | min met, max open |
 | slow_start_bracket | 95% of 40 samples | 50%: every F = 0 read settles, 20 samples latch at F = 127 | slow, 40 samples | open |
