@@ -463,7 +463,8 @@ as the ring bench and no kick, at the lowest code current (F = 0, TN = TP = 0) a
 level of the eight ring nodes over the last 25 ns at the highest current (``low_level_v``). The
 currents were read from a whole-circuit operating point on the extracted core: 10.1 uA at every
 corner, and 42.4, 40.6 and 45.4 uA at tt, slow and fast. Two 50 ns runs per sample cost about
-10 s. With the released core (extracted, 4 samples a corner):
+10 s. With the released core (latch bench of the CI run on commit 9f08580, extracted core, 4
+samples a corner):
 
 ======  ==========  =====================  ====================================
 corner  oscillates  low_level_v (V)        note
@@ -483,7 +484,9 @@ trim asks for there. A limit that acts only above the trim's current therefore c
 level to 0.45 V at slow. Forcing vctl in a scratch copy of the latch deck showed that 0.45 V at
 slow needs the tails at 25 uA or less with vctl at 0.1 V or below.
 
-Two limits were designed and not released:
+Two limits were designed and not released. Their figures come from ``signoff sim`` runs of the
+latch, ring, replica_loop and bracket benches with each design's netlist in a scratch worktree;
+neither netlist is committed.
 
 - **Current knee on ictl.** A copy of 3/10 of the ICTL current into a triode nfet (0.42/5.4, gate
   at VDD) turned on a shunt (8/1) that took the excess off ictl above the knee, with a 5 x 5 MOS
