@@ -33,7 +33,7 @@ trim-mismatch: layout
 # Recorded outside CI: each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives
 crossings:
-	signoff sim tools/crossings.toml startup ptat_loop ctat_loop replica_loop dac dac_ramp conv ring \
+	signoff sim tools/crossings.toml startup restart ptat_loop ctat_loop replica_loop dac dac_ramp conv ring \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # Recorded outside CI on the model: the whole F curve, and f(T) in 5 C steps before and after
