@@ -8,7 +8,7 @@ current, the sum of a 7-bit frequency DAC fed from an outside 10 uA reference an
 5-bit DACs that weight a PTAT and a CTAT current. A two-point trim at 20 and 80 C sets the
 three codes, so that the weighted currents cancel the ring's own temperature coefficient.
 
-This issue holds the figures of the CI run on commit 9f08580, with the ladder frequency DAC.
+This issue holds the figures of the CI run on commit 22c0986.
 The plots and the code-step table come from the CI run on commit 577c05c, with the released
 PMOS-array DAC. Rows still open are marked open and stand among the caveats.
 
@@ -21,7 +21,7 @@ Features
 * 7-bit frequency code spanning at least 25% either side of 192 MHz at tt
 * 5-bit PTAT and CTAT weights for a temperature coefficient of either sign
 * 1.62 to 1.98 V, 0 to 100 C
-* 1.84 mW at tt, 1.8 V and 27 C with every output loaded
+* 1.58 mW at tt, 1.8 V and 27 C with every output loaded
 * Drawn core (replica bias, ring with two dummy cells and eight converters) in Magic,
   built from the PDK's device generators
 
@@ -83,11 +83,11 @@ Electrical characteristics
 Typ is the tt figure and min or max the worst over the corners or samples named. The
 runs are:
 
-* CI: ``make test`` on a clean clone of commit 9f08580, the model's rows and its phase part
+* CI: ``make test`` on a clean clone of commit 22c0986, the model's rows and its phase part
   included. Every whole-circuit figure comes
   from the drawn core, extracted with its capacitance, beside the schematics of the bias
   and the DACs (extracted core). The converter bench runs one schematic converter.
-* trim-mismatch: ``make trim-mismatch`` on commit daa9721 (the circuit of the CI run), ten
+* trim-mismatch: ``make trim-mismatch`` on commit daa9721 (before the PTAT core's start-up branch changed), ten
   fixed-seed tt samples, each trimmed on its own. It is recorded outside CI. Sample 8 stalled
   in its sweep and has no figure.
 
@@ -162,20 +162,20 @@ runs are:
      - 40 tt samples, from 45 deg
      - 
      - 
-     - 9.12
+     - 8.81
      - deg
      - at most 3
      - CI, extracted core
      - open
    * - Duty cycle
      - every output, 40 tt samples
-     - 47.87
+     - 48.09
      - 
-     - 54.20
+     - 53.52
      - %
      - 46 to 54
      - CI, extracted core
-     - open (max)
+     - met
    * - Adjacent-phase spacing sigma
      - kit threshold mismatch, tt / fast
      - 2.79
@@ -211,11 +211,11 @@ runs are:
      - 
      - 38 of 40
      - CI, extracted core
-     - open, 20 of 40
+     - open, 24 of 40
    * - Power
      - F = 64, tt, outputs loaded
      - 
-     - 1.81
+     - 1.58
      - 
      - mW
      - at most 2.2
@@ -225,7 +225,16 @@ runs are:
      - 1 us supply ramp, to 1% of final current
      - 
      - 
-     - 4.3 / 2.0
+     - 4.8 / 5.3
+     - us
+     - at most 20
+     - CI, schematic
+     - met
+   * - Bias restart (PTAT)
+     - 2 us at 0 V, 1 us ramp back, to 1% of the value before
+     - 
+     - 4.1
+     - 4.6
      - us
      - at most 20
      - CI, schematic
@@ -242,8 +251,8 @@ runs are:
    * - Start-up, trimmed
      - PTAT / CTAT DAC outputs at full scale to 0.3%, 1 us ramp
      - 
-     - 4.21 / 2.11
-     - 5.35 / 2.77
+     - 4.84 / 3.77
+     - 6.03 / 5.61
      - us
      - 
      - CI, schematic
@@ -432,23 +441,26 @@ gates sit at VDD, reaches 1% of its final current 0.07 to 0.11 us after the ramp
 TN = TP = 0 the whole circuit is within 0.2% of its final frequency 0.110, 0.117 and
 0.121 us after the end of a 0.2 us ramp at tt, slow and fast, and within 0.1 us of a code
 step (CI run). A trimmed part starts more slowly, because the PTAT and CTAT currents follow
-their bias loops: at full scale they reach 0.3% of their final values 4.2 and 2.1 us (tt)
-and 5.3 and 2.8 us (slow) after VDD reaches 90% of a 1 us ramp. A count on a tester should
-start no earlier than 0.1 us after a code change and, for a trimmed part, about 6 us after
+their bias loops: at full scale they reach 0.3% of their final values 4.8 and 3.8 us (tt)
+and 6.0 and 5.6 us (slow) after VDD reaches 90% of a 1 us ramp. The bias also restarts
+after a short interruption, whatever charge it left on the bias nodes. With VDD at 0 V for
+2 us and a 1 us ramp back, the PTAT DAC's output is within 1% of its earlier value 4.1,
+4.6 and 2.7 us after VDD reaches 90% (tt, slow and fast). A count on a tester should start
+no earlier than 0.1 us after a code change and, for a trimmed part, about 7 us after
 power-up.
 
 At ss, 1.62 V and 0 C with the F = 127 current (TN = TP = 0, about 29 uA), the ring can
 rest from its operating point in a stuck state with alternate stages off; this happened in
-20 of 40 mismatch samples, and in every sample of the core alone at the highest code
+16 of 40 mismatch samples, and in every sample of the core alone at the highest code
 current (F = 127, TN = TP = 31). At the currents that the trim chooses it starts from a
 small asymmetry.
 
 Power
 -----
 
-The IP draws 1.81 mW at tt, 1.8 V and 27 C with F = 64 and every output loaded, against
+The IP draws 1.58 mW at tt, 1.8 V and 27 C with F = 64 and every output loaded, against
 the specification's 2.2 mW. The four 100 uA ring tails take about 0.72 mW of it, and the
-converters with their loads most of the rest. At fast the clock bench reads 2.42 mW (CI run).
+converters with their loads most of the rest. At fast the clock bench reads 2.11 mW (CI run).
 
 Phase noise and jitter
 ----------------------
@@ -482,7 +494,7 @@ Open items
 
 The rows below are open, and stand in ``signoff/pending`` under these names:
 
-* ``phase_spacing`` and ``duty_cycle_max`` (converter mismatch)
+* ``phase_spacing`` (converter mismatch)
 * ``slow_start_bracket``, ``latch_free`` and ``ring_low_level`` (latch at high current)
 * ``conv_delay``, ``conv_delay_sigma`` and ``conv_skew``
 * ``ring_spacing`` and ``ring_duty_max`` (core alone at slow and fast)

@@ -23,10 +23,13 @@ diode), the CTAT generator's tail on vbp, and 5 fF of wiring on vbp, vbc and vbe
   ``nfet_01v8`` mirror 2/8, tail of five units on vbp) holds vbe equal to the top of R1 (e2), so
   the branch current is VT ln 8 / R1. e2 drives the diode side of the mirror, and the R1 branch's
   incremental resistance (R1 plus 1/gm of Q2) exceeds Q1's, so the loop is negative.
-- **Start-up.** Four long pfets copy a small share of the branch current onto sg, loaded by four
-  NMOS diodes. With the core off sg is low, an inverter drives y high and an NMOS pulls vbp to
-  VSS. Once the core runs sg sits near VDD, and the branch draws at most 2 nA (0.06% of the PTAT
-  current) at every corner.
+- **Start-up.** A pfet_01v8 8/1 on vbp copies the branch current onto sg against a pull-down of
+  four ``nfet_01v8`` 0.42/8 in series with their gates at VDD. With the core off sg is low, an
+  inverter drives y high and an NMOS pulls vbp to VSS. Once the core runs the copy overpowers the
+  pull-down (3.4 to 11 times its current at sg = 0.9 V, at the three corners and the two supply
+  crossings), sg sits within 40 mV of VDD and the branch draws the pull-down's 1.2 to 2.1 uA.
+  Every node of the branch is driven from the supply, so charge left by a supply interruption
+  does not hold the start-up off.
 - **CTAT generator.** A second OTA (``pfet_01v8_lvt`` 16/4) holds the top of R2 (node r) at vbe,
   with ten units on vbc as the source and four ``res_xhigh_po`` 0.35/11.9 in series as R2
   (350 kOhm at tt). Its tail is five units on vbp, because a tail on vbc could follow VDD up at
@@ -70,15 +73,24 @@ The loop bench moves the drains of ``xpb`` and ``xnb`` in its own copy of the ce
 port joined by ``vloop``, and takes Tian's method with every load in place. It fails on a missing
 device, a false operating point, and a loop gain below 10 or not negative at 10 Hz. The start-up
 bench ramps VDD from 0 in 1 us and times the 31-unit mirror currents from 90% of the ramp to
-within 1% of their final value. ``signoff sim signoff/saccade_ring.toml BENCH --corner CORNER``:
+within 1% of their final value. ``signoff sim signoff/saccade_ring.toml BENCH --corner CORNER``
+on commit 22c0986:
 
-======  ===========  ==============  ===========  ==============  =========  ==============
-corner  PTAT margin  PTAT crossover  CTAT margin  CTAT crossover  settle_us  ctat_settle_us
-======  ===========  ==============  ===========  ==============  =========  ==============
-tt      88.7 deg     230 kHz         64.0 deg     1.06 MHz        3.3        1.5
-slow    88.9 deg     189 kHz         62.7 deg     0.98 MHz        4.3        2.0
-fast    89.6 deg     283 kHz         67.0 deg     1.07 MHz        2.7        1.3
-======  ===========  ==============  ===========  ==============  =========  ==============
+======  ===========  ==============  ===========  ==============  =========  ==============  ==========
+corner  PTAT margin  PTAT crossover  CTAT margin  CTAT crossover  settle_us  ctat_settle_us  restart_us
+======  ===========  ==============  ===========  ==============  =========  ==============  ==========
+tt      87.3 deg     237 kHz         64.0 deg     1.06 MHz        4.1        3.6             4.1
+slow    87.5 deg     195 kHz         62.7 deg     0.97 MHz        4.8        5.3             4.6
+fast    88.3 deg     292 kHz         67.0 deg     1.07 MHz        2.7        1.3             2.7
+======  ===========  ==============  ===========  ==============  =========  ==============  ==========
+
+The restart bench settles the bias and the three DACs (F = 64, TN = TP = 31, into the replica
+bias with the ring's tail gates), holds VDD at 0 V for 2 us between 1 us edges, and times the PTAT
+DAC's output from 90% of the return to within 1% of its value before the interruption. Scratch
+copies of it at tt, slow and fast gave 2.2 to 5.3 us with 0.1 us and 10 us edges, with a dip to
+0.5 V and with 20 us off, and ``signoff sim`` at tt, 0 C, at ss, 1.8 V, 0 C, at sf, 1.62 V, 0 C and
+at the four crossings gave 2.3 to 5.0 us. The startup bench at the four crossings gave 2.3 to 5.0 us
+for the PTAT current and 0.8 to 4.7 us for the CTAT current.
 
 Every row (45 deg minimum, 20 us maximum) is met at the three corners. Not done yet: a mismatch
 run of the bias, a ``.noise`` of the bias, and its layout.
@@ -91,7 +103,14 @@ Design failures:
 - **Slow start-up.** A pfet pull-down on vbp was held off by body effect (37 us at tt), and an lvt
   one only reaches one threshold above sg (17.9 us at slow), so an NMOS switch replaced them. A
   low-threshold inverter released it too early at ff, 1.98 V, 0 C (13 us), and the high-threshold
-  one (pfet L = 1, nfet L = 4) gives 4.3 us or less at every corner and crossing.
+  one (pfet L = 1, nfet L = 4) was kept.
+- **No restart after a short interruption.** The first start-up loaded sg with four NMOS diodes
+  in series. With VDD at 0 V for 2 us sg fell to about 0.55 V but the stack's inner nodes kept
+  about 0.94 V, so on the return the stack could not pull sg low, y stayed low, and the core
+  restarted only through leakage: 35.5 us at tt and none within 40 us at slow (restart bench).
+  The stack gave way to the pull-down gated at VDD and the copy pfet 8/1 above. A 4/1 copy also
+  restarted at every corner, but released the start-up at half the final current at ss, 1.98 V,
+  0 C.
 - **False operating points.** res_xhigh_po's body turns negative at kilovolts, and operating
   points landed at -4.3 kV on R2 and -10.5 kV on R1. The loop benches set ``.nodeset`` on e2, the
   bottom of R1, vbe and r, and fail when e2 or r lies outside 0.3 to 1.2 V. Any bench that starts
@@ -724,8 +743,9 @@ fast    0.121       207.24    137.04      262.29       +0.001 / -0.012 / -0.014
 (frequencies in MHz). Every read settles at every corner, so function_corners is met at slow,
 and the planted F[6] fault now gives a settled read near the F = 0 frequency, which
 function_typical rejects, so it is caught. At slow every
-bracket sample's F = 0 read after the ramp settles (-0.01% in the samples read), and 20 of 40
-samples bracket; the other 20 latch at F = 127 (Latch at high current).
+bracket sample's F = 0 read after the ramp settles (-0.01% in the samples read). In the CI run
+on commit 22c0986, 24 of 40 samples bracket and the other 16 latch at F = 127 (Latch at high
+current).
 
 A trimmed part starts more slowly, because the PTAT and CTAT loops cross over near 0.2 MHz.
 The ``startup`` bench times the two bias currents at full scale (31 unit copies) to 0.3% of
@@ -734,12 +754,12 @@ their final values from VDD at 90% of a 1 us ramp:
 ==========  =========================  ==========================
 corner      PTAT at full scale (us)    CTAT at full scale (us)
 ==========  =========================  ==========================
-tt          4.21                       2.11
-slow        5.35                       2.77
-fast        3.52                       1.86
+tt          4.84                       3.77
+slow        6.03                       5.61
+fast        3.30                       2.01
 ==========  =========================  ==========================
 
-(``startup`` bench in the same CI run, schematic, at each corner's own supply.) The datasheet
+(``startup`` bench in the CI run on commit 22c0986, schematic, at each corner's own supply.) The datasheet
 gives both times.
 
 The reads after a code step settle within 0.1 us at every corner. References from the

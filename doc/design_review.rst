@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the
 architecture and working failing cases through them. A second reading of the
-plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. Each row gives the failing case, its severity, the fix, the
+plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. DR29 came from a run with a short supply interruption. Each row gives the failing case, its severity, the fix, the
 test or run that covers it, and where it stands now. "Open" rows are on the
 pending list.
 
@@ -355,3 +355,9 @@ pending list.
      - Open. The bracket no longer steps to F = 127, but the clean-clone CI run on commit
        9f08580 took 151.1 CPU-minutes and 22.9 minutes (nothing else running), with the
        latch, dac_ramp and dac_supply benches added (pending, ci_cost).
+   * - DR29
+     - VDD off for 2 us: the start-up's diode stack keeps its charge, holds sg high, and the PTAT core restarts only through leakage.
+     - major
+     - Pull-down gated at VDD against a branch copy.
+     - ``restart`` (ptat_restart)
+     - Met at every corner.

@@ -41,8 +41,8 @@ Python product code (`saccade_ring/trim.py`).
 
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
-run `make test` on a clean clone of commit 9f08580. The trim-mismatch record comes from
-`make trim-mismatch` on commit daa9721, the same circuit. Rows and parts still open stand in
+run `make test` on a clean clone of commit 22c0986. The trim-mismatch record comes from
+`make trim-mismatch` on commit daa9721, before the PTAT core's start-up branch changed. Rows and parts still open stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
@@ -51,15 +51,16 @@ run `make test` on a clean clone of commit 9f08580. The trim-mismatch record com
 | span_low, F = 0 | at most 144 MHz | 125.33 MHz | tt | met |
 | span_high, F = 127 | at least 240 MHz | 254.36 MHz | tt | met |
 | function_corners | 8 outputs | 8, every read settled | all three | met |
-| power, F = 64 | at most 2.2 mW | 1.81 mW | tt | met |
+| power, F = 64 | at most 2.2 mW | 1.58 mW | tt | met |
 | trim_nominal_supply | at most 1.0% | 0.24 / 0.14 / 0.38% | tt / slow / fast | met |
 | trim_full_range | at most 2.5% | 2.08 / 2.11 / 1.88% | tt / slow / fast | met |
 | trim on 10 tt mismatch samples (`make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.32% / 2.17% at worst, 9 of 10 met; sample 8 stalled in its sweep and has no figure | tt, 10 samples | 9 of 10 met |
-| phase_spacing | at most 3 deg | 9.12 deg, 37 of 40 samples outside | tt, 40 samples | open |
-| duty_cycle_min, duty_cycle_max | 46 to 54% | 47.87 to 54.20% (one sample above 54%) | tt, 40 samples | min met, max open |
-| slow_start_bracket | 95% of 40 samples | 50%: every F = 0 read settles, 20 samples latch at F = 127 | slow, 40 samples | open |
-| ptat / ctat / replica loop stability | at least 45 deg | 88.7 / 62.7 / 76.9 deg at worst | all three | met |
-| ptat_startup, ctat_startup (project rows) | at most 20 us | 4.3 / 2.0 us at worst | all three | met |
+| phase_spacing | at most 3 deg | 8.81 deg, 39 of 40 samples outside | tt, 40 samples | open |
+| duty_cycle_min, duty_cycle_max | 46 to 54% | 48.09 to 53.52% | tt, 40 samples | met |
+| slow_start_bracket | 95% of 40 samples | 60%: every F = 0 read settles, 16 samples latch at F = 127 | slow, 40 samples | open |
+| ptat / ctat / replica loop stability | at least 45 deg | 87.3 / 62.7 / 76.9 deg at worst | all three | met |
+| ptat_startup, ctat_startup (project rows) | at most 20 us | 4.8 / 5.3 us at worst | all three | met |
+| ptat_restart (project row), 2 us at 0 V then a 1 us ramp | at most 20 us | 4.6 us at worst | all three | met |
 | startup_time (project row) | at most 0.5 us | 0.110 / 0.117 / 0.121 us | tt / slow / fast | met |
 | freq_dac_dnl (project row) | 3-sigma at most 0.45 LSB | 0.248 LSB | tt, 40 samples | met |
 | iref_pin_headroom (project row) | at least 0.4 V | 0.438 V at worst (slow) | all three | met |
