@@ -353,8 +353,8 @@ pending list.
        operating-point run with no code step; reads kept early.
      - The README's cost table from a clean-clone CI run with nothing else running
      - Open. The bracket no longer steps to F = 127, but the clean-clone CI run on commit
-       9f08580 took 151.1 CPU-minutes and 22.9 minutes (nothing else running), with the
-       latch, dac_ramp and dac_supply benches added (pending, ci_cost).
+       9fb0bd9 took 201.6 CPU-minutes and 31.2 minutes (nothing else running), with the
+       latch, dac_ramp, dac_supply and restart benches added (pending, ci_cost).
    * - DR29
      - VDD off for 2 us: the start-up's diode stack keeps its charge, holds sg high, and the PTAT core restarts only through leakage.
      - major

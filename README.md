@@ -173,14 +173,16 @@ transients each from the operating point) took 2.0 CPU-minutes in one `signoff s
 signoff/saccade_ring.toml latch --corner tt,slow,fast --samples 4 -j 2`, about 10 s a run,
 with a load average of 1.2 on the machine before the run, so it may read high.
 
-The whole of `.ci/run` on a clean clone of commit 9f08580, with an empty HOME and nothing
-else running on the 8-core machine, took 151.1 CPU-minutes (150.0 user and 1.1 system)
-and 22.9 minutes of wall time; the run on commit 2d800c1 took 138.0 CPU-minutes and 22.3
-minutes. Since the table was taken the bracket reads F = 127 from its operating point with
+The whole of `.ci/run` on a clean clone of commit 9fb0bd9, with an empty HOME and nothing
+else running on the 8-core machine, took 201.6 CPU-minutes (200.2 user and 1.4 system)
+and 31.2 minutes of wall time, and the run on commit 22c0986 took 215.4 CPU-minutes and 33.5
+minutes. The run on commit 9f08580, before the PTAT core's start-up changed, took 151.1
+CPU-minutes. Two bracket samples at slow run side by side on both circuits took 84 and 93 s a
+run, so the start-up branch explains only part of the rise. Since the table was taken the bracket reads F = 127 from its operating point with
 no code step (0.56 us from the ramp), the clock's F = 64 reference runs 130 ns, a trim point
-runs 90 ns, the iref_loop bench went, and the latch, dac_ramp and dac_supply benches came in;
+runs 90 ns, the iref_loop bench went, and the latch, dac_ramp, dac_supply and restart benches came in;
 the per-bench figures were not taken again. Earlier clean-clone runs of the released circuit
 on the same host took 109 to 159.9 CPU-minutes, so the host's speed varies by about 1.5
 times. The architecture's budget is 100 CPU-minutes, and the item stands in
-`signoff/pending` as `ci_cost`. A 2-core machine would need about 80 minutes at this speed,
+`signoff/pending` as `ci_cost`. A 2-core machine would need about 105 minutes at this speed,
 inside its 120.
