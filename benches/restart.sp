@@ -13,15 +13,13 @@ rsup sup vdd 1
 vss vss 0 0
 
 * BIAS AND DACS
-* As the top wires them, with an ammeter on each DAC's output
+* As the top wires them, with an ammeter on the PTAT DAC's output
 xptat vdd vss vbp vbe ptat_core
 xctat vdd vss vbp vbe vbc ctat_gen
 xdacn vdd vss vbp tn4 tn3 tn2 tn1 tn0 ptat_out idac_ptat
-xdacp vdd vss vbc tp4 tp3 tp2 tp1 tp0 ctat_out idac_ctat
-xdacf vdd vss iref f6 f5 f4 f3 f2 f1 f0 freq_out idac_freq
+xdacp vdd vss vbc tp4 tp3 tp2 tp1 tp0 ictl idac_ctat
+xdacf vdd vss iref f6 f5 f4 f3 f2 f1 f0 ictl idac_freq
 vmn ptat_out ictl 0
-vmp ctat_out ictl 0
-vmf freq_out ictl 0
 xref iref vss reference
 cw_vbp vbp vss 5f
 cw_vbe vbe vss 3f
@@ -53,7 +51,7 @@ rtp0 tp0 vdd 1k
 xbias vdd vss ictl vbn vctl replica_bias
 xtail1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=20 mult=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-.save v(vdd) i(vmn) i(vmp) i(vmf)
+.save v(vdd) i(vmn)
 .options method=gear
 * uic: the circuit starts unpowered, as in the startup bench
 .tran 10n {t_stop} uic
