@@ -8,7 +8,7 @@ current, the sum of a 7-bit frequency DAC fed from an outside 10 uA reference an
 5-bit DACs that weight a PTAT and a CTAT current. A two-point trim at 20 and 80 C sets the
 three codes, so that the weighted currents cancel the ring's own temperature coefficient.
 
-This issue holds the figures of the CI run on commit 22c0986.
+This edition holds the figures of the CI run on commit 22c0986.
 The plots and the code-step table come from the CI run on commit 577c05c, with the released
 PMOS-array DAC. Rows still open are marked open and stand among the caveats.
 
@@ -21,7 +21,8 @@ Features
 * 7-bit frequency code spanning at least 25% either side of 192 MHz at tt
 * 5-bit PTAT and CTAT weights for a temperature coefficient of either sign
 * 1.62 to 1.98 V, 0 to 100 C
-* 1.58 mW at tt, 1.8 V and 27 C with every output loaded
+* 1.60 mW at tt, 1.8 V and 27 C with F = 64 and every output loaded, once the bias has
+  settled (Power)
 * Drawn core (replica bias, ring with two dummy cells and eight converters) in Magic,
   built from the PDK's device generators
 
@@ -213,7 +214,7 @@ runs are:
      - CI, extracted core
      - open, 24 of 40
    * - Power
-     - F = 64, tt, outputs loaded
+     - F = 64, tt, outputs loaded, mean over ten periods read 0.3 us after a 0.2 us ramp
      - 
      - 1.58
      - 
@@ -458,9 +459,16 @@ small asymmetry.
 Power
 -----
 
-The IP draws 1.58 mW at tt, 1.8 V and 27 C with F = 64 and every output loaded, against
-the specification's 2.2 mW. The four 100 uA ring tails take about 0.72 mW of it, and the
-converters with their loads most of the rest. At fast the clock bench reads 2.11 mW (CI run).
+The clock bench reads 1.58 mW at tt, 1.8 V and 27 C with F = 64, TN = TP = 0 and every
+output loaded, against the specification's 2.2 mW (CI run). That is the mean over the ten
+P0 periods that end at the F = 64 read, 0.32 to 0.37 us after the end of a 0.2 us supply
+ramp, while the CTAT core is still starting. A scratch copy of the clock deck at tt from
+the CI run on 9fb0bd9 (the same circuit), held at F = 64 for 4 us, reads the same 1.58 mW
+in that window and 1.60 mW from 3 us on, once vbc has settled; 1.60 mW is the settled
+draw. Of it the four ring tails, near 100 uA each, take about 0.72 mW, and the eight
+converters about 0.47 mW (32.4 uA each with its load in the converter bench of the CI run
+on 9fb0bd9). The other 0.4 mW goes to the replica bias, the bias cores, the DACs and the
+output flip-flops. At fast the clock bench reads 2.11 mW in the same window (CI run).
 
 Phase noise and jitter
 ----------------------

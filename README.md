@@ -28,7 +28,7 @@ follows "A 8 Phases 192 MHz Crystal-Less Clock Generator with PVT Calibration"
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | input | 10 uA reference, sunk by the outside source; the pin sits at 0.82 V at tt (0.71 V at slow, 0.91 V at fast) |
+| IREF | input | 10 uA reference, sunk by the outside source; the pin sits at 0.67 V at tt (0.44 V at slow, 0.97 V at fast; iref_pin_headroom in Results) and must stay at least 0.4 V above VSS |
 | F[6:0] | input | frequency code, binary, F = 64 at the centre |
 | TN[4:0] | input | weight of the PTAT current, for a negative temperature coefficient |
 | TP[4:0] | input | weight of the CTAT current, for a positive temperature coefficient |
@@ -51,7 +51,7 @@ run `make test` on a clean clone of commit 22c0986. The trim-mismatch record com
 | span_low, F = 0 | at most 144 MHz | 125.33 MHz | tt | met |
 | span_high, F = 127 | at least 240 MHz | 254.36 MHz | tt | met |
 | function_corners | 8 outputs | 8, every read settled | all three | met |
-| power, F = 64 | at most 2.2 mW | 1.58 mW | tt | met |
+| power, F = 64 | at most 2.2 mW | 1.58 mW, read 0.3 us after the supply ramp (1.60 mW once the bias has settled, datasheet, Power) | tt | met |
 | trim_nominal_supply | at most 1.0% | 0.24 / 0.14 / 0.38% | tt / slow / fast | met |
 | trim_full_range | at most 2.5% | 2.08 / 2.11 / 1.88% | tt / slow / fast | met |
 | trim on 10 tt mismatch samples (`make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.32% / 2.17% at worst, 9 of 10 met; sample 8 stalled in its sweep and has no figure | tt, 10 samples | 9 of 10 met |
