@@ -176,8 +176,9 @@ with a load average of 1.2 on the machine before the run, so it may read high.
 The whole of `.ci/run` on a clean clone of commit 9fb0bd9, with an empty HOME and nothing
 else running on the 8-core machine, took 201.6 CPU-minutes (200.2 user and 1.4 system)
 and 31.2 minutes of wall time, and the run on commit 22c0986 took 215.4 CPU-minutes and 33.5
-minutes. The run on commit 9f08580, before the PTAT core's start-up changed, took 151.1
-CPU-minutes. Two bracket samples at slow run side by side on both circuits took 84 and 93 s a
+minutes. The run on commit d461130, the same circuit and benches, took 168.3 CPU-minutes
+(167.0 user and 1.3 system) and 27.0 minutes. The run on commit 9f08580, before the PTAT
+core's start-up changed, took 151.1 CPU-minutes. Two bracket samples at slow run side by side on both circuits took 84 and 93 s a
 run, so the start-up branch explains only part of the rise. Since the table was taken the bracket reads F = 127 from its operating point with
 no code step (0.56 us from the ramp), the clock's F = 64 reference runs 130 ns, a trim point
 runs 90 ns, the iref_loop bench went, and the latch, dac_ramp, dac_supply and restart benches came in;
