@@ -463,12 +463,13 @@ The clock bench reads 1.58 mW at tt, 1.8 V and 27 C with F = 64, TN = TP = 0 and
 output loaded, against the specification's 2.2 mW (CI run). That is the mean over the ten
 P0 periods that end at the F = 64 read, 0.32 to 0.37 us after the end of a 0.2 us supply
 ramp, while the CTAT core is still starting. A scratch copy of the clock deck at tt from
-the CI run on 9fb0bd9 (the same circuit), held at F = 64 for 4 us, reads the same 1.58 mW
-in that window and 1.60 mW from 3 us on, once vbc has settled; 1.60 mW is the settled
-draw. Of it the four ring tails, near 100 uA each, take about 0.72 mW, and the eight
-converters about 0.47 mW (32.4 uA each with its load in the converter bench of the CI run
-on 9fb0bd9). The other 0.4 mW goes to the replica bias, the bias cores, the DACs and the
-output flip-flops. At fast the clock bench reads 2.11 mW in the same window (CI run).
+the CI run on 9fb0bd9 (the same circuit, extracted core), held at F = 64 for 4 us, reads
+the same 1.58 mW in that window and 1.60 mW from 3 us on, once vbc has settled; 1.60 mW is
+the settled draw. Of it the four ring tails, near 100 uA each, take about 0.72 mW, and the
+eight converters about 0.47 mW (32.4 uA each with its load in the converter bench of the
+CI run on 9fb0bd9, schematic converter). The other 0.4 mW goes to the replica bias, the
+bias cores, the DACs and the output flip-flops. At fast the clock bench reads 2.11 mW in
+the same window (CI run).
 
 Phase noise and jitter
 ----------------------

@@ -74,7 +74,7 @@ port joined by ``vloop``, and takes Tian's method with every load in place. It f
 device, a false operating point, and a loop gain below 10 or not negative at 10 Hz. The start-up
 bench ramps VDD from 0 in 1 us and times the 31-unit mirror currents from 90% of the ramp to
 within 1% of their final value. ``signoff sim signoff/saccade_ring.toml BENCH --corner CORNER``
-on commit 22c0986:
+on commit 22c0986 (schematic):
 
 ======  ===========  ==============  ===========  ==============  =========  ==============  ==========
 corner  PTAT margin  PTAT crossover  CTAT margin  CTAT crossover  settle_us  ctat_settle_us  restart_us

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the
 architecture and working failing cases through them. A second reading of the
-plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. DR29 came from a run with a short supply interruption. Each row gives the failing case, its severity, the fix, the
+plan added R1 to R4, and a review of the first transistor-level cut added DR9 to DR20, and reviews of the release candidate and of the plan for the release added DR21 to DR28. DR29 came from a run with a short supply interruption, and DR30 from a run of the clock deck held at F = 64. Each row gives the failing case, its severity, the fix, the
 test or run that covers it, and where it stands now. "Open" rows are on the
 pending list.
 
@@ -361,3 +361,9 @@ pending list.
      - Pull-down gated at VDD against a branch copy.
      - ``restart`` (ptat_restart)
      - Met at every corner.
+   * - DR30
+     - The power figure is read 0.3 us after the ramp, before the CTAT core settles.
+     - minor
+     - Documents give that window and the settled draw.
+     - Scratch 4 us run of the clock deck at tt: 1.58 mW in the window, 1.60 mW settled
+     - Met (2.2 mW).

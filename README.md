@@ -42,8 +42,8 @@ Python product code (`saccade_ring/trim.py`).
 Every whole-circuit bench simulates the drawn core (`ring_core`) extracted with its
 capacitance, beside the schematics of the bias and the DACs. The figures come from the CI
 run `make test` on a clean clone of commit 22c0986. The trim-mismatch record comes from
-`make trim-mismatch` on commit daa9721, before the PTAT core's start-up branch changed. Rows and parts still open stand in
-`signoff/pending` with their reasons.
+`make trim-mismatch` on commit daa9721, before the PTAT core's start-up branch changed.
+Rows and parts still open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Where | State |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ run `make test` on a clean clone of commit 22c0986. The trim-mismatch record com
 | span_low, F = 0 | at most 144 MHz | 125.33 MHz | tt | met |
 | span_high, F = 127 | at least 240 MHz | 254.36 MHz | tt | met |
 | function_corners | 8 outputs | 8, every read settled | all three | met |
-| power, F = 64 | at most 2.2 mW | 1.58 mW, read 0.3 us after the supply ramp (1.60 mW once the bias has settled, datasheet, Power) | tt | met |
+| power, F = 64 | at most 2.2 mW | 1.58 mW, read 0.3 us after the supply ramp (1.60 mW once the bias has settled, in a scratch 4 us run of the clock deck at tt on the same circuit with the extracted core; datasheet, Power) | tt | met |
 | trim_nominal_supply | at most 1.0% | 0.24 / 0.14 / 0.38% | tt / slow / fast | met |
 | trim_full_range | at most 2.5% | 2.08 / 2.11 / 1.88% | tt / slow / fast | met |
 | trim on 10 tt mismatch samples (`make trim-mismatch`, outside CI) | 1.0% / 2.5% | 0.32% / 2.17% at worst, 9 of 10 met; sample 8 stalled in its sweep and has no figure | tt, 10 samples | 9 of 10 met |
@@ -178,12 +178,13 @@ else running on the 8-core machine, took 201.6 CPU-minutes (200.2 user and 1.4 s
 and 31.2 minutes of wall time, and the run on commit 22c0986 took 215.4 CPU-minutes and 33.5
 minutes. The run on commit d461130, the same circuit and benches, took 168.3 CPU-minutes
 (167.0 user and 1.3 system) and 27.0 minutes. The run on commit 9f08580, before the PTAT
-core's start-up changed, took 151.1 CPU-minutes. Two bracket samples at slow run side by side on both circuits took 84 and 93 s a
-run, so the start-up branch explains only part of the rise. Since the table was taken the bracket reads F = 127 from its operating point with
+core's start-up changed, took 151.1 CPU-minutes. Two bracket samples at slow run side by
+side on both circuits took 84 and 93 s a run, so the start-up branch explains only part of
+the rise. Since the table was taken the bracket reads F = 127 from its operating point with
 no code step (0.56 us from the ramp), the clock's F = 64 reference runs 130 ns, a trim point
-runs 90 ns, the iref_loop bench went, and the latch, dac_ramp, dac_supply and restart benches came in;
-the per-bench figures were not taken again. Earlier clean-clone runs of the released circuit
+runs 90 ns, the iref_loop bench went, and the latch, dac_ramp, dac_supply and restart
+benches came in; the per-bench figures were not taken again. Earlier clean-clone runs of the released circuit
 on the same host took 109 to 159.9 CPU-minutes, so the host's speed varies by about 1.5
 times. The architecture's budget is 100 CPU-minutes, and the item stands in
-`signoff/pending` as `ci_cost`. A 2-core machine would need about 105 minutes at this speed,
-inside its 120.
+`signoff/pending` as `ci_cost`. A 2-core machine would need about 105 minutes at the speed
+of the run on 9fb0bd9 and about 88 at that of the run on d461130, inside its 120.
